@@ -1,0 +1,47 @@
+* bias tree fed by the 1 uA bench current
+
+.subckt bias iref test_en vbg vbn1 vbn2 vbr vbc vbi vdd vss
+
+* reference diode
+* two units at 1.25 uA, iref plus 0.25 uA fed back from the pmos mirror
+* the gate is closed through a small resistor only because vbg and iref are separate ports;
+* it carries no dc current and keeps the loop with the vbg bypass overdamped
+xmref iref vbg vss vss sg13_lv_nmos w=10u l=1u ng=2
+xrref iref vbg vss rppd w=0.5u l=1u b=0
+
+* pmos mirror, about 0.19 uA per um at l=2u
+* two stacked units, so the lower one sees almost no drain voltage and its current
+* follows the reference diode at every corner
+xmsink pb vbg sink vss sg13_lv_nmos w=5u l=1u ng=1
+xmsink2 sink vbg vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmpb pb pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmpref iref pb vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1
+
+* vbn1, one unit at 0.375 uA is four units at 1.5 uA
+* the vbr branch current returns through this diode, so the pmos gives the rest
+xmp1 vbn1 pb vdd vdd sg13_lv_pmos w=1.9u l=2u ng=1
+xmn1 vbn1 vbn1 vss vss sg13_lv_nmos w=5u l=1u ng=1
+
+* vbn2, one unit at 0.25 uA is four units at 1.0 uA
+xmp2 vbn2 pb vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1
+xmn2 vbn2 vbn2 vss vss sg13_lv_nmos w=5u l=1u ng=1
+
+* vbc, 0.25 uA in a long diode, a quarter of the comparator tail
+* l=4u keeps the tail current from following its drain voltage
+xmpc vbc pb vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1
+xmnc vbc vbc vss vss sg13_lv_nmos w=5u l=4u ng=1
+
+* vbr, gate of the amplifier nmos gate resistors
+* a wide replica at about 14 nA sits on vbn1, so the resistors see a fixed
+* fraction of its conductance, about Vt/I at every corner
+xmpr vbr pb vdd vdd sg13_lv_pmos w=1u l=30u ng=1
+xmnr vbr vbr vbn1 vss sg13_lv_nmos w=40u l=1u ng=8
+
+* vbi, one unit at 0.25 uA in test mode only
+xmnot ten_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpot ten_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpi vbi_src pb vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1
+xmsw vbi ten_b vbi_src vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xmni vbi vbi vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmoff vbi ten_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends bias

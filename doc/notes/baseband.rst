@@ -1,0 +1,213 @@
+Baseband chain and bias
+=======================
+
+The detector output is amplified by two AC-coupled capacitive-feedback stages,
+amplifier1 and amplifier2, with a nominal gain of 4 each. The comparator turns
+the resulting step into dout. One bias block, fed by the 1 uA bench current,
+biases every block of the receiver.
+
+Amplifiers
+----------
+
+Each stage is a pseudo-differential pair of current-reuse inverter OTAs. The
+input capacitance is split between the NMOS and the PMOS gate, and each gate has
+its own feedback capacitor, so both devices carry signal. The NMOS is the 4-unit
+device of the bias interface (w=20u l=1u ng=4). Its gate is held at vbn through
+an NMOS gate resistor. The DC loop closes on the PMOS gate through a PMOS
+feedback resistor, so the output rests one PMOS source-gate voltage below vdd
+(about 0.84 V at tt and 0.67 V at ss_cold).
+
+A cascode (w=20u l=0.5u ng=4) is placed above the OTA NMOS. It keeps the NMOS
+drain near 0.2 V, close to the drain voltage of the vbn diode, so the OTA current
+follows the tree. It also raises the open-loop gain.
+
+Both gate resistors are stacks of four long MOS devices in weak inversion. The
+conductance of such a stack is a fixed fraction of I/Vt of a wide replica that
+carries a tree current at the same gate-source voltage, so the high-pass corner
+holds over process and temperature, and the MIM corner moves it the opposite
+way to Vt at both extreme corners. The NMOS resistors have their gates on vbr,
+whose replica sits in the bias block on vbn1. The PMOS resistors are referenced
+to the output level, which the tree cannot reach, so each stage has a local
+branch of about 30 nA (xmx, xmr, xms) that copies the output level and sets the
+gate voltage vrp. The same branch feeds the cascode gate.
+
+The capacitor ratios are set a little above 4 to make up for the finite loop
+gain.
+
+==================  ====================  ====================
+Item                amplifier1            amplifier2
+==================  ====================  ====================
+OTA current         2 x 1.5 uA            2 x 1.0 uA
+PMOS                w=15u l=1u ng=3       w=10u l=1u ng=2
+Cin per gate        4 x 38.3 fF           4 x 18.9 fF
+Cf per gate         36.4 fF               17.1 fF
+Cin/Cf              4.214                 4.438
+Gate resistors      4 x w=1u l=18u        4 x w=1u l=28u
+Polarity            outp = -4 inp         outp = -4 inn
+==================  ====================  ====================
+
+Comparator
+----------
+
+An NMOS pair with a tail of 1 uA drives diode loads with cross-coupled PMOS
+devices of 1.4 times their size, which give the hysteresis. The inn device is
+three times wider than the inp device, so that in weak inversion inp must sit
+about nVt ln 3 above inn before the pair balances. The trip is thus above the
+idle baseline, and at idle the comparator has only one stable state, which
+gives it a defined start. A push-pull output from the two diode nodes swings
+rail to rail into the kit buffer.
+
+The rising trip was first placed at the planned 70 mV. The first trip run gave
+a step of 154 mV at the comparator at tt (half step 77 mV), and dout rose about
+135 ns after the differential input crossed the static trip, so the input-referred
+trip read 95 to 101 mV and trip_over_half_step was 1.23 to 1.32. The built-in
+offset was therefore lowered to a static rising trip of about 48 mV at tt, which
+is also what the fast, hot corner needs, since the step shrinks with temperature
+and sags through the two high-passes during long bursts.
+
+================================  ========  ========  ========
+Static trip, scratch ramp         tt        ss_cold   ff_hot
+================================  ========  ========  ========
+Rising                            47.7 mV   43.0 mV   54.9 mV
+Falling                           33.9 mV   29.2 mV   41.2 mV
+Delay, 150 mV step, rising edge   66 ns     78 ns     58 ns
+Delay, 150 mV step, falling edge  111 ns    134 ns    92 ns
+================================  ========  ========  ========
+
+The delays are taken from the step at 2 us to dout crossing vdd/2, with 15 fF
+and a sg13g2_buf_1 on dout, and include the 10 ns input edge.
+
+Bias
+----
+
+The bench current enters a 2-unit NMOS diode (w=10u l=1u ng=2). A PMOS mirror
+returns 0.25 uA into the same node, so the diode carries 1.25 uA and its gate is
+vbg as the interface defines it. The gate is closed through a small rppd only
+because iref and vbg are separate ports. Two stacked units on vbg sink the PMOS
+mirror reference, which keeps the sink's drain voltage off its current.
+
+=======  ===========================================================  ===========
+Output   Definition                                                   Consumers
+=======  ===========================================================  ===========
+vbg      2-unit NMOS diode at 1.25 uA                                 match, detector
+vbn1     1-unit NMOS diode at 0.375 uA (4 units at 1.5 uA)            amplifier1
+vbn2     1-unit NMOS diode at 0.25 uA (4 units at 1.0 uA)             amplifier2
+vbr      vbn1 plus a w=40u l=1u ng=8 NMOS diode at about 14 nA        amplifiers
+vbc      NMOS diode w=5u l=4u at 0.25 uA, tail is w=15u l=4u ng=3      comparator
+vbi      1-unit NMOS diode at 0.25 uA with test_en high, else vss     injector
+=======  ===========================================================  ===========
+
+The bias block draws 2.46 uA with iref at tt in receive mode (plain ngspice
+operating point, scratch deck). In test mode vbi carries 0.245 uA at tt, 0.206 uA
+at ss_cold and 0.294 uA at ff_hot.
+
+Results
+-------
+
+The stage figures come from a scratch deck run in plain ngspice with the kit
+models of each corner. The stages are driven through 80 kohm and 0.3 pF, as the
+detector drives them, and the comparator and wire loads are in place.
+
+=======================  ==========  ==========  ==========
+Figure                   tt          ss_cold     ff_hot
+=======================  ==========  ==========  ==========
+amplifier1 gain, 100 kHz 3.92        3.99        3.83
+amplifier2 gain, 100 kHz 3.86        3.91        3.76
+amplifier1 high-pass     4.34 kHz    5.62 kHz    2.74 kHz
+amplifier2 high-pass     4.03 kHz    3.74 kHz    3.84 kHz
+amplifier1 bandwidth     5.43 MHz    4.56 MHz    6.31 MHz
+amplifier2 bandwidth     6.36 MHz    6.07 MHz    6.20 MHz
+amplifier1 OTA current   1.44 uA     1.21 uA     1.76 uA
+amplifier2 OTA current   1.02 uA     0.83 uA     1.28 uA
+=======================  ==========  ==========  ==========
+
+The loop bench gives the phase margins below (signoff sim loop at each corner,
+run of 2026-12-25). The trip bench gives the trip figures (signoff sim trip
+--corner tt --samples 2, run of 2026-12-25).
+
+=======================  ==========  ==========  ==========
+Figure                   tt          ss_cold     ff_hot
+=======================  ==========  ==========  ==========
+pm_first_deg             105.85      105.79      106.33
+pm_second_deg            100.92      99.56       103.42
+trip_mv                  68.9, 72.2  not run     not run
+half_step_mv             78.0, 78.1  not run     not run
+noise_uv                 3110, 3117  not run     not run
+trip_over_noise          22.1, 23.2  not run     not run
+trip_over_half_step      0.88, 0.93  not run     not run
+=======================  ==========  ==========  ==========
+
+Loop bench
+----------
+
+The loops of both stages are internal to their cells, so they are not broken.
+A small AC current is injected at the detector output outp, and the bench writes
+the node voltages of outp, op1 and on2. By the asymptotic-gain model the gain of
+a stage is G = (G_ideal T + G_direct)/(1 + T), where G_ideal is minus the
+capacitor ratio and G_direct is the capacitive feedthrough. scripts/loop.py
+reads G_direct at 10 GHz, where T is far below one, solves for the return ratio
+T and takes the phase margin where its magnitude falls through one. It fails when
+the gain has not flattened over the top decade of the sweep. The return ratio is
+that of the whole OTA transconductance with the stage input held by an ideal
+source. A cross-check against an explicit break (Tian's method on a scratch copy
+with a probe source) has not been run.
+
+Design failures met
+-------------------
+
+vbg left floating
+   The first bias block generated vbg on the iref diode but did not connect it
+   to the vbg port, and the mirrors ran from an undefined gate. The diode gate is
+   now vbg, closed to iref through a small rppd.
+
+OTA current 1.7 times the tree
+   At 0.8 V drain, the l=1u OTA NMOS drew 1.7 times the density of the vbn diode,
+   and the ratio moved with corner. The cascode holds the drain near the diode's
+   voltage.
+
+Low loop gain
+   Without the cascode the stage gains were 3.1 and 2.8 at 100 kHz. With it they
+   are 3.8 and 3.6 for a ratio of 4, and the ratios were raised to 4.21 and 4.44.
+
+Mirror reference with narrow and short devices
+   A 2 um sink at 0.8 V drain moved the whole tree by plus or minus 20% over
+   corners. The sink is now two stacked 5 um units.
+
+High-pass corner too high and spread
+   With gate resistors of 2 x l=10u the corners were 7.6 and 5.3 kHz at tt.
+   Longer stacks center them. amplifier1 still spreads from 2.74 to 5.62 kHz,
+   because its output-level replica (xmx) is an l=10u device against the l=1u
+   OTA PMOS, and the offset between the two moves with process.
+
+Trip above half the step
+   See Comparator.
+
+Noise record empty
+   A .save line before .noise leaves .noise nothing to store. The trip bench
+   saves its vectors with the save command after the noise analysis.
+
+Open items
+----------
+
+- amplifier1 closed-loop bandwidth is 5.43 MHz at tt and 4.56 MHz at ss_cold,
+  below 6 MHz.
+- The comparator falling delay is 92 to 134 ns, above 80 ns, and the rising
+  delay at ss_cold is 78 ns. Near the trip on the slow ramp of the trip bench,
+  dout rises about 20 mV of input after the static trip.
+- trip_over_half_step is 0.93 on two seeds at tt, so the 30-seed row is at risk.
+  ss_cold has not been run.
+- The OTA currents follow the tree only within plus or minus 20% over corners.
+- The trip bench takes about 3 CPU minutes a sample, twice its budget.
+- The crossings, the startup bench and the receive bench have not been run with
+  these cells.
+
+CPU time
+--------
+
+============  =====================================================  ==============
+Bench         Command                                                CPU time at tt
+============  =====================================================  ==============
+loop          signoff sim signoff/trewur.toml loop --corner tt -j 1  1.9 s
+trip          signoff sim signoff/trewur.toml trip --corner tt       6.0 min for 2
+              --samples 2 -j 2                                       samples
+============  =====================================================  ==============

@@ -1,0 +1,182 @@
+Test mode
+=========
+
+In test mode the receiver is screened with DC and low-speed digital pins only.
+The test controller sends Manchester-encoded PRBS-7 chips to the injector, which
+sinks a current from the detector node outp. Since RF raises the Msig current,
+outp falls under RF as well, so the chain sees a step of the same sign and about
+the same size as the -40 dBm RF step. The controller samples dout at a
+programmable delay, counts bit errors and shifts the count out.
+
+Injector
+--------
+
+``cells/injector.spice`` steers a mirrored current between outp and a dummy
+drain at vdd. A local NAND of inject and test_en drives the steering pair, so
+outp is never loaded while test_en is low. The bias block pulls vbi to vss in
+that case as well, and the source then carries no current at all.
+
+=========================  ================================  ==========================================
+Device                     Size                              Purpose
+=========================  ================================  ==========================================
+xmna1, xmna2, xmpa1/2      0.5/0.13 um                       NAND of inject and test_en
+xmni, xmpi                 0.5/0.13 um, 1/0.13 um            inverter, gate of the outp switch
+xmsrc                      sg13_lv_nmos w=5u l=8u            current source from vbi
+xmsw, xmdum                sg13_lv_nmos w=0.5u l=0.13u       steering pair to outp and to vdd
+=========================  ================================  ==========================================
+
+The RF step is a share of the detector current, dI/I_det = (A/nVt)^2/4, which
+falls with temperature and with the match gain at ff_hot. The source therefore
+has a long channel. At l=8u its threshold lies below that of the l=1u vbi diode,
+so its current, as a share of I_det, falls with temperature as well. The table
+gives the receive-mode Msig current and the injector current with test_en and
+inject high, both from the operating point of the whole receiver, and the RF
+share that the step ratio of the inject bench implies at the same corner.
+
+=========  ========  ========  ===============  ==================
+Corner     I_det     I_inj     I_inj / I_det    RF dI / I_det
+=========  ========  ========  ===============  ==================
+tt         6.87 uA   0.151 uA  2.2%             2.5%
+ss_cold    6.31 uA   0.204 uA  3.2%             3.2%
+ff_hot     8.53 uA   0.138 uA  1.6%             1.7%
+=========  ========  ========  ===============  ==================
+
+With a source of unit length (w=5u l=1u) the same operating points and RF
+shares give a step ratio of +5.9 dB at tt, +2.7 dB at ss_cold and +10.9 dB at
+ff_hot, because the RF share drops by 5 dB from tt to ff_hot while the
+injector's share rises. A narrower source of unit length (w=3.6u) gave a share
+that rose with temperature too, from its narrow-width threshold.
+
+A scratch check of the cell alone at tt, with outp held at vdd - 0.4 V and a
+local 0.25 uA diode on vbi, gives 0.169 uA sunk from outp with inject high,
+0.12 pA with inject low and 0.171 uA through the dummy. Each inject edge moves
+0.8 to 0.9 fC into or out of outp, against 169 fC that the current removes in
+one 1 us chip.
+
+Controller
+----------
+
+``rtl/controller.sv`` is synthesisable SystemVerilog with an asynchronous
+active-low reset. It runs from the 16 MHz tester clock, 16 cycles a chip.
+
+=========== ========= ==================================================
+Port        Direction Function
+=========== ========= ==================================================
+clk         in        tester clock, 16 MHz
+rst_n       in        asynchronous reset, active low
+test_en     in        low holds the controller idle with inject low
+start       in        taken while idle or finished, starts a run
+delay[4:0]  in        sample point, in clock cycles after a chip starts
+dout        in        comparator output, through a two-flop synchroniser
+inject      out       Manchester chips to the injector
+done        out       high from the read-out until the next start
+sout        out       error count, MSB first, one bit a clock
+strobe      out       one clock wide at every chip sample
+=========== ========= ==================================================
+
+After start the controller waits 32 chips (512 cycles) with inject low, so the
+AC-coupled chain settles. It then sends 127 bits of PRBS-7 (x^7 + x^6 + 1, seed
+all ones), a one as a high chip followed by a low chip. The first chip leaves
+512 cycles after the clock edge that takes start. A receive replica of the
+sequence starts delay + 2 cycles after the transmitter, so every chip is
+compared with dout as it was at the clock edge delay cycles after that chip
+started. The two cycles are the synchroniser's latency. A bit is an error when
+either of its chips reads wrong, and the 8-bit count saturates at 255 (a run of
+127 bits never reaches it). The count is cleared by start.
+
+On the clock edge after the last chip sample, done rises and sout carries bit 7
+of the count. Bits 6 to 0 follow on the next seven edges, and sout returns low
+after the eighth. A tester reads sout just before each of the eight clock edges
+that follow the rise of done.
+
+For d_cosim, ``rtl/controller_cosim.sv`` has one input vector and one output
+vector, because vlnggen sorts ports by itself. Element 0 of a d_cosim port list
+is the vector's MSB.
+
+========  ===============================================================
+Vector    d_cosim order
+========  ===============================================================
+inputs    clk, rst_n, test_en, start, delay[4], ..., delay[0], dout
+outputs   inject, done, sout, strobe
+========  ===============================================================
+
+``make controller`` builds ``build/rtl/controller.so`` with Verilator through
+ngspice's vlnggen script. vlnggen names the library after the first ``.v`` file
+it is given, so the wrapper is copied into the build folder as
+``controller.v``. Verilator reads it as SystemVerilog.
+
+The core has its own Icarus bench, ``tests/cases/testmode_controller_tb.sv``
+(``make controller-check``, and run by ``tests/test_testmode.py``). It checks the
+chip sequence against the PRBS-7 recurrence, the settling time, the count of a
+clean, an inverted and a partly corrupted chain (0, 127 and 3 errors), the
+earliest and latest working delays around a chain of 5.16 cycles, saturation
+from a preloaded count, the read-out order, 254 strobes a run, and an idle
+controller with test_en low. Note that with the asynchronous reset an Icarus
+bench that holds rst_n low from time zero sees known outputs only after the
+first clock edge, since there is no falling edge of rst_n to trigger the
+reset. The pytest also runs the built library in ngspice with a digital chain
+stand-in (``tests/cases/testmode_loop.cir``), which checks the port order.
+
+Testbenches
+-----------
+
+Both benches simulate the whole receiver on transistors with iref at 1 uA
+through 100 Mohm, test_en and inject through sg13g2_buf_1 cells, and dout into
+the input of a further sg13g2_buf_1.
+
+The inject bench (``benches/inject.sp``, ``scripts/inject.py``) runs two
+transients from their own operating points. The first, in receive mode, turns
+on 2.45 GHz at -40 dBm (6.32 mV open circuit through 50 ohm and the pad) at
+0.2 us. The second, with RF off and test_en high, raises inject at 0.2 us. Each
+step is v(xrx.op2) - v(xrx.on2) averaged from 0.5 to 0.7 us after the edge, less
+its average over the 0.15 us before the edge. step_ratio_db is the injected
+step over the RF step. When the injected step is negative, the figure is nan
+and inject_sign is -1. The RF transient dominates the time, and it is kept
+short because the step needs 13 ps time steps while RF is on.
+
+=========  ===========  ==============  =============  ===========
+Corner     RF step      Injected step   step_ratio_db  CPU time
+=========  ===========  ==============  =============  ===========
+tt         155.6 mV     135.6 mV        -1.20 dB       85 s
+ss_cold    180.7 mV     185.3 mV        +0.22 dB
+ff_hot     109.8 mV     105.0 mV        -0.39 dB
+=========  ===========  ==============  =============  ===========
+
+The testmode bench (``benches/testmode.sp``, ``scripts/testmode.py``) runs the
+built controller in d_cosim for 300 us, with no RF. Reset is released at 0.5 us
+and start is pulsed at 1 us, so the read-out ends about 288 us into the run.
+delay[4:0] is 12, a sample 750 ns into each chip. At tt dout follows inject by
+180 to 350 ns on a rising chip and 125 to 180 ns on a falling one, which leaves
+about 400 ns on both sides of the sample. The controller's digital nets are
+written with eprvcd, and the script counts strobes (bits_checked is half of
+them) and reads the count on sout after done rises. A run with no read-out
+prints bit_errors = nan.
+
+=========  ==========  ============  ===========
+Corner     bit_errors  bits_checked  CPU time
+=========  ==========  ============  ===========
+tt         0           127           98 s
+ss_cold    0           127
+ff_hot
+=========  ==========  ============  ===========
+
+The figures are from ``signoff sim signoff/trewur.toml inject`` and ``testmode``
+at each corner, runs of 2026-12-25, with the blocks as they stood that day.
+
+Design notes
+------------
+
+- A source scaled in width from the unit (w=3.6u l=1u) gave 1.4 times the
+  expected current and a share that rose with temperature, from the
+  narrow-width threshold shift. A shorter source (w=5u l=3u) then gave step
+  ratios of +3.4 dB at tt, +3.0 dB at ss_cold and +5.9 dB at ff_hot. The source
+  is now w=5u l=8u, whose share falls further with temperature, and the ratio
+  stays within 1.5 dB over the corners.
+- vlnggen given only ``.sv`` files wrote its library as ``.so`` in a folder
+  ``_obj_dir``. The wrapper is now passed as ``controller.v``.
+- The inject bench first ran 1.9 us of RF and took 2 min 17 s at tt. The RF
+  step settles within 0.4 us at tt, so the run now ends 0.75 us after the
+  edge.
+- The testmode bench first took its clock from a pulse source through an
+  adc_bridge and took 5 min 26 s at tt. The clock is now a d_osc on the digital
+  side, and the bench takes about 1 min 40 s.
