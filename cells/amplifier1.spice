@@ -63,4 +63,21 @@ xmcb vcb vcb vss vss sg13_lv_nmos w=1u l=4u ng=1
 xmx vx vx vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 xmr vrp vrp vx vdd sg13_lv_pmos w=40u l=1u ng=8
 xms vrp vbn vss vss sg13_lv_nmos w=1u l=8u ng=1
+
+* start-up hold
+* far from rest the gate resistors pass only tens of pA, and the supply ramp would leave the gates
+* off bias for milliseconds. Until hold runs down, the nmos gates are tied to vbn and the pmos gates
+* to the outputs, so each ota sits at its rest level.
+* hold starts at vdd through the gate cap, and a few nA from vbn run it down in about 100 us at tt
+xmhc vdd hold vdd vdd sg13_lv_pmos w=10u l=10u ng=1
+xmhs hold vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+xmhp holdb hold vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xmhn holdb hold vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* the latch pulls hold to vss after release, so the switches see no gate drive at rest
+xmhl hold holdb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* short switches, since their leakage at ff_hot adds to the gate resistors
+xksn_p gn_p hold vbn vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+xksn_n gn_n hold vbn vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+xksp_p gp_p holdb outp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xksp_n gp_n holdb outn vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 .ends amplifier1

@@ -34,6 +34,17 @@ gate voltage vrp. The same branch feeds the cascode gate.
 The capacitor ratios are set a little above 4 to make up for the finite loop
 gain.
 
+Far from rest the gate resistors pass only tens of pA, which is too little to
+recover a gate that the supply ramp has pushed off bias. Each stage therefore
+has a start-up hold. The node hold starts at vdd through a 100 um2 PMOS gate
+capacitor and is run down by a few nA from a narrow device on vbn. While hold is
+high, short switches tie each NMOS gate to vbn and each PMOS gate to its output,
+so the OTA sits at its own rest level whatever the detector and the other stage
+do. The switches open about 90 us (amplifier1) and 120 us (amplifier2) after the
+ramp at tt, and a latch device then holds hold at vss, so the switches are off by
+their full gate-source voltage at rest. Their leakage at ff_hot raises the
+high-pass of amplifier2 by about 6%.
+
 ==================  ====================  ====================
 Item                amplifier1            amplifier2
 ==================  ====================  ====================
@@ -137,6 +148,30 @@ trip_over_noise          22.1, 23.2  not run     not run
 trip_over_half_step      0.88, 0.93  not run     not run
 =======================  ==========  ==========  ==========
 
+The startup bench gives the settling times below (signoff sim
+signoff/trewur.toml startup --corner CORNER -j 1). The high-pass and gain come
+from a scratch AC run on the loop bench netlist (op1 over outp, on2 over op1),
+which reads a little differently from the stage deck of the first table.
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+settle_us without the hold     no value    not run     not run
+settle_us with the hold        116         17.0        34.8
+amplifier1 high-pass, without  3.96 kHz    5.07 kHz    2.59 kHz
+amplifier1 high-pass, with     3.96 kHz    5.07 kHz    2.65 kHz
+amplifier2 high-pass, without  3.16 kHz    2.98 kHz    3.21 kHz
+amplifier2 high-pass, with     3.16 kHz    2.98 kHz    3.39 kHz
+amplifier1 gain, with          3.92        3.99        3.83
+amplifier2 gain, with          3.86        3.91        3.76
+=============================  ==========  ==========  ==========
+
+With the hold the loop bench gives 105.83 and 100.93 deg at tt, and the trip
+bench (two samples at tt) gives trip_over_noise of 22.5 and 25.1 and
+trip_over_half_step of 0.89 and 0.99. The hold adds 18 devices ahead of the
+comparator in the netlist, so each sample draws a different comparator
+mismatch than before. The trip of sample 2 moved from 72.2 to 77.3 mV.
+
 Loop bench
 ----------
 
@@ -182,6 +217,18 @@ High-pass corner too high and spread
 Trip above half the step
    See Comparator.
 
+Start-up of about 4 ms
+   During the supply ramp the detector output rises to 0.61 V and kicks the
+   amplifier1 NMOS gates through Cin to 0.34 to 0.47 V against vbn1 at 0.185 V.
+   The NMOS gate resistor then runs in saturation at about 26 pA, so op1 sat at
+   0.04 V for about 1 ms and reached its rest only at 3 to 4 ms, and amplifier2
+   followed. The startup bench gave no value at tt (op2 was 0.40 V at the end of
+   the 1.5 ms run). Clamps that conduct only far from rest do not help, because
+   a diode-connected clamp with low enough leakage at ff_hot is still off at
+   ss_cold, and below about 0.1 V of error the stage still slews through the gate
+   resistors. The start-up hold described under Amplifiers holds both stages at
+   rest until the bias and the detector have settled.
+
 Noise record empty
    A .save line before .noise leaves .noise nothing to store. The trip bench
    saves its vectors with the save command after the noise analysis.
@@ -198,8 +245,7 @@ Open items
   ss_cold has not been run.
 - The OTA currents follow the tree only within plus or minus 20% over corners.
 - The trip bench takes about 3 CPU minutes a sample, twice its budget.
-- The crossings, the startup bench and the receive bench have not been run with
-  these cells.
+- The crossings and the receive bench have not been run with these cells.
 
 CPU time
 --------

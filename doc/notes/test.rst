@@ -131,15 +131,18 @@ on 2.45 GHz at -40 dBm (6.32 mV open circuit through 50 ohm and the pad) at
 step is v(xrx.op2) - v(xrx.on2) averaged from 0.5 to 0.7 us after the edge, less
 its average over the 0.15 us before the edge. step_ratio_db is the injected
 step over the RF step. When the injected step is negative, the figure is nan
-and inject_sign is -1. The RF transient dominates the time, and it is kept
-short because the step needs 13 ps time steps while RF is on.
+and inject_sign is -1. A scratch copy of the injector with its steering gates
+swapped gave an injected step of -133.9 mV at tt, inject_sign = -1 and no
+value for step_ratio_db. The RF transient takes most of the time, since the
+solver takes steps of about 13 ps while RF is on, so it ends 0.75 us after the
+RF edge.
 
 =========  ===========  ==============  =============  ===========
 Corner     RF step      Injected step   step_ratio_db  CPU time
 =========  ===========  ==============  =============  ===========
-tt         155.6 mV     135.6 mV        -1.20 dB       85 s
-ss_cold    180.7 mV     185.3 mV        +0.22 dB
-ff_hot     109.8 mV     105.0 mV        -0.39 dB
+tt         155.6 mV     135.6 mV        -1.20 dB       84 s
+ss_cold    180.7 mV     185.4 mV        +0.22 dB       95 s
+ff_hot     109.8 mV     105.1 mV        -0.39 dB       87 s
 =========  ===========  ==============  =============  ===========
 
 The testmode bench (``benches/testmode.sp``, ``scripts/testmode.py``) runs the
@@ -156,8 +159,8 @@ prints bit_errors = nan.
 Corner     bit_errors  bits_checked  CPU time
 =========  ==========  ============  ===========
 tt         0           127           98 s
-ss_cold    0           127
-ff_hot
+ss_cold    0           127           92 s
+ff_hot     0           127           105 s
 =========  ==========  ============  ===========
 
 The figures are from ``signoff sim signoff/trewur.toml inject`` and ``testmode``

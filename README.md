@@ -1,0 +1,90 @@
+# Trewur
+
+Trewur is a 2.45 GHz on-off-keyed wake-up receiver macro on IHP SG13G2 for an
+always-on monitor chip. It decodes a 500 kb/s Manchester wake-up burst (1 us
+chips) at -40 dBm, draws under 70 uW at 1.2 V, and works from 1.08 to 1.32 V and
+0 to 70 C. A test mode lets a production tester screen the baseband chain and the
+comparator with DC and low-speed digital pins only, without an RF source.
+
+An L-match takes about 12 dB of passive voltage gain from a modelled spiral
+inductor ahead of a subthreshold square-law envelope detector with a replica
+branch. Two AC-coupled capacitive-feedback stages amplify the detector step by
+16, and a continuous-time comparator with hysteresis turns it into chips. A
+mirror tree fed by one 1 uA bench current biases every block. In test mode a
+MOS-switch injector sinks a current from the detector node under the control of
+a SystemVerilog test controller, so the chain sees a step of the same sign as
+RF.
+
+```
+        pad     match                 detector          amplifier1       amplifier2       comparator
+rfin --[pad]--[Cs]--+-- rfg --------[Msig]-- outp ===[A1]=== op1 ===[A2]=== op2 ==[+   ]-- dout
+  50 ohm port       |               [Mrep]-- outn ===[A1]=== on1 ===[A2]=== on2 ==[-   ]
+                [spiral]              ^
+                    |                 |  injector (test_en, inject) sinks I_inj from outp
+               vbg (bypassed)         |
+iref --> [bias mirror tree] --> vbg, amplifier, comparator and injector bias
+clk rst_n test_en start delay[4:0] --> [controller] --> inject, done, sout   (samples dout)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | in | RF input, 50 ohm, through the pad |
+| iref | in | bias current, 1 uA into the pin |
+| test_en | in | test mode, active high (logic level) |
+| inject | in | injector control in test mode, from the controller |
+| dout | out | recovered chips, rail to rail |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Results
+
+RESULTS
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine of the project's kind and
+then run the work. The first simulates a -40 dBm wake-up burst through the
+whole receiver at the typical corner and prints its figures. The second builds
+everything from source and runs the project's tests.
+
+```
+make demo
+make test
+```
+
+Both create a Python environment in build/venv from requirements.txt, generate
+the spiral model and build the controller's d_cosim library with Verilator.
+They need these tools of the machine image: ngspice 45 with its vlnggen script,
+Verilator, the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command.
+`bash .ci/run` is what CI runs: the tests, then `signoff run` on every
+configuration in signoff/, then the list of open items.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that the project needs and does
+not contain. `signoff run signoff/trewur.toml` runs every bench of the receiver at
+the three corners and the mismatch samples, and holds each figure to the
+specification's limits, which are copied unchanged into signoff/trewur.limits.toml.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, the one list of
+rows and parts that are not met or not built yet.
+
+| Corner | MOS | Passives | vdd | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.2 V | 27 C |
+| ss_cold | ss | wcs | 1.08 V | 0 C |
+| ff_hot | ff | bcs | 1.32 V | 70 C |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells | one hand-written SPICE subcircuit a block, and the top level receiver |
+| spiral | the spiral model generator, its input and its generated model |
+| benches | ngspice testbenches, one a figure group |
+| scripts | measurement scripts that the benches run after ngspice |
+| rtl | the test controller and its d_cosim wrapper |
+| signoff | the sign-off configuration, the locked limits and the open items |
+| tests | tests of the measurement scripts, the spiral generator and the controller |
+| doc | design review, design notes and failures met |
