@@ -29,17 +29,21 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 
 .save v(env) v(inj_drive) v(xrx.op2) v(xrx.on2)
 
+* trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
+* at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps
 .control
 set wr_singlescale
 set wr_vecnames
 
-tran 1n 0.95u 0 25p
+option method=trap
+tran 1n 0.95u 0 40p
 let vd = v(xrx.op2) - v(xrx.on2)
 wrdata inject_rf.dat v(env) vd
 
 alterparam rf_on=0
 alterparam test_on=1
 reset
+option method=gear
 tran 1n 0.95u 0 5n
 let vd = v(xrx.op2) - v(xrx.on2)
 wrdata inject_test.dat v(inj_drive) vd

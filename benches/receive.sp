@@ -26,11 +26,14 @@ xbinj inject inj_drive vdd 0 sg13g2_buf_1
 xrx pad iref test_en inject dout vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
+* trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
+* at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps
 .control
 noise v(xrx.op2, xrx.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
 save v(env) v(dout) v(xrx.op2) v(xrx.on2) v(vdd) vdd#branch
-tran 1n 14u 0 25p
+option method=trap
+tran 1n 14u 0 40p
 linearize
 let idd = -i(vdd)
 set wr_singlescale

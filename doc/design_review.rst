@@ -90,3 +90,83 @@ review of the plan added case R1.
      - high
      - See the note on R1 below.
      - a 254-chip ff_hot case on the model (not built yet)
+
+Note on R1
+----------
+
+The case held for the plan's 70 mV rising trip. The first trip runs showed a
+further problem at the typical corner: dout rose about 135 ns after the static
+trip on the trip bench's ramp, so the input-referred trip read 95 to 101 mV
+against a half step of 78 mV. The comparator's built-in offset was lowered to a
+static rising trip of about 48 mV at tt (43 mV at ss_cold, 55 mV at ff_hot, from
+a scratch ramp of the comparator with its real loads), which is also what R1
+asks for. The testmode bench sends 254 Manchester chips through the whole
+chain at every corner and decodes them without error, with an injected step
+0.4 dB below the RF step at ff_hot. That run is on the injector, not on RF, so
+the 254-chip RF case on the model stays on the list of open items.
+
+Design failures
+---------------
+
+Each failure met while the blocks were designed is kept with its cause and fix.
+The block notes in doc/notes give the numbers.
+
+Band edges at the MIM corners
+   With a 7.9 nH spiral, S11 at ff_hot reached only -8.2 dB because the 10% MIM
+   shift of Cs detunes the L-section. The spiral was reduced to 6.9 nH and the
+   match was centred between the ss_cold and ff_hot dips.
+
+Shunt capacitance short at rfg
+   The detector gate and the spiral gave about 0.18 pF against the 0.32 pF that
+   6.9 nH needs. A PMOS in accumulation was added at rfg, because a MIM there
+   would move with Cs and double the detuning.
+
+Detector current above 5 uA
+   The 8-unit detector devices against the 2-unit vbg diode carry 7.3 uA at tt,
+   because their drains sit 0.3 to 0.5 V above the diode and the l=1u devices
+   have little output resistance. This is not fixed. The power row holds with
+   it, and the injector was sized against the currents as they are.
+
+Stage current and gain off the tree
+   The l=1u OTA NMOS drew 1.7 times the current density of the vbn diode at its
+   0.8 V drain, and the stage gains were 3.1 and 2.8. A cascode now holds its
+   drain near the diode's voltage, and the capacitor ratios were raised to 4.21
+   and 4.44.
+
+Trip above half the step
+   The planned 70 mV rising trip read 95 to 101 mV on the trip bench's ramp.
+   The built-in offset was lowered (note on R1), and the trip bench now ramps
+   the RF power linearly over 1.5 us, so the step moves at a constant
+   0.1 mV/ns and the comparator delay adds about 14 mV rather than 25 mV.
+
+Start-up of about 4 ms
+   During the supply ramp the detector output kicks the amplifier1 NMOS gates
+   through Cin to 0.34 to 0.47 V against vbn1 at 0.185 V, and the gate
+   resistors clear it at about 26 pA. op2 was still 0.40 V away from rest at
+   1.5 ms. A start-up hold in each amplifier ties the gates to their rest
+   levels for about 100 us after the ramp. Settling is now 116 us at tt.
+
+Injector share rising with temperature
+   A w=3.6u l=1u source gave a share of I_det that rose with temperature, and
+   l=3u gave +5.9 dB at ff_hot. A w=5u l=8u source has a share that falls with
+   temperature like the RF step, and the ratio stays within 1.5 dB.
+
+Empty noise record
+   A .save card before .noise leaves the noise analysis nothing to store. The
+   benches save their vectors with the save command after .noise.
+
+RF step read low
+   Gear integration at 25 ps steps damped the 2.45 GHz resonance of the match
+   and read the step about 5% low against 8 ps steps. The RF transients use
+   trapezoidal integration with steps of at most 40 ps, which is within 1% of
+   the 8 ps result and takes about 30% less time than gear at 25 ps (1.5 us
+   scratch runs at tt).
+
+Slow test-mode clock
+   A 16 MHz pulse source through an adc_bridge made the testmode bench take
+   5.4 minutes at tt. The clock feeds only the controller, so it is made on the
+   digital side.
+
+Bench time-outs
+   A time-out of 4 minutes a run stopped trip samples on a loaded machine. The
+   benches keep signoff's default limit.

@@ -1,23 +1,19 @@
 """Bit errors and bits checked from the controller nets that benches/testmode.sp writes with eprvcd."""
 
 import math
-import os
-import sys
 from pathlib import Path
+
+from waveform import BenchError, main
 
 SIGNALS = ("clk", "done", "sout", "strobe")
 COUNT_BITS = 8
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_vcd(path):
     """{signal: [(time in s, value)]}, value being '0', '1' or 'x'."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path} is missing")
+        raise BenchError(f"{path} is missing")
     words = path.read_text().split()
     scale = None
     codes = {}
@@ -46,14 +42,14 @@ def read_vcd(path):
             else:
                 value, code = word[0].lower(), word[1:]
                 if code not in codes:
-                    raise MeasureError(f"{path}: unknown signal {code!r}")
+                    raise BenchError(f"{path}: unknown signal {code!r}")
                 changes[codes[code]].append((0.0 if time is None else time, value if value in "01" else "x"))
                 index += 1
     except (ValueError, IndexError, KeyError, TypeError) as error:
-        raise MeasureError(f"{path}: unreadable near word {index} ({error})") from None
+        raise BenchError(f"{path}: unreadable near word {index} ({error})") from None
     for name in SIGNALS:
         if name not in changes:
-            raise MeasureError(f"{path} has no signal {name}")
+            raise BenchError(f"{path} has no signal {name}")
     return changes
 
 
@@ -79,7 +75,7 @@ def value_before(changes, moment):
 def measure(path):
     waves = read_vcd(path)
     if any(value == "x" for _, value in waves["strobe"][1:]):
-        raise MeasureError("strobe goes unknown during the run")
+        raise BenchError("strobe goes unknown during the run")
     strobes = len(rising_edges(waves["strobe"]))
 
     # the count leaves msb first, one bit a clock from the edge that raises done
@@ -93,21 +89,9 @@ def measure(path):
     return {"bit_errors": errors, "bits_checked": strobes // 2}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figures = measure(Path(folder) / "testmode.vcd")
-    except MeasureError as error:
-        print(f"testmode: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if math.isnan(figures["bit_errors"]):
-        print("testmode: no error count was read out on sout", file=sys.stderr)
-    return 0
+def from_folder(folder):
+    return measure(Path(folder) / "testmode.vcd")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main(from_folder)

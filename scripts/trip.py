@@ -4,15 +4,19 @@ import numpy as np
 
 from waveform import BenchError, column, crossings, main, read_number, read_table
 
-RAMP_START = 0.1e-6
-SETTLED = (1.5e-6, 1.7e-6)
+SETTLED = 0.2e-6
 
 
-def measure(time, dout, differential, supply, noise_rms):
+def measure(time, envelope, dout, differential, supply, noise_rms):
+    """The envelope sets the windows: idle before it leaves zero, settled over the last 0.2 us at full power."""
     half = 0.5 * np.max(supply)
-    idle = time < RAMP_START
-    settled = (time >= SETTLED[0]) & (time <= SETTLED[1])
-    if not idle.any() or not settled.any():
+    started = np.nonzero(envelope > 1e-3)[0]
+    if not len(started):
+        raise BenchError("the envelope never rises")
+    idle = time < time[started[0]]
+    settled = time >= time[-1] - SETTLED
+    full = np.nonzero(envelope < 0.999)[0]
+    if not idle.any() or time[full[-1]] > time[-1] - 2 * SETTLED:
         raise BenchError("the record does not cover the idle and settled windows")
     if np.any(dout[idle] > half):
         raise BenchError("dout is high before the rf starts")
@@ -40,7 +44,7 @@ def from_folder(folder):
     noise = read_number(folder / "noise.txt", "onoise_total")
     if noise <= 0:
         raise BenchError("the integrated noise is not positive")
-    return measure(column(table, "time"), column(table, "v(dout)"),
+    return measure(column(table, "time"), column(table, "v(env)"), column(table, "v(dout)"),
                    column(table, "v(xrx.op2)") - column(table, "v(xrx.on2)"),
                    column(table, "v(vdd)"), noise)
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import inject
+from waveform import BenchError
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "inject.py"
 
@@ -58,14 +59,14 @@ def test_falling_rf_step_has_no_ratio(tmp_path):
 def test_short_record_fails(tmp_path):
     write_record(tmp_path / "inject_rf.dat", 0.2, stop=0.8e-6)
     write_record(tmp_path / "inject_test.dat", 0.2)
-    with pytest.raises(inject.MeasureError):
+    with pytest.raises(BenchError):
         inject.measure(tmp_path)
 
 
 def test_idle_drive_fails(tmp_path):
     write_record(tmp_path / "inject_rf.dat", 0.2)
     write_record(tmp_path / "inject_test.dat", 0.2, drive_high=0.0)
-    with pytest.raises(inject.MeasureError):
+    with pytest.raises(BenchError):
         inject.measure(tmp_path)
 
 

@@ -15,19 +15,19 @@ SUPPLY = 1.2
 
 def ramp_record(step, trip_level, baseline=0.002, delay=20e-9, spacing=1e-9):
     """A ramp to a settled step, with dout rising a delay after the differential passes trip_level."""
-    time = np.arange(0, 1.7e-6, spacing)
-    share = np.clip((time - 0.1e-6) / 1.1e-6, 0, 1)
+    time = np.arange(0, 2.0e-6, spacing)
+    share = np.clip((time - 0.1e-6) / 1.5e-6, 0, 1)
     differential = baseline + step * share
     crossing = np.interp(trip_level, differential - baseline, time)
     dout = np.where(time > crossing + delay, SUPPLY, 0.0)
-    return time, dout, differential, np.full(time.shape, SUPPLY)
+    return time, share, dout, differential, np.full(time.shape, SUPPLY)
 
 
 def write_folder(folder, record, noise="onoise_total = 2.000000e-03"):
-    time, dout, differential, supply = record
+    time, envelope, dout, differential, supply = record
     with open(folder / "trip.dat", "w") as handle:
         handle.write("time v(env) v(dout) v(xrx.op2) v(xrx.on2) v(vdd)\n")
-        for row in zip(time, np.zeros_like(time), dout, 0.8 + differential, np.full(time.shape, 0.8), supply):
+        for row in zip(time, envelope, dout, 0.8 + differential, np.full(time.shape, 0.8), supply):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     (folder / "noise.txt").write_text(noise + "\n")
 
@@ -38,8 +38,8 @@ def run(folder):
 
 
 def test_known_trip():
-    time, dout, differential, supply = ramp_record(0.150, 0.050, delay=0)
-    figures = trip.measure(time, dout, differential, supply, 2e-3)
+    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050, delay=0)
+    figures = trip.measure(time, envelope, dout, differential, supply, 2e-3)
     assert figures["trip_mv"] == pytest.approx(50, abs=0.3)
     assert figures["half_step_mv"] == pytest.approx(75, abs=0.1)
     assert figures["trip_over_noise"] == pytest.approx(25, abs=0.2)
@@ -47,18 +47,18 @@ def test_known_trip():
 
 
 def test_delay_counts_in_the_trip():
-    time, dout, differential, supply = ramp_record(0.150, 0.050, delay=100e-9)
-    figures = trip.measure(time, dout, differential, supply, 2e-3)
-    assert figures["trip_mv"] == pytest.approx(50 + 150 * 100 / 1100, abs=0.3)
+    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050, delay=100e-9)
+    figures = trip.measure(time, envelope, dout, differential, supply, 2e-3)
+    assert figures["trip_mv"] == pytest.approx(50 + 150 * 100 / 1500, abs=0.3)
 
 
 def test_falling_edge_is_not_the_trip():
-    time, dout, differential, supply = ramp_record(0.150, 0.050)
-    falling = np.where(time > 1.4e-6, 0.0, dout)
-    figures = trip.measure(time, falling, differential, supply, 2e-3)
-    assert figures["trip_mv"] == pytest.approx(50 + 150 * 20 / 1100, abs=0.3)
+    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050)
+    falling = np.where(time > 1.7e-6, 0.0, dout)
+    figures = trip.measure(time, envelope, falling, differential, supply, 2e-3)
+    assert figures["trip_mv"] == pytest.approx(50 + 150 * 20 / 1500, abs=0.3)
     with pytest.raises(BenchError):
-        trip.measure(time, np.zeros_like(time), differential, supply, 2e-3)
+        trip.measure(time, envelope, np.zeros_like(time), differential, supply, 2e-3)
 
 
 def test_script_prints_figures(tmp_path):
@@ -71,9 +71,9 @@ def test_script_prints_figures(tmp_path):
 
 
 def test_dout_high_at_idle_fails():
-    time, dout, differential, supply = ramp_record(0.150, 0.050)
+    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050)
     with pytest.raises(BenchError):
-        trip.measure(time, np.full(time.shape, SUPPLY), differential, supply, 2e-3)
+        trip.measure(time, envelope, np.full(time.shape, SUPPLY), differential, supply, 2e-3)
 
 
 def test_missing_noise_fails(tmp_path):

@@ -132,8 +132,8 @@ ff_hot   12.2        7.7          49           183             0.72
 Gate is the peak amplitude at rfg and rise is the 10 to 90% time of the step,
 which corresponds to an output pole of about 6 MHz at tt.
 
-Design issues met
------------------
+Design failures met
+-------------------
 
 Band edges at the MIM corners
   With a 7.9 nH spiral the ff_hot corner reached only -8.2 dB, because the
