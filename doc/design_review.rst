@@ -170,3 +170,29 @@ Slow test-mode clock
 Bench time-outs
    A time-out of 4 minutes a run stopped trip samples on a loaded machine. The
    benches keep signoff's default limit.
+
+Bench CPU time
+--------------
+
+The times below are the run times at tt in the signoff run of 2026-12-25 at
+commit 32aa53e, read from the start and end of each run's files. Eight runs
+shared the eight cores, and each ngspice run is single-threaded, so the times
+track CPU time. The whole run took 31 minutes of wall time and 219 CPU
+minutes.
+
+=========  ==========================  ============  =================================
+Bench      Run at tt                   Plan          Remark
+=========  ==========================  ============  =================================
+match      3 s                         10 s          .sp and post script
+receive    15.8 min                    10 min        14 us of RF on 120 PSP devices
+trip       3.3 to 4.0 min a sample     1.5 min       2 us of RF, 60 samples
+inject     83 s                        2 min
+testmode   128 s                       3.5 min       controller in d_cosim, 300 us
+loop       1 s                         10 s
+startup    3 s                         1 min
+=========  ==========================  ============  =================================
+
+The receive and trip benches exceed their plan because every Newton iteration
+evaluates about 120 PSP devices at about 3 us each, and the carrier needs steps
+of about 25 to 40 ps. On a machine with two cores the same run would take
+about 110 minutes, close to the 120 minutes that CI may use.
