@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the receiver was reviewed before design work by reading and hand
-calculation. Each finding below is kept with the case that showed it, its
-severity, what was done about it and the bench or run that covers it. A second
-review of the plan added case R1.
+The findings below were found in the plan of the receiver before design work,
+by reading and hand calculation, and case R1 by a second reading of the plan.
+Each is kept with the case that showed it, its severity, what was done about
+it and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
