@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from waveform import BenchError, column, crossings, main, read_number, read_table
+from waveform import BenchError, column, crossings, main, read_noise, read_table
 
 CHIP = 1e-6
 LATENCY_LIMIT = 400e-9
@@ -77,9 +77,7 @@ def measure(time, envelope, dout, differential, supply, current, noise_rms):
 
 def from_folder(folder):
     table = read_table(folder / "receive.dat")
-    noise = read_number(folder / "noise.txt", "onoise_total")
-    if noise <= 0:
-        raise BenchError("the integrated noise is not positive")
+    noise = read_noise(folder)
     return measure(column(table, "time"), column(table, "v(env)"), column(table, "v(dout)"),
                    column(table, "v(xrx.op2)") - column(table, "v(xrx.on2)"), column(table, "v(vdd)"),
                    column(table, "idd"), noise)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from waveform import BenchError, column, crossings, main, read_number, read_table
+from waveform import BenchError, column, crossings, main, read_noise, read_table
 
 SETTLED = 0.2e-6
 
@@ -41,9 +41,7 @@ def measure(time, envelope, dout, differential, supply, noise_rms):
 
 def from_folder(folder):
     table = read_table(folder / "trip.dat")
-    noise = read_number(folder / "noise.txt", "onoise_total")
-    if noise <= 0:
-        raise BenchError("the integrated noise is not positive")
+    noise = read_noise(folder)
     return measure(column(table, "time"), column(table, "v(env)"), column(table, "v(dout)"),
                    column(table, "v(xrx.op2)") - column(table, "v(xrx.on2)"),
                    column(table, "v(vdd)"), noise)

@@ -62,6 +62,14 @@ def read_number(path, name):
     raise BenchError(f"{path} has no line '{name} = number'")
 
 
+def read_noise(folder):
+    """The rms noise that the deck's .noise integrated and printed to noise.txt."""
+    noise = read_number(Path(folder) / "noise.txt", "onoise_total")
+    if noise <= 0:
+        raise BenchError("the integrated noise is not positive")
+    return noise
+
+
 def crossings(time, values, level, rising):
     """Times at which values cross level in one direction, by linear interpolation."""
     above = values > level
