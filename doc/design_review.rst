@@ -109,7 +109,9 @@ Design failures
 ---------------
 
 Each failure met while the blocks were designed is kept with its cause and fix.
-The block notes in doc/notes give the numbers.
+Figures after a fix come from the signoff run of 2026-12-25 at commit 32aa53e.
+Figures before a fix come from the signoff sim runs and scratch decks of the
+same day that the block notes in doc/notes name.
 
 Band edges at the MIM corners
    With a 7.9 nH spiral, S11 at ff_hot reached only -8.2 dB because the 10% MIM
