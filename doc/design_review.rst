@@ -147,6 +147,11 @@ Start-up of about 4 ms
    resistors clear it at about 26 pA. op2 was still 0.40 V away from rest at
    1.5 ms. A start-up hold in each amplifier ties the gates to their rest
    levels for about 100 us after the ramp. Settling is now 116 us at tt.
+   The hold is charged by the ramp itself through a gate capacitor, so it
+   serves fast ramps only. Scratch copies of the startup bench at tt settled in
+   88.6 us after a 100 us ramp, but about 3.5 ms after a 1 ms ramp, where the
+   hold never rises. A hold timed from the bias tree rather than from the ramp
+   is still open (startup_slow_ramp in signoff/pending).
 
 Injector share rising with temperature
    A w=3.6u l=1u source gave a share of I_det that rose with temperature, and
