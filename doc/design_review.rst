@@ -149,8 +149,9 @@ Start-up of about 4 ms
    levels for about 100 us after the ramp. Settling is now 116 us at tt.
    The hold is charged by the ramp itself through a gate capacitor, so it
    serves fast ramps only. Scratch copies of the startup bench at tt settled in
-   88.6 us after a 100 us ramp, but about 3.5 ms after a 1 ms ramp, where the
-   hold never rises. A hold timed from the bias tree rather than from the ramp
+   88.6 us after a 100 us ramp, but after a 1 ms ramp, where the hold never
+   rises, op2 was still 0.11 V from rest 3 ms after the ramp (4 ms runs of
+   2026-12-25). A hold timed from the bias tree rather than from the ramp
    is still open (startup_slow_ramp in signoff/pending).
 
 Injector share rising with temperature
