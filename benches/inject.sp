@@ -24,10 +24,10 @@ xbten test_en ten_drive vdd 0 sg13g2_buf_1
 vinj inj_drive 0 pulse(0 {test_on * vdd} 0.2u 2n 2n 5u 10u)
 xbinj inject inj_drive vdd 0 sg13g2_buf_1
 
-xrx pad iref test_en inject dout vdd 0 receiver
+xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
-.save v(env) v(inj_drive) v(xrx.op2) v(xrx.on2)
+.save v(env) v(inj_drive) v(xrx.xcore.op2) v(xrx.xcore.on2)
 
 * trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
 * at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps
@@ -37,7 +37,7 @@ set wr_vecnames
 
 option method=trap
 tran 1n 0.95u 0 40p
-let vd = v(xrx.op2) - v(xrx.on2)
+let vd = v(xrx.xcore.op2) - v(xrx.xcore.on2)
 wrdata inject_rf.dat v(env) vd
 
 alterparam rf_on=0
@@ -45,7 +45,7 @@ alterparam test_on=1
 reset
 option method=gear
 tran 1n 0.95u 0 5n
-let vd = v(xrx.op2) - v(xrx.on2)
+let vd = v(xrx.xcore.op2) - v(xrx.xcore.on2)
 wrdata inject_test.dat v(inj_drive) vd
 .endc
 

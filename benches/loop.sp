@@ -18,7 +18,7 @@ xbten test_en ten_drive vdd 0 sg13g2_buf_1
 vinj inj_drive 0 0
 xbinj inject inj_drive vdd 0 sg13g2_buf_1
 
-xrx pad iref test_en inject dout vdd 0 receiver
+xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
 * small-signal probe current into the detector output
@@ -30,7 +30,7 @@ op
 ac dec 40 100k 10g
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(xrx.outp) v(xrx.op1) v(xrx.on2)
+wrdata loop.dat v(xrx.outp) v(xrx.xcore.op1) v(xrx.xcore.on2)
 .endc
 
 .end

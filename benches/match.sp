@@ -25,7 +25,7 @@ vinject inject_drive 0 dc 0
 xbuf_test_en test_en test_en_drive vdd 0 sg13g2_buf_1
 xbuf_inject inject inject_drive vdd 0 sg13g2_buf_1
 
-xrx port iref test_en inject dout vdd 0 receiver
+xrx port iref test_en inject dout ready vdd 0 receiver
 
 .control
 sp lin 501 2.2G 2.7G

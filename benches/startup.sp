@@ -18,16 +18,16 @@ xbten test_en ten_drive vdd 0 sg13g2_buf_1
 vinj inj_drive 0 0
 xbinj inject inj_drive vdd 0 sg13g2_buf_1
 
-xrx pad iref test_en inject dout vdd 0 receiver
+xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
 .control
-save v(dout) v(xrx.op2) v(xrx.on2) v(vdd)
+save v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 tran 200n 1.5m 0 500n uic
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vdd) v(dout) v(xrx.op2) v(xrx.on2)
+wrdata startup.dat v(vdd) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2)
 .endc
 
 .end

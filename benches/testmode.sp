@@ -48,7 +48,7 @@ abridge_out [inject_logic] [inj_drive] to_pin
 .model to_pin dac_bridge out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=1n t_fall=1n input_load=1f
 xbinj inject inj_drive vdd 0 sg13g2_buf_1
 
-xrx pad iref test_en inject dout vdd 0 receiver
+xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
 .save v(dout)

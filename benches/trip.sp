@@ -24,21 +24,21 @@ xbten test_en ten_drive vdd 0 sg13g2_buf_1
 vinj inj_drive 0 0
 xbinj inject inj_drive vdd 0 sg13g2_buf_1
 
-xrx pad iref test_en inject dout vdd 0 receiver
+xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
 * trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
 * at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps
 .control
-noise v(xrx.op2, xrx.on2) vnoise dec 20 10k 2meg
+noise v(xrx.xcore.op2, xrx.xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
-save v(env) v(dout) v(xrx.op2) v(xrx.on2) v(vdd)
+save v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 option method=trap
 tran 1n 2u 0 40p
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata trip.dat v(env) v(dout) v(xrx.op2) v(xrx.on2) v(vdd)
+wrdata trip.dat v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 .endc
 
 .end

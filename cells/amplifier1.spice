@@ -1,6 +1,6 @@
 * first baseband stage, gain 4, inverting: outp follows -4 inp
 
-.subckt amplifier1 inp inn outp outn vbn vbr vdd vss
+.subckt amplifier1 inp inn outp outn vbn vbr hold vdd vss
 
 * ota driven by inp
 * 4-unit nmos, four times the vbn diode, 1.5 uA
@@ -65,16 +65,10 @@ xmr vrp vrp vx vdd sg13_lv_pmos w=40u l=1u ng=8
 xms vrp vbn vss vss sg13_lv_nmos w=1u l=8u ng=1
 
 * start-up hold
-* far from rest the gate resistors pass only tens of pA, and the supply ramp would leave the gates
-* off bias for milliseconds. Until hold runs down, the nmos gates are tied to vbn and the pmos gates
-* to the outputs, so each ota sits at its rest level.
-* hold starts at vdd through the gate cap, and a few nA from vbn run it down in about 100 us at tt
-xmhc vdd hold vdd vdd sg13_lv_pmos w=10u l=10u ng=1
-xmhs hold vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* far from rest the gate resistors pass only tens of pA, so while hold is high the nmos gates
+* are tied to vbn and the pmos gates to the outputs, and each ota sits at its rest level
 xmhp holdb hold vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 xmhn holdb hold vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-* the latch pulls hold to vss after release, so the switches see no gate drive at rest
-xmhl hold holdb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 * short switches, since their leakage at ff_hot adds to the gate resistors
 xksn_p gn_p hold vbn vss sg13_lv_nmos w=0.15u l=0.3u ng=1
 xksn_n gn_n hold vbn vss sg13_lv_nmos w=0.15u l=0.3u ng=1

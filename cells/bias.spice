@@ -1,6 +1,6 @@
 * bias tree fed by the 1 uA bench current
 
-.subckt bias iref test_en vbg vbn1 vbn2 vbr vbc vbi vdd vss
+.subckt bias iref test_en vbg vbn1 vbn2 vbr vbc vbi hold ready vdd vss
 
 * reference diode
 * two units at 1.25 uA, iref plus 0.25 uA fed back from the pmos mirror
@@ -44,4 +44,11 @@ xmpi vbi_src pb vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1
 xmsw vbi ten_b vbi_src vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xmni vbi vbi vss vss sg13_lv_nmos w=5u l=1u ng=1
 xmoff vbi ten_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* start-up hold, charged by the supply ramp through a gate capacitor and run down from vbn1
+xmhc vdd hold vdd vdd sg13_lv_pmos w=20u l=10u ng=1
+xmhs hold vbn1 vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+xmhp ready hold vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xmhn ready hold vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+xmhl hold ready vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 .ends bias

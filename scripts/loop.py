@@ -66,8 +66,8 @@ def phase_margin(frequency, ratio):
 
 def stage_margins(frequency, vectors):
     detector = vectors["v(xrx.outp)"]
-    first = vectors["v(xrx.op1)"]
-    second = vectors["v(xrx.on2)"]
+    first = vectors["v(xrx.xcore.op1)"]
+    second = vectors["v(xrx.xcore.on2)"]
     return (
         phase_margin(frequency, return_ratio(frequency, first / detector, FIRST_GAIN)),
         phase_margin(frequency, return_ratio(frequency, second / first, SECOND_GAIN)),

@@ -79,7 +79,7 @@ def from_folder(folder):
     table = read_table(folder / "receive.dat")
     noise = read_noise(folder)
     return measure(column(table, "time"), column(table, "v(env)"), column(table, "v(dout)"),
-                   column(table, "v(xrx.op2)") - column(table, "v(xrx.on2)"), column(table, "v(vdd)"),
+                   column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)"), column(table, "v(vdd)"),
                    column(table, "idd"), noise)
 
 

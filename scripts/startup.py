@@ -29,7 +29,7 @@ def measure(time, supply, dout, positive, negative):
 def from_folder(folder):
     table = read_table(folder / "startup.dat")
     return measure(column(table, "time"), column(table, "v(vdd)"), column(table, "v(dout)"),
-                   column(table, "v(xrx.op2)"), column(table, "v(xrx.on2)"))
+                   column(table, "v(xrx.xcore.op2)"), column(table, "v(xrx.xcore.on2)"))
 
 
 if __name__ == "__main__":

@@ -43,7 +43,7 @@ def from_folder(folder):
     table = read_table(folder / "trip.dat")
     noise = read_noise(folder)
     return measure(column(table, "time"), column(table, "v(env)"), column(table, "v(dout)"),
-                   column(table, "v(xrx.op2)") - column(table, "v(xrx.on2)"),
+                   column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)"),
                    column(table, "v(vdd)"), noise)
 
 

@@ -45,7 +45,7 @@ def receiver_sweep(first_ratio, second_ratio, frequency):
     detector = np.full(frequency.shape, 1e-4 + 0j)
     first = detector * closed_loop(first_ratio, loop.FIRST_GAIN, 0.35)
     second = first * closed_loop(second_ratio, loop.SECOND_GAIN, 0.24)
-    return [("v(xrx.outp)", detector), ("v(xrx.op1)", first), ("v(xrx.on2)", second)]
+    return [("v(xrx.outp)", detector), ("v(xrx.xcore.op1)", first), ("v(xrx.xcore.on2)", second)]
 
 
 FREQUENCY = np.logspace(5, 10, 401)

@@ -91,7 +91,7 @@ def run_script(folder):
 
 def test_script_reads_a_folder(tmp_path):
     time, envelope, dout, differential, supply, current = record()
-    lines = [" time v(env) v(dout) v(xrx.op2) v(xrx.on2) v(vdd) idd"]
+    lines = [" time v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd) idd"]
     for row in zip(time[::5], envelope[::5], dout[::5], differential[::5], np.zeros_like(time)[::5], supply[::5], current[::5]):
         lines.append(" ".join(f"{value:.9e}" for value in row))
     write_folder(tmp_path, "\n".join(lines) + "\n")

@@ -53,7 +53,7 @@ def run_script(folder):
 
 def test_script_reads_a_folder(tmp_path):
     time, supply, dout, positive, negative = record()
-    rows = [" time v(vdd) v(dout) v(xrx.op2) v(xrx.on2)"]
+    rows = [" time v(vdd) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2)"]
     rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, supply, dout, positive, negative)]
     (tmp_path / "startup.dat").write_text("\n".join(rows) + "\n")
     done = run_script(tmp_path)

@@ -26,7 +26,7 @@ def ramp_record(step, trip_level, baseline=0.002, delay=20e-9, spacing=1e-9):
 def write_folder(folder, record, noise="onoise_total = 2.000000e-03"):
     time, envelope, dout, differential, supply = record
     with open(folder / "trip.dat", "w") as handle:
-        handle.write("time v(env) v(dout) v(xrx.op2) v(xrx.on2) v(vdd)\n")
+        handle.write("time v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)\n")
         for row in zip(time, envelope, dout, 0.8 + differential, np.full(time.shape, 0.8), supply):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     (folder / "noise.txt").write_text(noise + "\n")

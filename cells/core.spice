@@ -1,0 +1,13 @@
+* drawn core: detector, both baseband stages and the comparator
+
+.include detector.spice
+.include amplifier1.spice
+.include amplifier2.spice
+.include comparator.spice
+
+.subckt core rfg vbg outp vbn1 vbn2 vbr vbc hold dout vdd vss
+xdet rfg vbg outp outn vdd vss detector
+xa1 outp outn op1 on1 vbn1 vbr hold vdd vss amplifier1
+xa2 op1 on1 op2 on2 vbn2 vbr hold vdd vss amplifier2
+xcmp op2 on2 dout vbc vdd vss comparator
+.ends core
