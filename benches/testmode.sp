@@ -27,7 +27,7 @@ aclk osc_control clk tester_clock
 + rise_delay=100p fall_delay=100p
 
 * pins into the controller
-abridge_in [rst_pin test_en start_pin dout] [rst_n ten start dout_sampled] to_logic
+abridge_in [rst_pin test_en start_pin ready dout] [rst_n ten start ready_logic dout_sampled] to_logic
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p
 
 * delay[4:0] = 12, the sample 750 ns into each chip
@@ -41,7 +41,7 @@ ad0 d0 logic_low
 .model logic_low d_pulldown load=1f
 
 .model controller d_cosim simulation="$ROOT/build/rtl/controller.so" delay=1n
-actrl [clk rst_n ten start d4 d3 d2 d1 d0 dout_sampled] [inject_logic done sout strobe] controller
+actrl [clk rst_n ten start ready_logic d4 d3 d2 d1 d0 dout_sampled] [inject_logic done sout strobe] controller
 
 * controller output through a kit buffer
 abridge_out [inject_logic] [inj_drive] to_pin

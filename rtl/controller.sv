@@ -3,6 +3,7 @@ module controller (
     input  logic       rst_n,
     input  logic       test_en,
     input  logic       start,
+    input  logic       ready,
     input  logic [4:0] delay,
     input  logic       dout,
     output logic       inject,
@@ -27,16 +28,20 @@ module controller (
 
   state_t state;
 
-  // dout synchroniser
-  logic dout_meta, dout_sync;
+  // dout and ready synchronisers
+  logic dout_meta, dout_sync, ready_meta, ready_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dout_meta <= 1'b0;
-      dout_sync <= 1'b0;
+      dout_meta  <= 1'b0;
+      dout_sync  <= 1'b0;
+      ready_meta <= 1'b0;
+      ready_sync <= 1'b0;
     end else begin
-      dout_meta <= dout;
-      dout_sync <= dout_meta;
+      dout_meta  <= dout;
+      dout_sync  <= dout_meta;
+      ready_meta <= ready;
+      ready_sync <= ready_meta;
     end
   end
 
@@ -110,9 +115,10 @@ module controller (
           end
         end
 
+        // the settling wait counts only while the bias reports ready, and starts over if it drops
         SETTLE: begin
-          settle_count <= settle_count + 10'd1;
-          if (settle_count == 10'(SETTLE_CHIPS * CHIP_CYCLES - 1)) begin
+          settle_count <= ready_sync ? settle_count + 10'd1 : '0;
+          if (ready_sync && settle_count == 10'(SETTLE_CHIPS * CHIP_CYCLES - 1)) begin
             state     <= SEND;
             tx_cycle  <= '0;
             tx_chip   <= '0;

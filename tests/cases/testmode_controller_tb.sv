@@ -10,6 +10,7 @@ module testmode_controller_tb;
   logic rst_n = 1'b0;
   logic test_en = 1'b0;
   logic start = 1'b0;
+  logic ready = 1'b0;
   logic [4:0] delay = 5'd8;
   logic dout;
   logic inject, done, sout, strobe;
@@ -30,6 +31,7 @@ module testmode_controller_tb;
   assign dout = chain ^ invert;
 
   int failures = 0;
+  int waited;
   int strobes = 0;
   bit reference[CHIPS];
 
@@ -104,6 +106,7 @@ module testmode_controller_tb;
           "outputs known in reset");
     rst_n = 1'b1;
     test_en = 1'b1;
+    ready = 1'b1;
     repeat (3) @(negedge clk);
 
     run(0, "clean");
@@ -142,6 +145,47 @@ module testmode_controller_tb;
       end
     join
     invert = 1'b0;
+
+    // start while the bias is not ready: the settling wait begins only once ready rises
+    begin
+      waited = 0;
+      ready = 1'b0;
+      @(negedge clk) start = 1'b1;
+      @(negedge clk) start = 1'b0;
+      repeat (40 * CHIP) begin
+        @(negedge clk);
+        check(inject === 1'b0, "inject idle while not ready");
+      end
+      ready = 1'b1;
+      while (inject !== 1'b1 && waited < 40 * CHIP) begin
+        @(negedge clk);
+        waited++;
+      end
+      check(waited >= 32 * CHIP && waited <= 32 * CHIP + 3,
+            $sformatf("first chip %0d cycles after ready, expected 32 chips and the synchroniser", waited));
+      wait (done === 1'b1);
+      repeat (10) @(negedge clk);
+      $display("ready late: first chip %0d cycles after ready", waited);
+    end
+
+    // ready dropping while settling restarts the wait
+    begin
+      waited = 0;
+      @(negedge clk) start = 1'b1;
+      @(negedge clk) start = 1'b0;
+      repeat (20 * CHIP) @(negedge clk);
+      ready = 1'b0;
+      repeat (4) @(negedge clk);
+      ready = 1'b1;
+      while (inject !== 1'b1 && waited < 40 * CHIP) begin
+        @(negedge clk);
+        waited++;
+      end
+      check(waited >= 32 * CHIP && waited <= 32 * CHIP + 3,
+            $sformatf("first chip %0d cycles after ready returned, expected a full wait", waited));
+      wait (done === 1'b1);
+      repeat (10) @(negedge clk);
+    end
 
     // test mode off holds the controller idle
     test_en = 1'b0;
