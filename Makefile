@@ -34,3 +34,11 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# runs kept outside CI, whose results are recorded in doc/
+.PHONY: loop-break
+
+loop-break: all
+	$(PYTHON) scripts/loop_break.py netlist $(BUILD)/loop_break
+	signoff sim runs/loop_break.toml loop_break --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/loop_break/explicit
+	signoff sim signoff/trewur.toml loop --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/loop_break/closed_loop

@@ -1,4 +1,4 @@
-loop: return ratio of both amplifier stages in the whole receiver
+loop: return ratio of all four amplifier otas in the whole receiver
 
 .include ../cells/receiver.spice
 
@@ -21,16 +21,22 @@ xbinj inject inj_drive vdd 0 sg13g2_buf_1
 xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
-* small-signal probe current into the detector output
-* it excites the amplifier1 half on outp and, through it, the amplifier2 half on on2
-iprobe 0 xrx.outp dc 0 ac 1n
+* small-signal probe currents into the detector outputs, one at a time
+* outp excites the amplifier1 ota on outp and the amplifier2 ota on op1 (output on2);
+* outn excites the other two (on1, and op2)
+iprobe_p 0 xrx.outp dc 0 ac 1n
+iprobe_n 0 xrx.xcore.outn dc 0 ac 0
 
 .control
-op
-ac dec 40 100k 10g
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(xrx.outp) v(xrx.xcore.op1) v(xrx.xcore.on2)
+op
+ac dec 40 100k 10g
+wrdata loop_p.dat v(xrx.outp) v(xrx.xcore.op1) v(xrx.xcore.on2)
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 1n
+ac dec 40 100k 10g
+wrdata loop_n.dat v(xrx.xcore.outn) v(xrx.xcore.on1) v(xrx.xcore.op2)
 .endc
 
 .end

@@ -2,15 +2,18 @@ trip: untrimmed comparator trip against the -40 dbm step and the noise at the co
 
 .include ../cells/receiver.spice
 
+.param rise=10n
+
 * supply and bench current
 vdd vdd 0 {vdd}
 iref vdd iref dc 1u
 riref vdd iref 100meg
 
 * rf generator, 50 ohm port and pad
-* the power ramps up linearly from 0.1 us to 1.6 us and holds 6.32 mV open circuit, -40 dBm into 50 ohm
-* a linear power ramp moves the step at a constant 0.1 mV/ns, so the comparator delay adds little to the trip
-venv env 0 pwl(0 0 0.1u 0 1.6u 1 2u 1)
+* 6.32 mV open circuit is 3.16 mV peak, -40 dBm into 50 ohm. The power rises linearly from 50 ns
+* over {rise}: a fast edge for the step, then 1.5 us for the trip, so the step at the comparator
+* moves at about 0.1 mV/ns and the comparator delay adds little to the trip
+venv env 0 pwl(0 0 50n 0 {50n + rise} 1)
 bgen gen 0 v = 6.325m * sqrt(v(env) + 1e-9) * sin(6.283185307 * 2.45e9 * time)
 vnoise gen port dc 0 ac 1
 rport port pad 50
@@ -27,18 +30,31 @@ xbinj inject inj_drive vdd 0 sg13g2_buf_1
 xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
-* trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
-* at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps
+* positive once dout has risen through half the supply, to end the ramp there
+btripped tripped 0 v = v(dout) - 0.5 * v(vdd)
+
+* trapezoidal integration for the rf step: gear damps the 2.45 GHz resonance of the match
+* at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps.
+* The ramp is read at the comparator input itself, so a looser tolerance serves it.
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(xrx.xcore.op2, xrx.xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
 save v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 option method=trap
-tran 1n 2u 0 40p
+tran 1n 0.6u 0 40p
 linearize
-set wr_singlescale
-set wr_vecnames
-wrdata trip.dat v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
+wrdata trip_step.dat v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
+
+alterparam rise=1.5u
+reset
+option method=trap reltol=1e-3
+save v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd) v(tripped)
+stop when v(tripped) > 0
+tran 1n 1.7u 0 40p
+linearize
+wrdata trip_ramp.dat v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 .endc
 
 .end

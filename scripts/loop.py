@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Phase margin of both amplifier stages from the loop bench's AC sweep.
+"""Phase and gain margins of the four amplifier OTAs from the loop bench's AC sweeps.
 
 Each stage is a capacitive-feedback amplifier whose gain with unlimited loop gain is minus
 its capacitor ratio, Cin over Cf. By the asymptotic-gain model its measured gain is
 G = (G_ideal T + G_direct) / (1 + T), so the return ratio is
 T = (G - G_direct) / (G_ideal - G). G_direct, the capacitive feedthrough, is read at the
-top of the sweep, where T has fallen far below one.
+top of the sweep, where T has fallen far below one, so T is used only up to a decade below.
 """
 
 import os
@@ -17,6 +17,12 @@ import numpy as np
 FIRST_GAIN = -4 * (1.5 * 5.0 * 5.0 + 0.04 * 20.0) / (1.5 * 4.87 * 4.87 + 0.04 * 19.48)
 SECOND_GAIN = -4 * (1.5 * 3.5 * 3.5 + 0.04 * 14.0) / (1.5 * 3.32 * 3.32 + 0.04 * 13.28)
 FLAT_TOLERANCE = 0.02
+
+# excitation file, then the stage input, stage output and second-stage output it writes
+SIDES = {
+    "outp": ("loop_p.dat", "v(xrx.outp)", "v(xrx.xcore.op1)", "v(xrx.xcore.on2)"),
+    "outn": ("loop_n.dat", "v(xrx.xcore.outn)", "v(xrx.xcore.on1)", "v(xrx.xcore.op2)"),
+}
 
 
 def read_sweep(path):
@@ -43,12 +49,14 @@ def read_sweep(path):
 
 
 def return_ratio(frequency, gain, ideal):
+    """T up to a decade below the top of the sweep, where the feedthrough is read."""
     direct = gain[-1]
     decade = frequency[-1] / 10
     below = gain[np.argmin(np.abs(frequency - decade))]
     if abs(below - direct) > FLAT_TOLERANCE * abs(ideal):
         raise ValueError("the sweep stops before the feedthrough is flat")
-    return (gain - direct) / (ideal - gain)
+    valid = frequency <= decade * (1 + 1e-9)
+    return frequency[valid], ((gain - direct) / (ideal - gain))[valid]
 
 
 def phase_margin(frequency, ratio):
@@ -64,26 +72,55 @@ def phase_margin(frequency, ratio):
     return min(margins)
 
 
-def stage_margins(frequency, vectors):
-    detector = vectors["v(xrx.outp)"]
-    first = vectors["v(xrx.xcore.op1)"]
-    second = vectors["v(xrx.xcore.on2)"]
-    return (
-        phase_margin(frequency, return_ratio(frequency, first / detector, FIRST_GAIN)),
-        phase_margin(frequency, return_ratio(frequency, second / first, SECOND_GAIN)),
-    )
+def gain_margin(frequency, ratio):
+    """Attenuation of T where its phase passes -180 degrees. Where it never does within the
+    sweep, the attenuation at the top of the sweep, which bounds the margin from below."""
+    magnitude = np.abs(ratio)
+    if not np.any(magnitude < 1):
+        raise ValueError("the return ratio never falls through one")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    attenuation = -20 * np.log10(magnitude)
+    margins = []
+    for index in np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]:
+        share = (phase[index] + 180) / (phase[index] - phase[index + 1])
+        margins.append(attenuation[index] + share * (attenuation[index + 1] - attenuation[index]))
+    return min(margins) if margins else attenuation[-1]
+
+
+def side_margins(frequency, vectors, side):
+    """(phase, gain) margins of the first-stage and second-stage OTAs that one excitation reaches."""
+    _, stage_input, first_output, second_output = SIDES[side]
+    figures = []
+    for gain, ideal in ((vectors[first_output] / vectors[stage_input], FIRST_GAIN),
+                        (vectors[second_output] / vectors[first_output], SECOND_GAIN)):
+        valid, ratio = return_ratio(frequency, gain, ideal)
+        figures.append((phase_margin(valid, ratio), gain_margin(valid, ratio)))
+    return figures
+
+
+def measure(folder):
+    figures = {}
+    worst = {"first": [], "second": []}
+    for side, (name, *_) in SIDES.items():
+        frequency, vectors = read_sweep(os.path.join(folder, name))
+        for stage, (phase, gain) in zip(("first", "second"), side_margins(frequency, vectors, side)):
+            figures[f"pm_{stage}_{side}_deg"] = phase
+            worst[stage].append((phase, gain))
+    for stage, margins in worst.items():
+        figures[f"pm_{stage}_deg"] = min(phase for phase, _ in margins)
+        figures[f"gm_{stage}_db"] = min(gain for _, gain in margins)
+    return figures
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        frequency, vectors = read_sweep(os.path.join(folder, "loop.dat"))
-        first, second = stage_margins(frequency, vectors)
+        figures = measure(folder)
     except (OSError, ValueError, KeyError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
-    print(f"pm_first_deg = {first:.2f}")
-    print(f"pm_second_deg = {second:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 

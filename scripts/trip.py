@@ -7,29 +7,45 @@ from waveform import BenchError, column, crossings, main, read_noise, read_table
 SETTLED = 0.2e-6
 
 
-def measure(time, envelope, dout, differential, supply, noise_rms):
-    """The envelope sets the windows: idle before it leaves zero, settled over the last 0.2 us at full power."""
-    half = 0.5 * np.max(supply)
+def idle_window(time, envelope):
     started = np.nonzero(envelope > 1e-3)[0]
     if not len(started):
         raise BenchError("the envelope never rises")
     idle = time < time[started[0]]
-    settled = time >= time[-1] - SETTLED
-    full = np.nonzero(envelope < 0.999)[0]
-    if not idle.any() or time[full[-1]] > time[-1] - 2 * SETTLED:
-        raise BenchError("the record does not cover the idle and settled windows")
+    if not idle.any():
+        raise BenchError("the record has no idle time before the rf")
+    return idle
+
+
+def settled_step(time, envelope, differential):
+    """Mean over the last 0.2 us at full power, less the idle level."""
+    idle = idle_window(time, envelope)
+    full = np.nonzero(envelope >= 0.999)[0]
+    if not len(full) or time[full[0]] > time[-1] - 2 * SETTLED:
+        raise BenchError("the step record does not settle at full power")
+    step = np.mean(differential[time >= time[-1] - SETTLED]) - np.mean(differential[idle])
+    if step <= 0:
+        raise BenchError("the settled step is not positive")
+    return step
+
+
+def ramp_trip(time, envelope, dout, differential, supply):
+    """Differential input, less its idle level, where dout first rises through half the supply."""
+    half = 0.5 * np.max(supply)
+    idle = idle_window(time, envelope)
     if np.any(dout[idle] > half):
         raise BenchError("dout is high before the rf starts")
-
     rises = crossings(time, dout, half, True)
     if not len(rises):
         raise BenchError("dout never rises, so the trip lies above the step")
-    baseline = np.mean(differential[idle])
-    trip = np.interp(rises[0], time, differential) - baseline
-    step = np.mean(differential[settled]) - baseline
-    if step <= 0:
-        raise BenchError("the settled step is not positive")
+    return np.interp(rises[0], time, differential) - np.mean(differential[idle])
 
+
+def measure(step_record, ramp_record, noise_rms):
+    """Each record is (time, envelope, dout, differential, supply)."""
+    time, envelope, _, differential, _ = step_record
+    step = settled_step(time, envelope, differential)
+    trip = ramp_trip(*ramp_record)
     return {
         "trip_mv": trip * 1e3,
         "half_step_mv": 0.5 * step * 1e3,
@@ -39,12 +55,14 @@ def measure(time, envelope, dout, differential, supply, noise_rms):
     }
 
 
+def record(path):
+    table = read_table(path)
+    return (column(table, "time"), column(table, "v(env)"), column(table, "v(dout)"),
+            column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)"), column(table, "v(vdd)"))
+
+
 def from_folder(folder):
-    table = read_table(folder / "trip.dat")
-    noise = read_noise(folder)
-    return measure(column(table, "time"), column(table, "v(env)"), column(table, "v(dout)"),
-                   column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)"),
-                   column(table, "v(vdd)"), noise)
+    return measure(record(folder / "trip_step.dat"), record(folder / "trip_ramp.dat"), read_noise(folder))
 
 
 if __name__ == "__main__":

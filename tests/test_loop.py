@@ -41,11 +41,24 @@ def write_sweep(path, frequency, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def receiver_sweep(first_ratio, second_ratio, frequency):
+def receiver_sweep(first_ratio, second_ratio, frequency, side="outp"):
+    _, stage_input, first_output, second_output = loop.SIDES[side]
     detector = np.full(frequency.shape, 1e-4 + 0j)
     first = detector * closed_loop(first_ratio, loop.FIRST_GAIN, 0.35)
     second = first * closed_loop(second_ratio, loop.SECOND_GAIN, 0.24)
-    return [("v(xrx.outp)", detector), ("v(xrx.xcore.op1)", first), ("v(xrx.xcore.on2)", second)]
+    return [(stage_input, detector), (first_output, first), (second_output, second)]
+
+
+def write_both(folder, frequency, outp, outn):
+    """Both excitations, each given as its (first, second) return ratios."""
+    write_sweep(folder / "loop_p.dat", frequency, receiver_sweep(*outp, frequency, "outp"))
+    write_sweep(folder / "loop_n.dat", frequency, receiver_sweep(*outn, frequency, "outn"))
+
+
+def run_script(folder):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)],
+                            capture_output=True, text=True, check=True)
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
 FREQUENCY = np.logspace(5, 10, 401)
@@ -54,10 +67,25 @@ FREQUENCY = np.logspace(5, 10, 401)
 def test_two_pole_margin():
     ratio = two_pole(FREQUENCY, 100, 1e5, 2e7)
     expected = analytic_margin(100, 1e5, 2e7)
-    margin = loop.phase_margin(FREQUENCY, loop.return_ratio(
-        FREQUENCY, closed_loop(ratio, -4.0, 0.3), -4.0))
+    margin = loop.phase_margin(*loop.return_ratio(FREQUENCY, closed_loop(ratio, -4.0, 0.3), -4.0))
     assert margin == pytest.approx(expected, abs=0.5)
     assert 60 < expected < 75
+
+
+def test_three_pole_gain_margin():
+    # 100 / (1 + s/p)^3 at p = 1 MHz passes -180 degrees at sqrt(3) p, where |T| is 100 / 8
+    s = 1j * FREQUENCY / 1e6
+    ratio = 100 / (1 + s) ** 3
+    frequency, measured = loop.return_ratio(FREQUENCY, closed_loop(ratio, -4.0, 0.3), -4.0)
+    assert loop.gain_margin(frequency, measured) == pytest.approx(-20 * np.log10(100 / 8), abs=0.1)
+
+
+def test_gain_margin_bound_without_crossing():
+    ratio = two_pole(FREQUENCY, 100, 1e5, 1e7)
+    frequency, measured = loop.return_ratio(FREQUENCY, closed_loop(ratio, -4.0, 0.3), -4.0)
+    expected = -20 * np.log10(abs(two_pole(np.array([1e9]), 100, 1e5, 1e7)[0]))
+    assert frequency[-1] == pytest.approx(1e9)
+    assert loop.gain_margin(frequency, measured) == pytest.approx(expected, abs=0.1)
 
 
 def test_stages_not_swapped(tmp_path):
@@ -65,15 +93,29 @@ def test_stages_not_swapped(tmp_path):
     steep = two_pole(frequency, 100, 1e5, 1e7)
     gentle = two_pole(frequency, 100, 1e5, 1e8)
     for first, second in ((steep, gentle), (gentle, steep)):
-        write_sweep(tmp_path / "loop.dat", frequency, receiver_sweep(first, second, frequency))
-        result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)],
-                                capture_output=True, text=True, check=True)
-        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        write_both(tmp_path, frequency, (first, second), (first, second))
+        figures = run_script(tmp_path)
         expected_first = analytic_margin(100, 1e5, 1e7 if first is steep else 1e8)
         expected_second = analytic_margin(100, 1e5, 1e7 if second is steep else 1e8)
-        assert float(figures["pm_first_deg"]) == pytest.approx(expected_first, abs=0.5)
-        assert float(figures["pm_second_deg"]) == pytest.approx(expected_second, abs=0.5)
+        assert figures["pm_first_deg"] == pytest.approx(expected_first, abs=0.5)
+        assert figures["pm_second_deg"] == pytest.approx(expected_second, abs=0.5)
         assert abs(expected_first - expected_second) > 20
+
+
+def test_lower_ota_of_each_stage(tmp_path):
+    frequency = FREQUENCY
+    steep = two_pole(frequency, 100, 1e5, 1e7)
+    gentle = two_pole(frequency, 100, 1e5, 1e8)
+    low, high = analytic_margin(100, 1e5, 1e7), analytic_margin(100, 1e5, 1e8)
+    for outp, outn in (((steep, gentle), (gentle, steep)), ((gentle, steep), (steep, gentle))):
+        write_both(tmp_path, frequency, outp, outn)
+        figures = run_script(tmp_path)
+        assert figures["pm_first_deg"] == pytest.approx(low, abs=0.5)
+        assert figures["pm_second_deg"] == pytest.approx(low, abs=0.5)
+        side = "outp" if outp[0] is steep else "outn"
+        other = "outn" if side == "outp" else "outp"
+        assert figures[f"pm_first_{side}_deg"] == pytest.approx(low, abs=0.5)
+        assert figures[f"pm_first_{other}_deg"] == pytest.approx(high, abs=0.5)
 
 
 def test_no_crossing_fails():
@@ -89,6 +131,15 @@ def test_short_sweep_fails():
         loop.return_ratio(frequency, gain, -4.0)
 
 
+def test_one_excitation_missing_fails(tmp_path):
+    ratio = two_pole(FREQUENCY, 100, 1e5, 1e7)
+    write_sweep(tmp_path / "loop_p.dat", FREQUENCY, receiver_sweep(ratio, ratio, FREQUENCY))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pm_" not in result.stdout
+
+
 def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)],
                             capture_output=True, text=True)
@@ -97,7 +148,9 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "loop.dat").write_text("frequency v(xrx.outp)\n1e5 0.1 nonsense\n")
+    ratio = two_pole(FREQUENCY, 100, 1e5, 1e7)
+    write_sweep(tmp_path / "loop_n.dat", FREQUENCY, receiver_sweep(ratio, ratio, FREQUENCY, "outn"))
+    (tmp_path / "loop_p.dat").write_text("frequency v(xrx.outp)\n1e5 0.1 nonsense\n")
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
@@ -106,6 +159,6 @@ def test_garbled_file_fails(tmp_path):
 
 def test_recorded_case():
     frequency, vectors = loop.read_sweep(ROOT / "tests" / "cases" / "loop_two_pole.dat")
-    first, second = loop.stage_margins(frequency, vectors)
+    (first, _), (second, _) = loop.side_margins(frequency, vectors, "outp")
     assert first == pytest.approx(analytic_margin(100, 1e5, 1e7), abs=0.5)
     assert second == pytest.approx(analytic_margin(100, 1e5, 1e8), abs=0.5)

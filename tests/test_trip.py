@@ -13,22 +13,38 @@ SCRIPT = ROOT / "scripts" / "trip.py"
 SUPPLY = 1.2
 
 
-def ramp_record(step, trip_level, baseline=0.002, delay=20e-9, spacing=1e-9):
-    """A ramp to a settled step, with dout rising a delay after the differential passes trip_level."""
-    time = np.arange(0, 2.0e-6, spacing)
-    share = np.clip((time - 0.1e-6) / 1.5e-6, 0, 1)
-    differential = baseline + step * share
-    crossing = np.interp(trip_level, differential - baseline, time)
-    dout = np.where(time > crossing + delay, SUPPLY, 0.0)
+def step_record(step, baseline=0.002, spacing=1e-9):
+    """A fast power edge at 50 ns to a settled step, run to 0.6 us."""
+    time = np.arange(0, 0.6e-6, spacing)
+    share = np.clip((time - 50e-9) / 10e-9, 0, 1)
+    differential = baseline + step * (1 - np.exp(-np.clip(time - 50e-9, 0, None) / 30e-9))
+    dout = np.where(differential - baseline > 0.3 * step, SUPPLY, 0.0)
     return time, share, dout, differential, np.full(time.shape, SUPPLY)
 
 
-def write_folder(folder, record, noise="onoise_total = 2.000000e-03"):
+def ramp_record(step, trip_level, baseline=0.002, delay=20e-9, spacing=1e-9, after=5e-9):
+    """A 1.5 us power ramp from 50 ns, dout rising a delay after the differential passes
+    trip_level, and the record ending shortly after, as the bench's stop does."""
+    time = np.arange(0, 1.7e-6, spacing)
+    share = np.clip((time - 50e-9) / 1.5e-6, 0, 1)
+    differential = baseline + step * share
+    crossing = np.interp(trip_level, differential - baseline, time)
+    dout = np.where(time > crossing + delay, SUPPLY, 0.0)
+    keep = time <= crossing + delay + after
+    return tuple(values[keep] for values in (time, share, dout, differential, np.full(time.shape, SUPPLY)))
+
+
+def write_record(path, record):
     time, envelope, dout, differential, supply = record
-    with open(folder / "trip.dat", "w") as handle:
+    with open(path, "w") as handle:
         handle.write("time v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)\n")
         for row in zip(time, envelope, dout, 0.8 + differential, np.full(time.shape, 0.8), supply):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def write_folder(folder, step, ramp, noise="onoise_total = 2.000000e-03"):
+    write_record(folder / "trip_step.dat", step)
+    write_record(folder / "trip_ramp.dat", ramp)
     (folder / "noise.txt").write_text(noise + "\n")
 
 
@@ -38,31 +54,42 @@ def run(folder):
 
 
 def test_known_trip():
-    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050, delay=0)
-    figures = trip.measure(time, envelope, dout, differential, supply, 2e-3)
+    figures = trip.measure(step_record(0.150), ramp_record(0.150, 0.050, delay=0), 2e-3)
     assert figures["trip_mv"] == pytest.approx(50, abs=0.3)
     assert figures["half_step_mv"] == pytest.approx(75, abs=0.1)
     assert figures["trip_over_noise"] == pytest.approx(25, abs=0.2)
     assert figures["trip_over_half_step"] == pytest.approx(2 / 3, abs=0.01)
 
 
+def test_step_and_trip_from_their_own_records():
+    # the ramp stops well short of full power, so its level says nothing of the step
+    for step, level in ((0.150, 0.040), (0.080, 0.060)):
+        figures = trip.measure(step_record(step), ramp_record(0.300, level, delay=0), 2e-3)
+        assert figures["half_step_mv"] == pytest.approx(500 * step, abs=0.1)
+        assert figures["trip_mv"] == pytest.approx(1000 * level, abs=0.3)
+
+
 def test_delay_counts_in_the_trip():
-    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050, delay=100e-9)
-    figures = trip.measure(time, envelope, dout, differential, supply, 2e-3)
+    figures = trip.measure(step_record(0.150), ramp_record(0.150, 0.050, delay=100e-9), 2e-3)
     assert figures["trip_mv"] == pytest.approx(50 + 150 * 100 / 1500, abs=0.3)
 
 
-def test_falling_edge_is_not_the_trip():
-    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050)
-    falling = np.where(time > 1.7e-6, 0.0, dout)
-    figures = trip.measure(time, envelope, falling, differential, supply, 2e-3)
-    assert figures["trip_mv"] == pytest.approx(50 + 150 * 20 / 1500, abs=0.3)
+def test_unsettled_step_fails():
+    time, envelope, dout, differential, supply = step_record(0.150)
+    short = time < 0.3e-6
     with pytest.raises(BenchError):
-        trip.measure(time, envelope, np.zeros_like(time), differential, supply, 2e-3)
+        trip.measure((time[short], envelope[short], dout[short], differential[short], supply[short]),
+                     ramp_record(0.150, 0.050), 2e-3)
+
+
+def test_trip_above_the_step_fails():
+    time, envelope, dout, differential, supply = ramp_record(0.150, 0.050)
+    with pytest.raises(BenchError):
+        trip.measure(step_record(0.150), (time, envelope, np.zeros_like(time), differential, supply), 2e-3)
 
 
 def test_script_prints_figures(tmp_path):
-    write_folder(tmp_path, ramp_record(0.200, 0.060, delay=0))
+    write_folder(tmp_path, step_record(0.200), ramp_record(0.200, 0.060, delay=0))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -73,25 +100,29 @@ def test_script_prints_figures(tmp_path):
 def test_dout_high_at_idle_fails():
     time, envelope, dout, differential, supply = ramp_record(0.150, 0.050)
     with pytest.raises(BenchError):
-        trip.measure(time, envelope, np.full(time.shape, SUPPLY), differential, supply, 2e-3)
+        trip.measure(step_record(0.150), (time, envelope, np.full(time.shape, SUPPLY), differential, supply),
+                     2e-3)
 
 
 def test_missing_noise_fails(tmp_path):
-    write_folder(tmp_path, ramp_record(0.150, 0.050), noise="")
+    write_folder(tmp_path, step_record(0.150), ramp_record(0.150, 0.050), noise="")
     result = run(tmp_path)
     assert result.returncode != 0
     assert "trip_over" not in result.stdout
 
 
-def test_missing_record_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["trip_step.dat", "trip_ramp.dat"])
+def test_missing_record_fails(tmp_path, missing):
+    write_folder(tmp_path, step_record(0.150), ramp_record(0.150, 0.050))
+    (tmp_path / missing).unlink()
     result = run(tmp_path)
     assert result.returncode != 0
     assert "trip_over" not in result.stdout
 
 
 def test_garbled_record_fails(tmp_path):
-    (tmp_path / "trip.dat").write_text("time v(dout)\n0 nan\n1e-9 x\n2e-9 0\n")
-    (tmp_path / "noise.txt").write_text("onoise_total = 2e-3\n")
+    write_folder(tmp_path, step_record(0.150), ramp_record(0.150, 0.050))
+    (tmp_path / "trip_ramp.dat").write_text("time v(dout)\n0 nan\n1e-9 x\n2e-9 0\n")
     result = run(tmp_path)
     assert result.returncode != 0
     assert "trip_over" not in result.stdout
