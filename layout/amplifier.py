@@ -1,0 +1,533 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import klayout.db as db  # noqa: E402
+
+from kit import Drawing, VIA_RULES, VIAS, METALS, um  # noqa: E402
+
+# start-up hold switches (w, l in um)
+HOLD_INVERTER_NMOS = (0.15, 1.0)
+HOLD_INVERTER_PMOS = (0.15, 1.0)
+HOLD_SWITCH_NMOS = (0.15, 0.3)
+HOLD_SWITCH_PMOS = (0.3, 0.5)
+
+STAGES = {
+    "amplifier1": {
+        "unit": 5.0, "feedback": 4.87, "pmos": (15.0, 3), "resistor": 18.0, "sink": 8.0,
+        "left_input": "inp", "right_input": "inn",
+    },
+    "amplifier2": {
+        "unit": 3.5, "feedback": 3.32, "pmos": (10.0, 2), "resistor": 28.0, "sink": 5.0,
+        "left_input": "inn", "right_input": "inp",
+    },
+}
+
+GRID = 0.005
+RAIL = 2.4
+PITCH = 0.65
+WIRE = 0.3
+ARRAY_COLUMNS = 6
+ARRAY_ROWS = 7
+CHANNEL = 4.0
+# unit group at each active place, columns 1 to 4 and rows 1 to 5 of the array; row 3 holds the cf
+# a and c are the nmos gates, b and d the pmos gates; a and b belong to the left ota
+PATTERN = ["bacd", "abdc", "bacd", "cdba", "dcab"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Device:
+    """A placed MOS PCell with its shapes in the parent's coordinates, strips and fingers in drawing order."""
+
+    def __init__(self, drawing, cell, kind, w, l, ng, x, y, rotation=0, mirror=False):
+        child = drawing.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=ng)
+        trans = db.Trans(rotation, mirror, um(x), um(y))
+        if cell is not None:
+            cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+        def boxes(layer):
+            found = sorted({(b.left, b.bottom, b.right, b.top) for b in (s.bbox() for s in child.shapes(drawing.layer(layer)).each())})
+            placed = []
+            for left, bottom, right, top in found:
+                box = db.Box(left, bottom, right, top).transformed(trans)
+                placed.append((box.left * 1e-3, box.bottom * 1e-3, box.right * 1e-3, box.top * 1e-3))
+            return placed
+
+        self.strips = boxes("Metal1")
+        self.fingers = boxes("GatPoly")
+        activ = boxes("Activ")
+        self.activ = (min(b[0] for b in activ), min(b[1] for b in activ), max(b[2] for b in activ), max(b[3] for b in activ))
+        self.poly = (min(b[0] for b in self.fingers), min(b[1] for b in self.fingers),
+                     max(b[2] for b in self.fingers), max(b[3] for b in self.fingers))
+
+    @property
+    def even(self):
+        return self.strips[0::2]
+
+    @property
+    def odd(self):
+        return self.strips[1::2]
+
+
+class Stage:
+    def __init__(self, name, unit, feedback, pmos, resistor, sink, left_input, right_input):
+        self.name = name
+        self.unit = unit
+        self.feedback = feedback
+        self.pmos = pmos
+        self.resistor = resistor
+        self.sink = sink
+        self.inputs = {"left": left_input, "right": right_input}
+        self.drawing = Drawing()
+        self.cell = self.drawing.cell(name)
+        self.metal2 = []
+        self.tracks = {}
+        self.busses = {}
+
+    # shapes
+
+    def box(self, layer, x1, y1, x2, y2):
+        return self.drawing.box(self.cell, layer, snap(x1), snap(y1), snap(x2), snap(y2))
+
+    def cut(self, via, x, y):
+        """One via cut centred on a point, with the metals below and above enclosing it."""
+        size, _, below, above = VIA_RULES[via]
+        index = VIAS.index(via)
+        x, y = snap(x), snap(y)
+        half = size / 2
+        self.box(via, x - half, y - half, x + half, y + half)
+        low = max(below, 0.05)
+        self.box(METALS[index], x - half - low, y - half - low, x + half + low, y + half + low)
+        self.box(METALS[index + 1], x - half - above, y - half - above, x + half + above, y + half + above)
+
+    def climb(self, low, high, x, y):
+        for via in VIAS[METALS.index(low):METALS.index(high)]:
+            self.cut(via, x, y)
+
+    def clear(self, net, x, y1, y2):
+        return all(other == net or abs(ox - x) >= WIRE + 0.22 or y1 >= oy2 + 0.5 or oy1 >= y2 + 0.5
+                   for other, ox, oy1, oy2 in self.metal2)
+
+    def free_x(self, net, y1, y2, around):
+        """The nearest x to around where a Metal2 wire of net from y1 to y2 meets no other net."""
+        for step in range(400):
+            for x in (around + step * 0.05, around - step * 0.05):
+                if self.clear(net, snap(x), min(y1, y2), max(y1, y2)):
+                    return snap(x)
+        raise ValueError(f"{self.name}: no room for {net} near x={around}")
+
+    def link(self, net, lower, upper, around):
+        """Metal2 between the net's tracks in two bands."""
+        y1, y2 = self.tracks[(lower, net)]["y"], self.tracks[(upper, net)]["y"]
+        x = self.free_x(net, y1, y2, around)
+        self.wire2(net, x, y1, y2)
+        for band in (lower, upper):
+            self.cut("Via2", x, self.tracks[(band, net)]["y"])
+            self.tracks[(band, net)]["x"].append(x)
+
+    def wire2(self, net, x, y1, y2):
+        """A vertical Metal2 wire, checked against the others."""
+        x, y1, y2 = snap(x), snap(min(y1, y2)), snap(max(y1, y2))
+        for other, ox, oy1, oy2 in self.metal2:
+            if other != net and abs(ox - x) < WIRE + 0.22 and y1 < oy2 + 0.5 and oy1 < y2 + 0.5:
+                raise ValueError(f"{self.name}: metal2 of {net} at x={x} ({y1}..{y2}) meets {other} at x={ox} ({oy1}..{oy2})")
+        self.metal2.append((net, x, y1, y2))
+        self.box("Metal2", x - WIRE / 2, y1 - 0.145, x + WIRE / 2, y2 + 0.145)
+
+    # routing
+
+    def band(self, name, y, nets, pitch=PITCH):
+        for index, net in enumerate(nets):
+            self.tracks[(name, net)] = {"y": snap(y + index * pitch), "x": []}
+        return snap(y + len(nets) * pitch)
+
+    def drop(self, net, x, y, band, from_metal1=True):
+        """Via from Metal1 at a point, then Metal2 to the net's track in the band."""
+        track = self.tracks[(band, net)]
+        if from_metal1:
+            self.cut("Via1", x, y)
+        self.wire2(net, x, y, track["y"])
+        self.cut("Via2", x, track["y"])
+        track["x"].append(snap(x))
+
+    def bus(self, net, x):
+        self.busses[net] = {"x": snap(x), "y": []}
+
+    def settle(self):
+        """Draw each bus over the tracks it serves, moved aside where a drop is in the way."""
+        for net, bus in self.busses.items():
+            ys = bus["y"] + [track["y"] for (_, other), track in self.tracks.items() if other == net and track["x"]]
+            if ys:
+                bus["x"] = self.free_x(net, min(ys), max(ys), bus["x"])
+                self.wire2(net, bus["x"], min(ys), max(ys))
+
+    def finish_routing(self):
+        for (band, net), track in self.tracks.items():
+            xs = list(track["x"])
+            if not xs:
+                continue
+            if net in self.busses:
+                xs.append(self.busses[net]["x"])
+                self.cut("Via2", self.busses[net]["x"], track["y"])
+            self.box("Metal3", min(xs) - 0.145, track["y"] - WIRE / 2, max(xs) + 0.145, track["y"] + WIRE / 2)
+
+    # devices
+
+    def mos(self, kind, w, l, ng, x, y, mirror=False, rotation=0):
+        """Place a device with its Activ lower left at (x, y); mirrored about its own vertical axis."""
+        probe = Device(self.drawing, None, kind, w, l, ng, 0, 0, rotation)
+        if mirror:
+            origin = x + probe.activ[2]
+            return Device(self.drawing, self.cell, kind, w, l, ng, snap(origin), snap(y - probe.activ[1]), 2, True)
+        return Device(self.drawing, self.cell, kind, w, l, ng, snap(x - probe.activ[0]), snap(y - probe.activ[1]), rotation)
+
+    def gate(self, device, side, pad):
+        """Poly bar joining the fingers beyond the Activ on one side, contacted at the left or right end."""
+        left, bottom, right, top = device.poly
+        if side == "top":
+            y1, y2 = top, top + 0.36
+        else:
+            y1, y2 = bottom - 0.36, bottom
+        activ = device.activ
+        x = activ[0] - 0.55 if pad == "left" else activ[2] + 0.55
+        self.box("GatPoly", min(left, x - 0.2), y1, max(right, x + 0.2), y2)
+        yc = (y1 + y2) / 2
+        self.box("Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+        self.box("Metal1", x - 0.18, yc - 0.18, x + 0.18, yc + 0.18)
+        return snap(x), snap(yc)
+
+    def bar(self, device, strips, side, gated):
+        """Metal1 bar beyond the device joining the given strips; returns its box."""
+        offset = 0.25 + (0.36 if gated else 0.0)
+        if side == "top":
+            y1 = device.poly[3] + offset if gated else max(s[3] for s in device.strips) + 0.25
+            y1 = max(y1, max(s[3] for s in device.strips) + 0.25)
+            y2 = y1 + 0.3
+            for strip in strips:
+                self.box("Metal1", strip[0], strip[1], strip[2], y2)
+        else:
+            y2 = device.poly[1] - offset if gated else min(s[1] for s in device.strips) - 0.25
+            y2 = min(y2, min(s[1] for s in device.strips) - 0.25)
+            y1 = y2 - 0.3
+            for strip in strips:
+                self.box("Metal1", strip[0], y1, strip[2], strip[3])
+        x1 = min(s[0] for s in strips)
+        x2 = max(s[2] for s in strips)
+        if x2 - x1 < 0.36:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - 0.18, middle + 0.18
+        self.box("Metal1", x1, y1, x2, y2)
+        return (snap(x1), snap(y1), snap(x2), snap(y2))
+
+    def wired(self, kind, w, l, ng, x, y, gate_side, pad, even_side, mirror=False):
+        """A device with its gate contact and two Metal1 bars; returns the device, gate point and bars."""
+        device = self.mos(kind, w, l, ng, x, y, mirror=mirror)
+        if mirror:
+            pad = "right" if pad == "left" else "left"
+        point = self.gate(device, gate_side, pad)
+        odd_side = "bottom" if even_side == "top" else "top"
+        even = self.bar(device, device.even, even_side, gate_side == even_side)
+        odd = self.bar(device, device.odd, odd_side, gate_side == odd_side)
+        return device, point, even, odd
+
+    def row(self, kind, specs, left, right, level, gate_side, even_side):
+        """Devices spread evenly between left and right; each spec is key, w, l, ng, bottom, top and gate net."""
+        widths = [Device(self.drawing, None, kind, w, l, ng, 0, 0).activ[2] for _, w, l, ng, *_ in specs]
+        gap = (right - left - sum(widths)) / len(specs)
+        if gap < 1.6:
+            raise ValueError(f"{self.name}: {kind} row short by {1.6 - gap:.2f} um a device")
+        placed, gaps, x = {}, [], left + gap
+        for (key, w, l, ng, bottom, top, gate), size in zip(specs, widths):
+            gaps.append((x - gap, x))
+            device, point, even, odd = self.wired(kind, w, l, ng, snap(x), level, gate_side, "left", even_side)
+            placed[key] = (device, point, even, odd, bottom, top, gate)
+            x += size + gap
+        return placed, gaps
+
+    def tap(self, kind, x1, y1, x2, y2):
+        """A substrate (ptap) or well (ntap) tie with a row of contacts and Metal1 over it."""
+        self.box("Activ", x1, y1, x2, y2)
+        if kind == "ptap":
+            self.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        self.box("Metal1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+        horizontal = (x2 - x1) >= (y2 - y1)
+        length = (x2 - x1) if horizontal else (y2 - y1)
+        count = max(1, int((length - 0.3) // 0.5))
+        start = ((x1 if horizontal else y1) + (x2 if horizontal else y2)) / 2 - (count - 1) * 0.25
+        for index in range(count):
+            along = snap(start + index * 0.5)
+            across = snap(((y1 + y2) if horizontal else (x1 + x2)) / 2)
+            cx, cy = (along, across) if horizontal else (across, along)
+            self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
+    stage = Stage(name, unit, feedback, pmos, resistor, sink, left_input, right_input)
+    box, drop, cut, climb = stage.box, stage.drop, stage.cut, stage.climb
+    gates = {"a": "gn_p", "b": "gp_p", "c": "gn_n", "d": "gp_n"}
+    inputs = {"a": left_input, "b": left_input, "c": right_input, "d": right_input}
+    outputs = {"a": "outp", "b": "outp", "c": "outn", "d": "outn"}
+
+    # floorplan
+    plate = unit + 1.2
+    pitch_x = snap(plate + 1.0)
+    pitch_y = snap(plate + CHANNEL)
+    array_width = ARRAY_COLUMNS * pitch_x
+    stack_pitch = 1.8
+    stack_width = 3 * stack_pitch + 1.0
+    row_half = 1.0 + 1.0 + stack_width + 2.2 + stack_width + 1.2 + 0.4
+    inner = max(array_width / 2, row_half - 1.5) + 0.9
+    width = snap(max(2 * (inner + 6 * 0.8 + 2.2), 64.0))
+    middle = width / 2
+    left_busses = ["gn_p", "gp_p", "inp", "inn", "hold", "holdb"]
+    right_busses = ["gn_n", "gp_n", "outp", "outn", "vcas", "vrp"]
+    for index, net in enumerate(left_busses):
+        stage.bus(net, middle - inner - index * 0.8)
+    for index, net in enumerate(right_busses):
+        stage.bus(net, middle + inner + index * 0.8)
+
+    # nmos row
+    row_n = RAIL + 1.6
+    ota_x = 2.5
+    vss_points = []
+    for side in ("p", "n"):
+        mirror = side == "n"
+        x_n = ota_x if not mirror else 2 * middle - ota_x - 5.82
+        dev_n, gate_n, even_n, odd_n = stage.wired("nmos", 20, 1, 4, x_n, row_n, "top", "left", "bottom", mirror)
+        x_c = x_n + 1.0 if not mirror else x_n + 5.82 - 1.0 - 3.82
+        dev_c, gate_c, even_c, odd_c = stage.wired("nmos", 20, 0.5, 4, x_c, row_n + 6.6, "top", "right", "bottom", mirror)
+        box("Metal1", min(even_c[0], odd_n[0]), odd_n[1], max(even_c[2], odd_n[2]), even_c[3])
+        stage.nmos_ota = getattr(stage, "nmos_ota", {})
+        stage.nmos_ota[side] = (dev_n, gate_n, even_n, odd_n, dev_c, gate_c, even_c, odd_c)
+    band_1 = row_n + 13.4
+    nets_1 = ["outp", "outn", "vcas", "vrp", "vcb", "gn_p", "gn_n", "vbn", "hold", "holdb", "vbr"]
+    top_1 = stage.band("b1", band_1, nets_1)
+    nets_2 = ["gp_p", "outp", "gn_p", "vbn", "vbr", "vrp", "gn_n", "outn", "gp_n"]
+    top_2 = stage.band("b2", top_1 + 0.3, nets_2)
+    for side in ("p", "n"):
+        dev_n, gate_n, even_n, odd_n, dev_c, gate_c, even_c, odd_c = stage.nmos_ota[side]
+        sign = 1 if side == "p" else -1
+        drop("gn_" + side, gate_n[0], gate_n[1], "b1")
+        drop("vcas", gate_c[0], gate_c[1], "b1")
+        drop("out" + side, (odd_c[0] + odd_c[2]) / 2, (odd_c[1] + odd_c[3]) / 2, "b1")
+        for strip in dev_n.even:
+            vss_points.append(((strip[0] + strip[2]) / 2, (even_n[1] + even_n[3]) / 2))
+
+    # bias and hold devices, nmos
+    specs = [("xksn_p", *HOLD_SWITCH_NMOS, 1, "vbn", "gn_p", "hold"),
+             ("xmhn", *HOLD_INVERTER_NMOS, 1, "vss", "holdb", "hold"),
+             ("xms", 1, sink, 1, "vss", "vrp", "vbn"),
+             ("xmct", 1, 4, 1, "vcb", "vcas", "vcas"),
+             ("xmcb", 1, 4, 1, "vss", "vcb", "vcb"),
+             ("xksn_n", *HOLD_SWITCH_NMOS, 1, "vbn", "gn_n", "hold")]
+    placed, gaps = stage.row("nmos", specs, ota_x + 5.82 + 1.2, 2 * middle - ota_x - 5.82 - 1.2, row_n + 6.6, "top", "bottom")
+    for key, (device, point, even, odd, bottom, top, gate) in placed.items():
+        drop(gate, point[0], point[1], "b1")
+        drop(top, odd[2] - 0.2, (odd[1] + odd[3]) / 2, "b1")
+        if bottom == "vss":
+            vss_points.append((even[0] + 0.2, (even[1] + even[3]) / 2))
+        else:
+            drop(bottom, even[0] + 0.2, (even[1] + even[3]) / 2, "b1")
+    for x, y in vss_points:
+        cut("Via1", x, y)
+        stage.wire2("vss", x, y, RAIL / 2)
+        cut("Via2", x, RAIL / 2)
+
+    # bias pins
+    stage.pin_x = {}
+    free = [snap((a + b - 0.75) / 2) for a, b in gaps[1:4]]
+    for net, x in zip(["hold", "vbn", "vbr"], free):
+        track = stage.tracks[("b1", net)]
+        stage.wire2(net, x, 0.0, track["y"])
+        cut("Via2", x, track["y"])
+        track["x"].append(snap(x))
+        stage.pin_x[net] = snap(x)
+
+    # substrate ties along the bottom
+    stage.tap("ptap", 1.0, 0.7, width - 1.0, 1.7)
+    for x in [2.0 + index * 6.0 for index in range(int((width - 4.0) // 6.0) + 1)]:
+        if all(abs(x - other) > 1.2 for other in list(stage.pin_x.values()) + [p[0] for p in vss_points]):
+            climb("Metal1", "Metal3", x, 1.2)
+
+    # gate resistor row
+    row_r = top_2 + 0.8
+    length = resistor + 0.68
+    stacks = [("rp_p", "pmos", "gp_p", "outp", "vrp", -1), ("rn_p", "nmos", "gn_p", "vbn", "vbr", -1),
+              ("rn_n", "nmos", "gn_n", "vbn", "vbr", 1), ("rp_n", "pmos", "gp_n", "outn", "vrp", 1)]
+    offsets = {"rp_p": -(1.2 + 0.4 + stack_width + 2.2 + stack_width), "rn_p": -(1.2 + 0.4 + stack_width),
+               "rn_n": 1.2 + 0.4, "rp_n": 1.2 + 0.4 + stack_width + 2.2}
+    for key, kind, start, end, gate, _ in stacks:
+        x0 = middle + offsets[key]
+        devices = [stage.mos(kind, 1, resistor, 1, x0 + index * stack_pitch, row_r, rotation=1) for index in range(4)]
+        for index in range(3):
+            low, high = devices[index], devices[index + 1]
+            which = 0 if index % 2 == 0 else 1
+            a, b = low.strips[which], high.strips[which]
+            box("Metal1", a[0], a[1], b[2], a[3])
+        mid = row_r + length / 2
+        box("GatPoly", devices[0].poly[0], mid - 0.2, devices[-1].poly[2], mid + 0.2)
+        for index in range(3):
+            gx = (devices[index].activ[2] + devices[index + 1].activ[0]) / 2
+            box("Cont", gx - 0.08, mid - 0.08, gx + 0.08, mid + 0.08)
+        box("Metal1", devices[0].activ[0], mid - 0.15, devices[-1].activ[2], mid + 0.15)
+        gx = (devices[0].activ[2] + devices[1].activ[0]) / 2
+        drop(gate, gx, mid, "b2")
+        first, last = devices[0].strips[1], devices[-1].strips[1]
+        drop(start, (first[0] + first[2]) / 2, (first[1] + first[3]) / 2, "b2")
+        drop(end, (last[0] + last[2]) / 2, (last[1] + last[3]) / 2, "b2")
+        if kind == "pmos":
+            x1 = devices[0].activ[0] - 0.6
+            x2 = devices[-1].activ[2] + 0.6
+            box("pSD", x1 + 0.3, row_r - 0.3, x2 - 0.3, row_r + length + 0.3)
+            tie = x1 - 1.3 if key == "rp_p" else x2 + 0.3
+            box("NWell", min(x1, tie - 0.4), row_r - 0.6, max(x2, tie + 1.4), row_r + length + 0.6)
+            stage.tap("ntap", tie, row_r, tie + 1.0, row_r + length)
+            edge = 1.2 if key == "rp_p" else width - 1.2
+            box("Metal1", min(edge, tie + 0.5) - 0.2, mid - 0.2, max(edge, tie + 0.5) + 0.2, mid + 0.2)
+            climb("Metal1", "Metal4", edge, mid)
+            stage.metal2.append(("vdd", snap(edge), mid - 0.2, mid + 0.2))
+    stage.tap("ptap", middle - 0.4, row_r, middle + 0.4, row_r + length)
+    x = stage.free_x("vss", RAIL / 2, row_r + 0.6, middle)
+    box("Metal1", min(x, middle) - 0.2, row_r + 0.45, max(x, middle) + 0.2, row_r + 0.75)
+    cut("Via1", x, row_r + 0.6)
+    stage.wire2("vss", x, row_r + 0.6, RAIL / 2)
+    cut("Via2", x, RAIL / 2)
+    top_r = row_r + length
+    for net in ("vbn", "vbr"):
+        stage.link(net, "b1", "b2", stage.pin_x[net])
+
+    # capacitor array
+    array_x = middle - array_width / 2
+    array_y = top_r + 1.6
+    for row in range(ARRAY_ROWS - 1):
+        bottoms = ["outp", "outn"] if row + 1 == 3 else ["inp", "inn"]
+        stage.band("c%d" % row, array_y + row * pitch_y + plate + 0.5, ["gn_p", "gp_p", "gn_n", "gp_n"] + bottoms, 0.6)
+    for column in range(ARRAY_COLUMNS):
+        for row in range(ARRAY_ROWS):
+            active = 1 <= column <= 4 and 1 <= row <= 5
+            group = PATTERN[row - 1][column - 1] if active else None
+            size = feedback if active and row == 3 else unit
+            cx = array_x + column * pitch_x + pitch_x / 2
+            cy = array_y + row * pitch_y + plate / 2
+            cap = stage.drawing.pcell("cmim", w=size * 1e-6, l=size * 1e-6)
+            stage.drawing.place(stage.cell, cap, snap(cx - size / 2), snap(cy - size / 2))
+            plate_top = cy + unit / 2 + 0.6
+            tab = cx + 0.8
+            box("TopMetal1", tab - 0.82, cy, tab + 0.82, plate_top + 1.29)
+            if not active:
+                box("Metal5", tab - 0.31, cy, tab + 0.31, plate_top + 0.97)
+                cut("TopVia1", tab, plate_top + 0.66)
+                continue
+            cut("TopVia1", tab, plate_top + 0.66)
+            cut("Via4", tab, plate_top + 0.66)
+            target = stage.tracks[("c%d" % row, gates[group])]
+            box("Metal4", tab - 0.15, plate_top + 0.66, tab + 0.15, target["y"])
+            cut("Via3", tab, target["y"])
+            target["x"].append(snap(tab))
+            bottom = cy - size / 2 - 0.3
+            low = cx - 1.2
+            net = outputs[group] if row == 3 else ("inp" if inputs[group] == "inp" else "inn")
+            cut("Via4", low, bottom)
+            target = stage.tracks[("c%d" % (row - 1), net)]
+            box("Metal4", low - 0.15, target["y"], low + 0.15, bottom)
+            cut("Via3", low, target["y"])
+            target["x"].append(snap(low))
+    top_array = array_y + (ARRAY_ROWS - 1) * pitch_y + plate
+
+    # pmos row
+    band_3 = top_array + 1.8
+    nets_3 = ["gp_p", "gp_n", "outp", "outn", "vx", "vrp", "vcas", "holdb", "hold"]
+    top_3 = stage.band("b3", band_3, nets_3)
+    row_p = top_3 + 1.6
+    vdd_points = []
+    pmos_width, pmos_fingers = pmos
+    finger = pmos_width / pmos_fingers
+    for side in ("p", "n"):
+        mirror = side == "n"
+        probe = Device(stage.drawing, None, "pmos", pmos_width, 1, pmos_fingers, 0, 0)
+        span = probe.activ[2]
+        x_p = ota_x if not mirror else 2 * middle - ota_x - span
+        device, point, even, odd = stage.wired("pmos", pmos_width, 1, pmos_fingers, x_p, row_p, "bottom", "left", "top", mirror)
+        drop("gp_" + side, point[0], point[1], "b3")
+        drop("out" + side, (odd[0] + odd[2]) / 2, (odd[1] + odd[3]) / 2, "b3")
+        for strip in device.even:
+            vdd_points.append(((strip[0] + strip[2]) / 2, (even[1] + even[3]) / 2))
+        stage.pmos_ota = getattr(stage, "pmos_ota", {})
+        stage.pmos_ota[side] = device
+    specs = [("xksp_p", *HOLD_SWITCH_PMOS, 1, "gp_p", "outp", "holdb"),
+             ("xmhp", *HOLD_INVERTER_PMOS, 1, "holdb", "vdd", "hold"),
+             ("xmcp", 1, 10, 1, "vcas", "vdd", "vx"),
+             ("xmx", 1, 10, 1, "vx", "vdd", "vx"),
+             ("xmr", 40, 1, 8, "vx", "vrp", "vrp"),
+             ("xksp_n", *HOLD_SWITCH_PMOS, 1, "gp_n", "outn", "holdb")]
+    start = stage.pmos_ota["p"].activ[2] + 0.8
+    placed, _ = stage.row("pmos", specs, start, 2 * middle - start, row_p + 2.0, "bottom", "top")
+    for key, (device, point, odd, even, bottom, top, gate) in placed.items():
+        drop(gate, point[0], point[1], "b3")
+        drop(bottom, even[0] + 0.2, (even[1] + even[3]) / 2, "b3")
+        if top == "vdd":
+            vdd_points.append((odd[2] - 0.2, (odd[1] + odd[3]) / 2))
+        else:
+            drop(top, odd[2] - 0.2, (odd[1] + odd[3]) / 2, "b3")
+    height = snap(row_p + 5.6 + 1.0 + 1.0 + RAIL)
+    box("NWell", 0.6, row_p - 1.9, width - 0.6, height - 0.5)
+    stage.tap("ntap", 1.0, height - 1.9, width - 1.0, height - 0.9)
+    for x, y in vdd_points:
+        cut("Via1", x, y)
+        stage.wire2("vdd", x, y, height - RAIL / 2)
+        cut("Via2", x, height - RAIL / 2)
+    for x in [2.0 + index * 6.0 for index in range(int((width - 4.0) // 6.0) + 1)]:
+        if all(abs(x - p[0]) > 1.2 for p in vdd_points):
+            climb("Metal1", "Metal3", x, height - 1.4)
+
+    # rails and edge straps
+    box("Metal3", 0, 0, width, RAIL)
+    box("Metal3", 0, height - RAIL, width, height)
+    for edge in (1.2, width - 1.2):
+        box("Metal4", edge - 0.5, row_r, edge + 0.5, height - 0.3)
+        cut("Via3", edge, height - 1.2)
+
+    # ports
+    port = stage.drawing.port
+    cell = stage.cell
+    port(cell, "Metal3", "vss", 0, 0, width, RAIL)
+    port(cell, "Metal3", "vdd", 0, height - RAIL, width, height)
+    for net, x in stage.pin_x.items():
+        port(cell, "Metal2", net, x - 0.15, 0, x + 0.15, 1.0)
+    rows = {"inp": 4, "inn": 2}
+    stage.pins = {}
+    for net, row in rows.items():
+        y = snap(array_y + row * pitch_y + plate / 2)
+        stage.pins[net] = (0, y)
+        stage.pins["out" + net[2:]] = (width, y)
+    for net, (_, y) in stage.pins.items():
+        stage.busses[net]["y"].append(y)
+    stage.settle()
+    for net, row in rows.items():
+        y = stage.pins[net][1]
+        bus = stage.busses[net]["x"]
+        box("Metal3", 1.8, y - 0.15, bus + 0.145, y + 0.15)
+        cut("Via2", bus, y)
+        cut("Via2", 2.0, y)
+        port(cell, "Metal2", net, 0, y - 0.15, 2.145, y + 0.15)
+    for net, other in (("outp", "inp"), ("outn", "inn")):
+        y = stage.pins[other][1]
+        bus = stage.busses[net]["x"]
+        box("Metal3", bus - 0.145, y - 0.15, width - 1.8, y + 0.15)
+        cut("Via2", bus, y)
+        cut("Via2", width - 2.0, y)
+        port(cell, "Metal2", net, width - 2.145, y - 0.15, width, y + 0.15)
+    stage.finish_routing()
+    stage.size = (width, height)
+    return stage
+
+
+if __name__ == "__main__":
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for name, values in STAGES.items():
+        stage = draw(name, **values)
+        stage.drawing.write(stage.cell, os.path.join(root, "build", "gds", f"{name}.gds"))
