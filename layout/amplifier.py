@@ -87,6 +87,7 @@ class Stage:
         self.metal2 = []
         self.tracks = {}
         self.busses = {}
+        self.cuts = {}
 
     # shapes
 
@@ -99,14 +100,24 @@ class Stage:
         index = VIAS.index(via)
         x, y = snap(x), snap(y)
         half = size / 2
-        self.box(via, x - half, y - half, x + half, y + half)
         low = max(below, 0.05)
+        near = [(ox, oy) for ox, oy in self.cuts.setdefault(via, []) if abs(ox - x) < size + 0.23 and abs(oy - y) < size + 0.23]
+        if near:
+            # a cut this close would break the cut spacing, so the pads are joined to the one there instead
+            ox, oy = near[0]
+            for metal, margin in ((METALS[index], half + low), (METALS[index + 1], half + above)):
+                self.box(metal, min(x, ox) - margin, min(y, oy) - margin, max(x, ox) + margin, max(y, oy) + margin)
+            return
+        self.cuts[via].append((x, y))
+        self.box(via, x - half, y - half, x + half, y + half)
         self.box(METALS[index], x - half - low, y - half - low, x + half + low, y + half + low)
         self.box(METALS[index + 1], x - half - above, y - half - above, x + half + above, y + half + above)
 
     def climb(self, low, high, x, y):
         for via in VIAS[METALS.index(low):METALS.index(high)]:
             self.cut(via, x, y)
+        for metal in METALS[METALS.index(low) + 1:METALS.index(high)]:
+            self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def clear(self, net, x, y1, y2):
         return all(other == net or abs(ox - x) >= WIRE + 0.22 or y1 >= oy2 + 0.5 or oy1 >= y2 + 0.5
@@ -173,7 +184,7 @@ class Stage:
             if net in self.busses:
                 xs.append(self.busses[net]["x"])
                 self.cut("Via2", self.busses[net]["x"], track["y"])
-            self.box("Metal3", min(xs) - 0.145, track["y"] - WIRE / 2, max(xs) + 0.145, track["y"] + WIRE / 2)
+            self.box("Metal3", min(xs) - 0.25, track["y"] - WIRE / 2, max(xs) + 0.25, track["y"] + WIRE / 2)
 
     # devices
 
@@ -425,7 +436,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
             cut("TopVia1", tab, plate_top + 0.66)
             cut("Via4", tab, plate_top + 0.66)
             target = stage.tracks[("c%d" % row, gates[group])]
-            box("Metal4", tab - 0.15, plate_top + 0.66, tab + 0.15, target["y"])
+            box("Metal4", tab - 0.15, min(plate_top + 0.66, target["y"]) - 0.2, tab + 0.15, max(plate_top + 0.66, target["y"]) + 0.2)
             cut("Via3", tab, target["y"])
             target["x"].append(snap(tab))
             bottom = cy - size / 2 - 0.3
@@ -433,7 +444,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
             net = outputs[group] if row == 3 else ("inp" if inputs[group] == "inp" else "inn")
             cut("Via4", low, bottom)
             target = stage.tracks[("c%d" % (row - 1), net)]
-            box("Metal4", low - 0.15, target["y"], low + 0.15, bottom)
+            box("Metal4", low - 0.15, target["y"] - 0.2, low + 0.15, bottom + 0.2)
             cut("Via3", low, target["y"])
             target["x"].append(snap(low))
     top_array = array_y + (ARRAY_ROWS - 1) * pitch_y + plate
