@@ -88,6 +88,7 @@ class Stage:
         self.tracks = {}
         self.busses = {}
         self.cuts = {}
+        self.feedback = {}
 
     # shapes
 
@@ -294,8 +295,8 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     inner = max(array_width / 2, row_half - 1.5) + 0.9
     width = snap(max(2 * (inner + 6 * 0.8 + 2.2), 64.0))
     middle = width / 2
-    left_busses = ["gn_p", "gp_p", "inp", "inn", "hold", "holdb"]
-    right_busses = ["gn_n", "gp_n", "outp", "outn", "vcas", "vrp"]
+    left_busses = ["gn_p", "gp_p", "hold", "holdb", left_input, "outp"]
+    right_busses = ["gn_n", "gp_n", "vcas", "vrp", right_input, "outn"]
     for index, net in enumerate(left_busses):
         stage.bus(net, middle - inner - index * 0.8)
     for index, net in enumerate(right_busses):
@@ -315,9 +316,9 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
         stage.nmos_ota = getattr(stage, "nmos_ota", {})
         stage.nmos_ota[side] = (dev_n, gate_n, even_n, odd_n, dev_c, gate_c, even_c, odd_c)
     band_1 = row_n + 13.4
-    nets_1 = ["outp", "outn", "vcas", "vrp", "vcb", "gn_p", "gn_n", "vbn", "hold", "holdb", "vbr"]
+    nets_1 = ["outp", "vcas", "gn_p", "vbn", "hold", "vcb", "holdb", "vbr", "gn_n", "vrp", "outn"]
     top_1 = stage.band("b1", band_1, nets_1)
-    nets_2 = ["gp_p", "outp", "gn_p", "vbn", "vbr", "vrp", "gn_n", "outn", "gp_n"]
+    nets_2 = ["outp", "vrp", "gp_p", "gn_p", "vbr", "gn_n", "gp_n", "vbn", "outn"]
     top_2 = stage.band("b2", top_1 + 0.3, nets_2)
     for side in ("p", "n"):
         dev_n, gate_n, even_n, odd_n, dev_c, gate_c, even_c, odd_c = stage.nmos_ota[side]
@@ -415,8 +416,12 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     array_x = middle - array_width / 2
     array_y = top_r + 1.6
     for row in range(ARRAY_ROWS - 1):
-        bottoms = ["outp", "outn"] if row + 1 == 3 else ["inp", "inn"]
-        stage.band("c%d" % row, array_y + row * pitch_y + plate + 0.5, ["gn_p", "gp_p", "gn_n", "gp_n"] + bottoms, 0.6)
+        bottoms = [] if row + 1 == 3 else [left_input, right_input]
+        stage.band("c%d" % row, array_y + row * pitch_y + plate + 0.5, ["gn_p", "gp_p"] + bottoms + ["gp_n", "gn_n"], 0.6)
+    # the cf bottom plates are joined on Metal5 along the channel below them, away from the gate tracks,
+    # because track coupling from a gate to its output adds straight to cf
+    feedback_strip = snap(array_y + 2 * pitch_y + plate + 3.2)
+    strips = {}
     for column in range(ARRAY_COLUMNS):
         for row in range(ARRAY_ROWS):
             active = 1 <= column <= 4 and 1 <= row <= 5
@@ -441,17 +446,24 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
             target["x"].append(snap(tab))
             bottom = cy - size / 2 - 0.3
             low = cx - 1.2
-            net = outputs[group] if row == 3 else ("inp" if inputs[group] == "inp" else "inn")
+            if row == 3:
+                box("Metal5", low - 0.3, feedback_strip - 0.2, low + 0.3, bottom)
+                strips.setdefault(outputs[group], []).append(low)
+                continue
+            net = inputs[group]
             cut("Via4", low, bottom)
             target = stage.tracks[("c%d" % (row - 1), net)]
             box("Metal4", low - 0.15, target["y"] - 0.2, low + 0.15, bottom + 0.2)
             cut("Via3", low, target["y"])
             target["x"].append(snap(low))
     top_array = array_y + (ARRAY_ROWS - 1) * pitch_y + plate
+    for net, xs in strips.items():
+        stage.busses[net]["y"].append(feedback_strip)
+        stage.feedback[net] = xs
 
     # pmos row
     band_3 = top_array + 1.8
-    nets_3 = ["gp_p", "gp_n", "outp", "outn", "vx", "vrp", "vcas", "holdb", "hold"]
+    nets_3 = ["outp", "vx", "gp_p", "hold", "vcas", "holdb", "gp_n", "vrp", "outn"]
     top_3 = stage.band("b3", band_3, nets_3)
     row_p = top_3 + 1.6
     vdd_points = []
@@ -509,29 +521,37 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     port(cell, "Metal3", "vdd", 0, height - RAIL, width, height)
     for net, x in stage.pin_x.items():
         port(cell, "Metal2", net, x - 0.15, 0, x + 0.15, 1.0)
-    rows = {"inp": 4, "inn": 2}
-    stage.pins = {}
-    for net, row in rows.items():
-        y = snap(array_y + row * pitch_y + plate / 2)
-        stage.pins[net] = (0, y)
-        stage.pins["out" + net[2:]] = (width, y)
-    for net, (_, y) in stage.pins.items():
+    # signal pins, at the same heights in both stages so that they line up in a row
+    # the two wires that cross the cell lie outermost, so that the short ones keep them apart
+    crossing = [right_input, left_input, "outn", "outp"]
+    heights = {net: snap(row_r + 2.0 + index * 2 * PITCH) for index, net in enumerate(crossing)}
+    stage.pins = {"inp": (0, heights["inp"]), "inn": (0, heights["inn"]),
+                  "outp": (width, heights["inp"]), "outn": (width, heights["inn"])}
+    spans = {net: sorted((heights[net], stage.pins[net][1])) for net in ("outp", "outn")}
+    inner = "outn" if spans["outn"][0] <= stage.pins["outp"][1] <= spans["outn"][1] else "outp"
+    jogs = {inner: width - 2.4, ("outn" if inner == "outp" else "outp"): width - 1.6}
+    for net, y in heights.items():
         stage.busses[net]["y"].append(y)
     stage.settle()
-    for net, row in rows.items():
-        y = stage.pins[net][1]
+    for net, xs in stage.feedback.items():
+        bus = stage.busses[net]["x"]
+        box("Metal5", min(xs + [bus]) - 0.3, feedback_strip - 0.2, max(xs + [bus]) + 0.3, feedback_strip + 0.2)
+        climb("Metal2", "Metal5", bus, feedback_strip)
+    for net in ("inp", "inn"):
+        y = heights[net]
         bus = stage.busses[net]["x"]
         box("Metal3", 1.8, y - 0.15, bus + 0.145, y + 0.15)
         cut("Via2", bus, y)
         cut("Via2", 2.0, y)
         port(cell, "Metal2", net, 0, y - 0.15, 2.145, y + 0.15)
-    for net, other in (("outp", "inp"), ("outn", "inn")):
-        y = stage.pins[other][1]
+    for net, jog in jogs.items():
+        y, pin = heights[net], stage.pins[net][1]
         bus = stage.busses[net]["x"]
-        box("Metal3", bus - 0.145, y - 0.15, width - 1.8, y + 0.15)
+        box("Metal3", bus - 0.145, y - 0.15, jog + 0.2, y + 0.15)
         cut("Via2", bus, y)
-        cut("Via2", width - 2.0, y)
-        port(cell, "Metal2", net, width - 2.145, y - 0.15, width, y + 0.15)
+        cut("Via2", jog, y)
+        stage.wire2(net, jog, pin, y)
+        port(cell, "Metal2", net, jog - 0.15, pin - 0.15, width, pin + 0.15)
     stage.finish_routing()
     stage.size = (width, height)
     return stage
