@@ -74,14 +74,10 @@ class Device:
 
 
 class Stage:
-    def __init__(self, name, unit, feedback, pmos, resistor, sink, left_input, right_input):
+    """One amplifier cell being drawn, with its Metal2 wires, routing tracks and busses."""
+
+    def __init__(self, name):
         self.name = name
-        self.unit = unit
-        self.feedback = feedback
-        self.pmos = pmos
-        self.resistor = resistor
-        self.sink = sink
-        self.inputs = {"left": left_input, "right": right_input}
         self.drawing = Drawing()
         self.cell = self.drawing.cell(name)
         self.metal2 = []
@@ -144,9 +140,8 @@ class Stage:
     def wire2(self, net, x, y1, y2):
         """A vertical Metal2 wire, checked against the others."""
         x, y1, y2 = snap(x), snap(min(y1, y2)), snap(max(y1, y2))
-        for other, ox, oy1, oy2 in self.metal2:
-            if other != net and abs(ox - x) < WIRE + 0.22 and y1 < oy2 + 0.5 and oy1 < y2 + 0.5:
-                raise ValueError(f"{self.name}: metal2 of {net} at x={x} ({y1}..{y2}) meets {other} at x={ox} ({oy1}..{oy2})")
+        if not self.clear(net, x, y1, y2):
+            raise ValueError(f"{self.name}: metal2 of {net} at x={x} ({y1}..{y2}) meets another net")
         self.metal2.append((net, x, y1, y2))
         self.box("Metal2", x - WIRE / 2, y1 - 0.145, x + WIRE / 2, y2 + 0.145)
 
@@ -157,11 +152,10 @@ class Stage:
             self.tracks[(name, net)] = {"y": snap(y + index * pitch), "x": []}
         return snap(y + len(nets) * pitch)
 
-    def drop(self, net, x, y, band, from_metal1=True):
+    def drop(self, net, x, y, band):
         """Via from Metal1 at a point, then Metal2 to the net's track in the band."""
         track = self.tracks[(band, net)]
-        if from_metal1:
-            self.cut("Via1", x, y)
+        self.cut("Via1", x, y)
         self.wire2(net, x, y, track["y"])
         self.cut("Via2", x, track["y"])
         track["x"].append(snap(x))
@@ -214,17 +208,18 @@ class Stage:
 
     def bar(self, device, strips, side, gated):
         """Metal1 bar beyond the device joining the given strips; returns its box."""
-        offset = 0.25 + (0.36 if gated else 0.0)
         if side == "top":
-            y1 = device.poly[3] + offset if gated else max(s[3] for s in device.strips) + 0.25
-            y1 = max(y1, max(s[3] for s in device.strips) + 0.25)
-            y2 = y1 + 0.3
+            edge = max(s[3] for s in device.strips)
+            if gated:
+                edge = max(edge, device.poly[3] + 0.36)
+            y1, y2 = edge + 0.25, edge + 0.55
             for strip in strips:
                 self.box("Metal1", strip[0], strip[1], strip[2], y2)
         else:
-            y2 = device.poly[1] - offset if gated else min(s[1] for s in device.strips) - 0.25
-            y2 = min(y2, min(s[1] for s in device.strips) - 0.25)
-            y1 = y2 - 0.3
+            edge = min(s[1] for s in device.strips)
+            if gated:
+                edge = min(edge, device.poly[1] - 0.36)
+            y1, y2 = edge - 0.55, edge - 0.25
             for strip in strips:
                 self.box("Metal1", strip[0], y1, strip[2], strip[3])
         x1 = min(s[0] for s in strips)
@@ -277,8 +272,8 @@ class Stage:
             self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
 
-def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
-    stage = Stage(name, unit, feedback, pmos, resistor, sink, left_input, right_input)
+def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, least_height=0.0):
+    stage = Stage(name)
     box, drop, cut, climb = stage.box, stage.drop, stage.cut, stage.climb
     gates = {"a": "gn_p", "b": "gp_p", "c": "gn_n", "d": "gp_n"}
     inputs = {"a": left_input, "b": left_input, "c": right_input, "d": right_input}
@@ -306,6 +301,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     row_n = RAIL + 1.6
     ota_x = 2.5
     vss_points = []
+    otas = {}
     for side in ("p", "n"):
         mirror = side == "n"
         x_n = ota_x if not mirror else 2 * middle - ota_x - 5.82
@@ -313,16 +309,14 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
         x_c = x_n + 1.0 if not mirror else x_n + 5.82 - 1.0 - 3.82
         dev_c, gate_c, even_c, odd_c = stage.wired("nmos", 20, 0.5, 4, x_c, row_n + 6.6, "top", "right", "bottom", mirror)
         box("Metal1", min(even_c[0], odd_n[0]), odd_n[1], max(even_c[2], odd_n[2]), even_c[3])
-        stage.nmos_ota = getattr(stage, "nmos_ota", {})
-        stage.nmos_ota[side] = (dev_n, gate_n, even_n, odd_n, dev_c, gate_c, even_c, odd_c)
+        otas[side] = (dev_n, gate_n, even_n, odd_n, gate_c, odd_c)
     band_1 = row_n + 13.4
     nets_1 = ["outp", "vcas", "gn_p", "vbn", "hold", "vcb", "holdb", "vbr", "gn_n", "vrp", "outn"]
     top_1 = stage.band("b1", band_1, nets_1)
     nets_2 = ["outp", "vrp", "gp_p", "gn_p", "vbr", "gn_n", "gp_n", "vbn", "outn"]
     top_2 = stage.band("b2", top_1 + 0.3, nets_2)
     for side in ("p", "n"):
-        dev_n, gate_n, even_n, odd_n, dev_c, gate_c, even_c, odd_c = stage.nmos_ota[side]
-        sign = 1 if side == "p" else -1
+        dev_n, gate_n, even_n, odd_n, gate_c, odd_c = otas[side]
         drop("gn_" + side, gate_n[0], gate_n[1], "b1")
         drop("vcas", gate_c[0], gate_c[1], "b1")
         drop("out" + side, (odd_c[0] + odd_c[2]) / 2, (odd_c[1] + odd_c[3]) / 2, "b1")
@@ -354,7 +348,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     free = [snap((a + b - 0.75) / 2) for a, b in gaps[1:4]]
     for net, x in zip(["hold", "vbn", "vbr"], free):
         track = stage.tracks[("b1", net)]
-        stage.wire2(net, x, 0.0, track["y"])
+        stage.wire2(net, x, 0.145, track["y"])
         cut("Via2", x, track["y"])
         track["x"].append(snap(x))
         stage.pin_x[net] = snap(x)
@@ -368,11 +362,11 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     # gate resistor row
     row_r = top_2 + 0.8
     length = resistor + 0.68
-    stacks = [("rp_p", "pmos", "gp_p", "outp", "vrp", -1), ("rn_p", "nmos", "gn_p", "vbn", "vbr", -1),
-              ("rn_n", "nmos", "gn_n", "vbn", "vbr", 1), ("rp_n", "pmos", "gp_n", "outn", "vrp", 1)]
+    stacks = [("rp_p", "pmos", "gp_p", "outp", "vrp"), ("rn_p", "nmos", "gn_p", "vbn", "vbr"),
+              ("rn_n", "nmos", "gn_n", "vbn", "vbr"), ("rp_n", "pmos", "gp_n", "outn", "vrp")]
     offsets = {"rp_p": -(1.2 + 0.4 + stack_width + 2.2 + stack_width), "rn_p": -(1.2 + 0.4 + stack_width),
                "rn_n": 1.2 + 0.4, "rp_n": 1.2 + 0.4 + stack_width + 2.2}
-    for key, kind, start, end, gate, _ in stacks:
+    for key, kind, start, end, gate in stacks:
         x0 = middle + offsets[key]
         devices = [stage.mos(kind, 1, resistor, 1, x0 + index * stack_pitch, row_r, rotation=1) for index in range(4)]
         for index in range(3):
@@ -465,10 +459,9 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     band_3 = top_array + 1.8
     nets_3 = ["outp", "vx", "gp_p", "hold", "vcas", "holdb", "gp_n", "vrp", "outn"]
     top_3 = stage.band("b3", band_3, nets_3)
-    row_p = top_3 + 1.6
+    row_p = max(top_3 + 1.6, least_height - (5.6 + 1.0 + 1.0 + RAIL))
     vdd_points = []
     pmos_width, pmos_fingers = pmos
-    finger = pmos_width / pmos_fingers
     for side in ("p", "n"):
         mirror = side == "n"
         probe = Device(stage.drawing, None, "pmos", pmos_width, 1, pmos_fingers, 0, 0)
@@ -479,15 +472,14 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
         drop("out" + side, (odd[0] + odd[2]) / 2, (odd[1] + odd[3]) / 2, "b3")
         for strip in device.even:
             vdd_points.append(((strip[0] + strip[2]) / 2, (even[1] + even[3]) / 2))
-        stage.pmos_ota = getattr(stage, "pmos_ota", {})
-        stage.pmos_ota[side] = device
+        otas[side] = device
     specs = [("xksp_p", *HOLD_SWITCH_PMOS, 1, "gp_p", "outp", "holdb"),
              ("xmhp", *HOLD_INVERTER_PMOS, 1, "holdb", "vdd", "hold"),
              ("xmcp", 1, 10, 1, "vcas", "vdd", "vx"),
              ("xmx", 1, 10, 1, "vx", "vdd", "vx"),
              ("xmr", 40, 1, 8, "vx", "vrp", "vrp"),
              ("xksp_n", *HOLD_SWITCH_PMOS, 1, "gp_n", "outn", "holdb")]
-    start = stage.pmos_ota["p"].activ[2] + 0.8
+    start = otas["p"].activ[2] + 0.8
     placed, _ = stage.row("pmos", specs, start, 2 * middle - start, row_p + 2.0, "bottom", "top")
     for key, (device, point, odd, even, bottom, top, gate) in placed.items():
         drop(gate, point[0], point[1], "b3")
@@ -521,15 +513,14 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
     port(cell, "Metal3", "vdd", 0, height - RAIL, width, height)
     for net, x in stage.pin_x.items():
         port(cell, "Metal2", net, x - 0.15, 0, x + 0.15, 1.0)
-    # signal pins, at the same heights in both stages so that they line up in a row
-    # the two wires that cross the cell lie outermost, so that the short ones keep them apart
+    # signal pins
+    # the pins sit at the same heights in both stages, so that the stages line up in a row, and the
+    # two wires that cross the cell take the outer tracks, so that the short ones keep them apart
     crossing = [right_input, left_input, "outn", "outp"]
-    heights = {net: snap(row_r + 2.0 + index * 2 * PITCH) for index, net in enumerate(crossing)}
-    stage.pins = {"inp": (0, heights["inp"]), "inn": (0, heights["inn"]),
-                  "outp": (width, heights["inp"]), "outn": (width, heights["inn"])}
-    spans = {net: sorted((heights[net], stage.pins[net][1])) for net in ("outp", "outn")}
-    inner = "outn" if spans["outn"][0] <= stage.pins["outp"][1] <= spans["outn"][1] else "outp"
-    jogs = {inner: width - 2.4, ("outn" if inner == "outp" else "outp"): width - 1.6}
+    heights = {net: snap(row_r + 3.6 + index * 2 * PITCH) for index, net in enumerate(crossing)}
+    stage.pins = {"inp": (0, snap(row_r + 1.0)), "inn": (0, snap(row_r + 2.3)),
+                  "outp": (width, snap(row_r + 1.0)), "outn": (width, snap(row_r + 2.3))}
+    jogs = {"inp": 2.4, "inn": 1.6, "outp": width - 2.4, "outn": width - 1.6}
     for net, y in heights.items():
         stage.busses[net]["y"].append(y)
     stage.settle()
@@ -537,21 +528,14 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
         bus = stage.busses[net]["x"]
         box("Metal5", min(xs + [bus]) - 0.3, feedback_strip - 0.2, max(xs + [bus]) + 0.3, feedback_strip + 0.2)
         climb("Metal2", "Metal5", bus, feedback_strip)
-    for net in ("inp", "inn"):
-        y = heights[net]
-        bus = stage.busses[net]["x"]
-        box("Metal3", 1.8, y - 0.15, bus + 0.145, y + 0.15)
-        cut("Via2", bus, y)
-        cut("Via2", 2.0, y)
-        port(cell, "Metal2", net, 0, y - 0.15, 2.145, y + 0.15)
     for net, jog in jogs.items():
-        y, pin = heights[net], stage.pins[net][1]
+        y, (edge, pin) = heights[net], stage.pins[net]
         bus = stage.busses[net]["x"]
-        box("Metal3", bus - 0.145, y - 0.15, jog + 0.2, y + 0.15)
+        box("Metal3", min(bus, jog) - 0.2, y - 0.15, max(bus, jog) + 0.2, y + 0.15)
         cut("Via2", bus, y)
         cut("Via2", jog, y)
         stage.wire2(net, jog, pin, y)
-        port(cell, "Metal2", net, jog - 0.15, pin - 0.15, width, pin + 0.15)
+        port(cell, "Metal2", net, min(edge, jog - 0.15), pin - 0.15, max(edge, jog + 0.15), pin + 0.15)
     stage.finish_routing()
     stage.size = (width, height)
     return stage
@@ -559,6 +543,9 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input):
 
 if __name__ == "__main__":
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    # both stages are drawn to one height, so that their rails run straight through a row
+    height = max(draw(name, **values).size[1] for name, values in STAGES.items())
     for name, values in STAGES.items():
-        stage = draw(name, **values)
+        stage = draw(name, **values, least_height=height)
+        print(f"{name}: {stage.size[0]:.2f} x {stage.size[1]:.2f} um")
         stage.drawing.write(stage.cell, os.path.join(root, "build", "gds", f"{name}.gds"))
