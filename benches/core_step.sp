@@ -34,15 +34,15 @@ xw_vbr vbr 0 cparasitic c=15f
 xw_vbc vbc 0 cparasitic c=10f
 xw_hold hold 0 cparasitic c=10f
 
-* trapezoidal integration with steps of at most 40 ps for the rf step, as in the trip bench
+* trapezoidal integration for the rf step, as in the trip bench
 .control
 set wr_singlescale
 set wr_vecnames
 noise v(xcore.op2, xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
 save v(env) v(dout) v(xcore.op2) v(xcore.on2) v(vdd)
-option method=trap
-tran 1n 0.6u 0 40p
+option method=trap reltol=2e-4
+tran 1n 0.55u 0 40p
 linearize
 wrdata core_step.dat v(env) v(dout) v(xcore.op2) v(xcore.on2) v(vdd)
 .endc

@@ -33,17 +33,17 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 * positive once dout has risen through half the supply, to end the ramp there
 btripped tripped 0 v = v(dout) - 0.5 * v(vdd)
 
-* trapezoidal integration for the rf step: gear damps the 2.45 GHz resonance of the match
-* at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps.
-* The ramp is read at the comparator input itself, so a looser tolerance serves it.
+* trapezoidal integration for the rf: gear damps the 2.45 GHz resonance of the match at 25 ps
+* steps and reads the step about 5% low. With reltol=2e-4 the step reads 0.8% below reltol=1e-4
+* in half the time. The ramp is read at the comparator input itself, so reltol=1e-3 serves it.
 .control
 set wr_singlescale
 set wr_vecnames
 noise v(xrx.xcore.op2, xrx.xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
 save v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
-option method=trap
-tran 1n 0.6u 0 40p
+option method=trap reltol=2e-4
+tran 1n 0.55u 0 40p
 linearize
 wrdata trip_step.dat v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 

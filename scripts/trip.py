@@ -4,7 +4,7 @@ import numpy as np
 
 from waveform import BenchError, column, crossings, main, read_noise, read_table
 
-SETTLED = 0.2e-6
+SETTLED = 0.15e-6
 
 
 def idle_window(time, envelope):
@@ -18,7 +18,7 @@ def idle_window(time, envelope):
 
 
 def settled_step(time, envelope, differential):
-    """Mean over the last 0.2 us at full power, less the idle level."""
+    """Mean over the last 0.15 us at full power, less the idle level."""
     idle = idle_window(time, envelope)
     full = np.nonzero(envelope >= 0.999)[0]
     if not len(full) or time[full[0]] > time[-1] - 2 * SETTLED:
