@@ -4,8 +4,9 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup spiral test demo signoff clean
+.PHONY: all setup spiral layout test demo signoff clean
 
 all: setup spiral controller
 
@@ -22,6 +23,9 @@ $(BUILD)/spiral/spiral.spice: spiral/generate.py spiral/spiral.toml setup
 	$(PYTHON) spiral/generate.py spiral/spiral.toml -o $@
 
 include rtl/rtl.mk
+
+layout:
+	$(PYTHON_EXE) layout/detector.py $(BUILD)/gds/detector.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -112,3 +112,39 @@ class Drawing:
         options = db.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
         self.layout.write(path, options)
+
+    def contacts(self, cell, x1, y1, x2, y2):
+        """Contact cuts filling the box, centred, with no enclosure drawn."""
+        size, space = 0.16, 0.18
+        count_x = max(1, int((abs(x2 - x1) + space) // (size + space)))
+        count_y = max(1, int((abs(y2 - y1) + space) // (size + space)))
+        left = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
+        bottom = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
+        for column in range(count_x):
+            for row in range(count_y):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                self.box(cell, "Cont", x, y, x + size, y + size)
+
+    def poly_contact(self, cell, x1, y1, x2, y2):
+        """A GatPoly pad with contacts and Metal1 over it."""
+        self.box(cell, "GatPoly", x1, y1, x2, y2)
+        self.contacts(cell, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+        self.box(cell, "Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+    def tap(self, cell, x1, y1, x2, y2, well=False):
+        """A substrate tie (p+ in pSD), or with well a well tie (n+ in NWell), with contacts and Metal1."""
+        self.box(cell, "Activ", x1, y1, x2, y2)
+        self.contacts(cell, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+        self.box(cell, "Metal1", x1, y1, x2, y2)
+        if well:
+            self.box(cell, "NWell", x1 - 0.31, y1 - 0.31, x2 + 0.31, y2 + 0.31)
+        else:
+            self.box(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+
+    def tap_ring(self, cell, x1, y1, x2, y2, width=0.6, well=False):
+        """A closed ring of taps whose outer edge is the box."""
+        self.tap(cell, x1, y1, x2, y1 + width, well)
+        self.tap(cell, x1, y2 - width, x2, y2, well)
+        self.tap(cell, x1, y1 + width, x1 + width, y2 - width, well)
+        self.tap(cell, x2 - width, y1 + width, x2, y2 - width, well)
