@@ -26,6 +26,7 @@ include rtl/rtl.mk
 
 layout:
 	$(PYTHON_EXE) layout/detector.py $(BUILD)/gds/detector.gds
+	$(PYTHON_EXE) layout/comparator.py $(BUILD)/gds/comparator.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -148,3 +148,26 @@ class Drawing:
         self.tap(cell, x1, y2 - width, x2, y2, well)
         self.tap(cell, x1, y1 + width, x1 + width, y2 - width, well)
         self.tap(cell, x2 - width, y1 + width, x2, y2 - width, well)
+
+    def landing(self, cell, low, high, x, y):
+        """A 2 by 2 via stack from metal low to metal high centred on a point, large enough for the area rules."""
+        self.stack(cell, low, high, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def finger_pitch(length):
+    """Distance between the gate fingers of a kit MOS PCell of gate length length."""
+    return length + 0.38
+
+
+def stripe_x(x, length, index):
+    """Left edge of source or drain stripe index (even: source) of a MOS PCell placed at x."""
+    return x + 0.07 + index * finger_pitch(length)
+
+
+def gate_x(x, length, index):
+    """Left edge of gate finger index of a MOS PCell placed at x."""
+    return x + 0.34 + index * finger_pitch(length)
+
+
+def activ_width(length, fingers):
+    return fingers * finger_pitch(length) + 0.30
