@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -26,7 +27,6 @@ LOAD_L = 2.0
 RAIL = 2.5
 RING = 0.6
 TRACK = 0.4
-COLUMN = 3.72
 GAP = 1.2
 
 
@@ -35,8 +35,22 @@ def main(path):
     top = drawing.cell("comparator")
     box, via, landing = drawing.box, drawing.via, drawing.landing
 
-    def stripe_via(x, track):
-        via(top, "Via1", x - 0.015, track[0] + 0.105, x + 0.175, track[1] - 0.105)
+    tracks = {}
+
+    def track(name, x1, x2, low, high):
+        """A horizontal Metal2 track, kept by name so that the risers can be checked against it."""
+        box(top, "Metal2", x1, low, x2, high)
+        tracks[name] = (x1, x2)
+
+    def riser(*names):
+        """Centre of the span that the tracks share, where a Metal3 riser can join them all."""
+        low = max(tracks[name][0] for name in names)
+        high = min(tracks[name][1] for name in names)
+        assert high - low >= 0.7, f"tracks {names} share no place for a riser"
+        return round((low + high) / 2, 2)
+
+    def stripe_via(x, span):
+        via(top, "Via1", x - 0.015, span[0] + 0.105, x + 0.175, span[1] - 0.105)
 
     def gate_bar(x, length, fingers, y_activ, bar_low, bar_high):
         """Finger extensions from the Activ edge to a poly bar joining every finger."""
@@ -51,9 +65,15 @@ def main(path):
         drawing.poly_contact(top, centre - 0.5, bar_low, centre + 0.5, bar_high)
         return centre
 
+    # columns shared by the input row and the PMOS row, wide enough for the bottom row too
     ring_left = 2.0
     left = ring_left + RING + 1.0
-    content_right = left + 5 * COLUMN + activ_width(LOAD_L, 1)
+    columns = max(len(PAIR_ORDER), len(LOADS))
+    widest = max(activ_width(PAIR_L, 1), activ_width(LOAD_L, 1))
+    bottom_row = 2 * activ_width(OUT_L, 1) + activ_width(TAIL_L, TAIL_FINGERS) + 2 * GAP
+    column = max(widest + 1.0, (bottom_row - widest) / (columns - 1))
+    column = math.ceil(column / 0.02 - 1e-6) * 0.02
+    content_right = left + (columns - 1) * column + widest
     ring_right = content_right + 1.0 + RING
     width = ring_right + 1.6
 
@@ -81,7 +101,7 @@ def main(path):
     # tail drains onto cs, gate down to the vbn pin
     cs_tail = (row_n + 2.3, row_n + 2.3 + TRACK)
     tail_drains = [stripe_x(tail_x, TAIL_L, index) for index in range(1, TAIL_FINGERS + 1, 2)]
-    box(top, "Metal2", tail_drains[0] - 0.2, cs_tail[0], tail_drains[-1] + 0.36, cs_tail[1])
+    track("cs tail", tail_x, tail_x + activ_width(TAIL_L, TAIL_FINGERS), *cs_tail)
     for x in tail_drains:
         stripe_via(x, cs_tail)
     vbn_x = gate_pad(tail_x, TAIL_L, *n_bar)
@@ -104,12 +124,13 @@ def main(path):
     landing(top, "Metal1", "Metal3", dout_x, row_n + 1.0)
 
     # middle tie strip between the NMOS rows
-    strip = (row_n + TAIL_W / TAIL_FINGERS + 0.8, row_n + TAIL_W / TAIL_FINGERS + 0.8 + RING)
+    row_n_top = row_n + max(TAIL_W / TAIL_FINGERS, OUT_W)
+    strip = (row_n_top + 0.8, row_n_top + 0.8 + RING)
     drawing.tap(top, ring_left + RING, strip[0], ring_right - RING, strip[1])
 
     # input row, gates on a bar above, tracks for cs, db and da over the Activ
     row_i = strip[1] + 0.8
-    pair_x = [left + index * COLUMN for index in range(len(PAIR_ORDER))]
+    pair_x = [left + index * column for index in range(len(PAIR_ORDER))]
     unit = drawing.pcell("nmos", w=PAIR_W * 1e-6, l=PAIR_L * 1e-6, ng=1)
     i_bar = (row_i + PAIR_W + 0.5, row_i + PAIR_W + 0.86)
     cs_pair = (row_i + 0.3, row_i + 0.3 + TRACK)
@@ -133,18 +154,23 @@ def main(path):
         via(top, "Via1", centre - 0.095, low + 0.105, centre + 0.095, high - 0.105)
 
     active = [x for x, name in zip(pair_x, PAIR_ORDER) if name != "D"]
-    box(top, "Metal2", active[0] - 0.2, cs_pair[0], active[-1] + 0.4, cs_pair[1])
-    for name in "AB":
+    track("cs pair", active[0] - 0.2, active[-1] + 0.4, *cs_pair)
+
+    # the drain tracks reach over the load drains of their net, where the risers go up
+    load_x = [left + index * column for index in range(len(LOADS))]
+    for name, net in (("A", "da"), ("B", "db")):
         members = [x for x, kind in zip(pair_x, PAIR_ORDER) if kind == name]
         drains = [stripe_x(x, PAIR_L, 1) for x in members]
-        box(top, "Metal2", drains[0] - 0.4, drain_pair[name][0], drains[-1] + 0.6, drain_pair[name][1])
+        drains += [stripe_x(x, LOAD_L, 1) for x, load in zip(load_x, LOADS) if load[2] == net]
+        drains.sort()
+        track(f"drain {name}", drains[0] - 0.6, drains[-1] + 0.6, *drain_pair[name])
         gates = [gate_x(x, PAIR_L, 0) + PAIR_L / 2 for x in members]
-        box(top, "Metal2", 0, gate_pair[name][0], gates[-1] + 0.3, gate_pair[name][1])
+        track(f"gate {name}", 0, gates[-1] + 0.3, *gate_pair[name])
     ring_top = gate_pair["A"][1] + 0.4 + RING
     drawing.tap_ring(top, ring_left, ring_bottom, ring_right, ring_top, RING)
 
     # cs from the tail up to the pair sources
-    cs_x = (stripe_x(pair_x[3], PAIR_L, 1) + pair_x[4]) / 2
+    cs_x = riser("cs tail", "cs pair")
     box(top, "Metal3", cs_x - 0.35, sum(cs_tail) / 2 - 0.35, cs_x + 0.35, sum(cs_pair) / 2 + 0.35)
     via(top, "Via2", cs_x - 0.3, cs_tail[0], cs_x + 0.3, cs_tail[1])
     via(top, "Via2", cs_x - 0.3, cs_pair[0], cs_x + 0.3, cs_pair[1])
@@ -157,9 +183,8 @@ def main(path):
     gate_load = {"db": (p_bar[0] - 1.55, p_bar[0] - 1.55 + TRACK), "da": (p_bar[0] - 0.75, p_bar[0] - 0.75 + TRACK)}
     drain_load = {"da": (row_p + 0.3, row_p + 0.3 + TRACK), "db": (row_p + 1.3, row_p + 1.3 + TRACK)}
     tie_top = row_p + max(load[0] for load in LOADS) + 1.2 + RING
-    load_x = [left + index * COLUMN for index in range(len(LOADS))]
     spans = {"gate": {}, "drain": {}}
-    drains = {}
+    direct = {}
     for x, (w, gate_net, drain_net) in zip(load_x, LOADS):
         device = drawing.pcell("pmos", w=w * 1e-6, l=LOAD_L * 1e-6, ng=1)
         drawing.place(top, device, x, row_p)
@@ -175,29 +200,31 @@ def main(path):
             stripe_via(drain, drain_load[drain_net])
             spans["drain"].setdefault(drain_net, []).append(drain)
         else:
-            drains[drain_net] = drain + 0.08
+            direct[drain_net] = drain + 0.08
             landing(top, "Metal1", "Metal3", drain + 0.08, row_p + 1.0)
     for net, (low, high) in gate_load.items():
         xs = spans["gate"][net]
-        box(top, "Metal2", xs[0] - 0.3, low, xs[-1] + 0.3, high)
+        track(f"gate {net}", xs[0] - 0.3, xs[-1] + 0.3, low, high)
     for net, (low, high) in drain_load.items():
         xs = spans["drain"][net]
-        box(top, "Metal2", xs[0] - 0.4, low, xs[-1] + 0.6, high)
+        track(f"drain {net}", xs[0] - 0.6, xs[-1] + 0.6, low, high)
     drawing.tap_ring(top, ring_left, tie_bottom, ring_right, tie_top, RING, well=True)
     box(top, "NWell", ring_left - 0.5, well_bottom, ring_right + 0.5, tie_top + 0.5)
 
     # da and db from the pair drains up through the load gates to the load drains
-    da_x = stripe_x(pair_x[PAIR_ORDER.index("A")], PAIR_L, 1) - 0.2
-    db_x = spans["gate"]["db"][-1] - 0.5
+    da_x = riser("drain A", "gate da", "drain da")
+    db_x = riser("drain B", "gate db", "drain db")
+    assert abs(da_x - db_x) > 1.0
     for net, x, pair_track in (("da", da_x, drain_pair["A"]), ("db", db_x, drain_pair["B"])):
         box(top, "Metal3", x - 0.35, sum(pair_track) / 2 - 0.35, x + 0.35, sum(drain_load[net]) / 2 + 0.35)
-        for track in (pair_track, gate_load[net], drain_load[net]):
-            via(top, "Via2", x - 0.3, track[0], x + 0.3, track[1])
+        for low, high in (pair_track, gate_load[net], drain_load[net]):
+            via(top, "Via2", x - 0.3, low, x + 0.3, high)
 
     # dc and dout straight up between the rows
     box(top, "Metal3", dc_x - 0.35, n_mid - 0.35, dc_x + 0.35, row_p + 1.35)
     box(top, "Metal3", dout_x - 0.35, row_n + 0.65, dout_x + 0.35, row_p + 1.35)
-    assert abs(drains["dc"] - dc_x) < 1e-6 and abs(drains["dout"] - dout_x) < 1e-6
+    for net, x in (("dc", dc_x), ("dout", dout_x)):
+        box(top, "Metal3", min(x, direct[net]) - 0.35, row_p + 0.65, max(x, direct[net]) + 0.35, row_p + 1.35)
 
     # supply rails and their taps
     height = tie_top + 1.4
@@ -209,9 +236,8 @@ def main(path):
         drawing.stack(top, "Metal1", "Metal3", x - 0.5, tie_top - RING + 0.1, x + 0.5, tie_top - 0.1)
 
     # ports
-    dout_pin = (row_i + 1.0, row_i + 1.0 + TRACK)
-    via(top, "Via2", dout_x - 0.3, dout_pin[0], dout_x + 0.3, dout_pin[1])
-    box(top, "Metal2", dout_x - 0.3, dout_pin[0], width, dout_pin[1])
+    dout_pin = (row_n + 0.8, row_n + 0.8 + TRACK)
+    box(top, "Metal2", dout_x, dout_pin[0], width, dout_pin[1])
     port = drawing.port
     port(top, "Metal3", "vss", 0, 0, width, RAIL)
     port(top, "Metal3", "vdd", 0, height - RAIL, width, height)

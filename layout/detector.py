@@ -2,14 +2,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing  # noqa: E402
+from kit import Drawing, activ_width, finger_pitch, gate_x, stripe_x  # noqa: E402
 
 # input pair, in units of two fingers, with a single-finger dummy at each end
 FINGER_W = 5.0
 GATE_L = 1.0
 ORDER = "ABBAABBA"
-UNIT_PITCH = 2.76
-DUMMY_SHIFT = 1.38
 
 # loads and filter caps
 RES_W, RES_L, RES_BENDS = 1.0, 61.0, 4
@@ -29,50 +27,55 @@ def main(path):
     resistor = drawing.pcell("rppd", w=RES_W * 1e-6, l=RES_L * 1e-6, b=RES_BENDS)
     capacitor = drawing.pcell("cmim", w=CAP_SIZE * 1e-6, l=CAP_SIZE * 1e-6)
 
-    # pair row, origin at the left dummy's Activ
+    # pair row, origin at the left dummy's Activ; neighbours share their source stripes
     ring_left, ring_bottom = 2.0, 1.0
     row_x = ring_left + RING + 1.0
     row_y = ring_bottom + RING + 1.0
-    units_x = [row_x + DUMMY_SHIFT + index * UNIT_PITCH for index in range(len(ORDER))]
-    right_dummy_x = units_x[-1] + UNIT_PITCH
-    row_right = right_dummy_x + 1.68
+    pitch = finger_pitch(GATE_L)
+    units_x = [row_x + pitch + index * 2 * pitch for index in range(len(ORDER))]
+    right_dummy_x = units_x[-1] + 2 * pitch
+    row_right = right_dummy_x + activ_width(GATE_L, 1)
     ring_right = row_right + 1.0 + RING
-    ring_top = row_y + 8.6
 
     drawing.place(top, dummy, row_x, row_y)
     for x in units_x:
         drawing.place(top, unit, x, row_y)
     drawing.place(top, dummy, right_dummy_x, row_y)
 
+    # horizontal tracks, drains over the Activ and gates above the poly bar
+    row_top = row_y + FINGER_W
+    drain_track = {"A": (row_top - 1.7, row_top - 1.2), "B": (row_y + 1.2, row_y + 1.7)}
+    bar_bottom, bar_top = row_top + 0.5, row_top + 0.86
+    gate_track = {"A": (row_top + 2.0, row_top + 2.4), "B": (row_top + 1.2, row_top + 1.6)}
+    ring_top = row_top + 3.6
     drawing.tap_ring(top, ring_left, ring_bottom, ring_right, ring_top, RING)
 
-    # horizontal tracks above and inside the row
-    drain_track = {"A": (row_y + 3.3, row_y + 3.8), "B": (row_y + 1.2, row_y + 1.7)}
-    gate_track = {"A": (row_y + 7.0, row_y + 7.4), "B": (row_y + 6.2, row_y + 6.6)}
-    bar_bottom, bar_top = row_y + 5.5, row_y + 5.86
-
     # sources and dummies down to the ring
-    sources = [x + offset for x in units_x for offset in (0.07, 2.83)]
-    sources += [row_x + 0.07, right_dummy_x + 1.45]
+    sources = [stripe_x(x, GATE_L, index) for x in units_x for index in (0, 2)]
+    sources += [stripe_x(row_x, GATE_L, 0), stripe_x(right_dummy_x, GATE_L, 1)]
     for x in sorted(set(round(value, 3) for value in sources)):
         box(top, "Metal1", x, ring_bottom + RING, x + 0.16, row_y)
-    for x, outer in ((row_x, row_x + 0.07), (right_dummy_x, right_dummy_x + 1.45)):
-        box(top, "GatPoly", x + 0.34, row_y + 5.0, x + 1.34, bar_top)
-        drawing.poly_contact(top, x + 0.34, bar_bottom, x + 1.34, bar_top)
-        box(top, "Metal1", outer, row_y + 5.0, outer + 0.16, bar_top - 0.02)
-        box(top, "Metal1", min(outer, x + 0.36), bar_bottom + 0.02, max(outer + 0.16, x + 1.32), bar_top - 0.02)
+    for x, outer in ((row_x, stripe_x(row_x, GATE_L, 0)), (right_dummy_x, stripe_x(right_dummy_x, GATE_L, 1))):
+        gate = gate_x(x, GATE_L, 0)
+        box(top, "GatPoly", gate, row_top, gate + GATE_L, bar_top)
+        drawing.poly_contact(top, gate, bar_bottom, gate + GATE_L, bar_top)
+        box(top, "Metal1", outer, row_top, outer + 0.16, bar_top - 0.02)
+        box(top, "Metal1", min(outer, gate + 0.02), bar_bottom + 0.02, max(outer + 0.16, gate + GATE_L - 0.02),
+            bar_top - 0.02)
 
     # gates up to their tracks, drains onto theirs
     for x, name in zip(units_x, ORDER):
-        box(top, "GatPoly", x + 0.34, row_y + 5.0, x + 1.34, bar_top)
-        box(top, "GatPoly", x + 1.72, row_y + 5.0, x + 2.72, bar_top)
-        box(top, "GatPoly", x + 0.34, bar_bottom, x + 2.72, bar_top)
-        drawing.poly_contact(top, x + 1.0, bar_bottom, x + 2.06, bar_top)
+        for index in range(2):
+            gate = gate_x(x, GATE_L, index)
+            box(top, "GatPoly", gate, row_top, gate + GATE_L, bar_top)
+        box(top, "GatPoly", gate_x(x, GATE_L, 0), bar_bottom, gate_x(x, GATE_L, 1) + GATE_L, bar_top)
+        drain = stripe_x(x, GATE_L, 1) + 0.08
+        drawing.poly_contact(top, drain - 0.53, bar_bottom, drain + 0.53, bar_top)
         low, high = gate_track[name]
-        box(top, "Metal1", x + 1.385, bar_bottom + 0.02, x + 1.675, high)
-        via(top, "Via1", x + 1.435, low + 0.105, x + 1.625, high - 0.105)
+        box(top, "Metal1", drain - 0.145, bar_bottom + 0.02, drain + 0.145, high)
+        via(top, "Via1", drain - 0.095, low + 0.105, drain + 0.095, high - 0.105)
         low, high = drain_track[name]
-        via(top, "Via1", x + 1.435, low + 0.105, x + 1.625, high - 0.105)
+        via(top, "Via1", drain - 0.095, low + 0.105, drain + 0.095, high - 0.105)
 
     # cell outline from the parts
     res_x = ring_left + 6.0
@@ -91,11 +94,11 @@ def main(path):
         stack(top, "Metal1", "Metal3", x - 0.5, ring_bottom + 0.1, x + 0.5, ring_bottom + RING - 0.1)
 
     # drain tracks out to the right edge, gate tracks to the left
-    drain_left = units_x[0] + 1.3
+    drain_left = stripe_x(units_x[0], GATE_L, 1) - 0.2
     for name, (low, high) in drain_track.items():
         box(top, "Metal2", drain_left, low, width, high)
-    box(top, "Metal2", 0, gate_track["A"][0], units_x[ORDER.rindex("A")] + 1.7, gate_track["A"][1])
-    box(top, "Metal2", 0.8, gate_track["B"][0], units_x[ORDER.rindex("B")] + 1.7, gate_track["B"][1])
+    box(top, "Metal2", 0, gate_track["A"][0], stripe_x(units_x[ORDER.rindex("A")], GATE_L, 1) + 0.3, gate_track["A"][1])
+    box(top, "Metal2", 0.8, gate_track["B"][0], stripe_x(units_x[ORDER.rindex("B")], GATE_L, 1) + 0.3, gate_track["B"][1])
     box(top, "Metal2", 0.8, 0, 1.2, gate_track["B"][1])
 
     # filter caps, stacked, with the bottom plates down to vss and the top plates down to the drain tracks
