@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, activ_width, finger_pitch, gate_x, stripe_x  # noqa: E402
+from kit import Drawing, activ_width, finger_pitch, gate_x, pin_boxes, stripe_x  # noqa: E402
 
 # input pair, in units of two fingers, with a single-finger dummy at each end
 FINGER_W = 5.0
@@ -81,11 +81,12 @@ def main(path):
     res_x = ring_left + 6.0
     res_pitch = 10.0
     res_y = 24.0
+    foot, head = pin_boxes(drawing, resistor, "Metal1")
     cap_x = res_x + res_pitch + 8.0
     cap_y = ring_top + 3.0
     cap_pitch = CAP_SIZE + 5.2
     width = cap_x + CAP_SIZE + 1.6
-    height = res_y + 63.37 + 4.0
+    height = res_y + head.top + 4.0
 
     # supply rails
     box(top, "Metal3", 0, 0, width, RAIL)
@@ -121,15 +122,16 @@ def main(path):
     for index, name in enumerate(("A", "B")):
         x = res_x + index * res_pitch
         drawing.place(top, resistor, x, res_y)
-        box(top, "Metal1", x + 0.02, res_y - 1.6, x + 0.98, res_y - 0.13)
-        stack(top, "Metal1", "Metal3", x + 0.1, res_y - 1.5, x + 0.9, res_y - 0.7)
+        foot_x, foot_y = x + foot.left, res_y + foot.top
+        box(top, "Metal1", foot_x, foot_y - 1.47, foot_x + foot.width(), foot_y)
+        stack(top, "Metal1", "Metal3", foot_x + 0.08, foot_y - 1.37, foot_x + 0.88, foot_y - 0.57)
         low, high = drain_track[name]
-        box(top, "Metal3", x + 0.05, low, x + 0.95, res_y - 0.7)
-        via(top, "Via2", x + 0.05, low, x + 0.95, high)
-        head_x, head_y = x + 4.74, res_y + 63.07
-        box(top, "Metal1", head_x, head_y, head_x + 0.96, head_y + 1.6)
+        box(top, "Metal3", foot_x + 0.03, low, foot_x + 0.93, foot_y - 0.57)
+        via(top, "Via2", foot_x + 0.03, low, foot_x + 0.93, high)
+        head_x, head_y = x + head.left, res_y + head.bottom
+        box(top, "Metal1", head_x, head_y, head_x + head.width(), head_y + 1.6)
         stack(top, "Metal1", "Metal3", head_x + 0.08, head_y + 0.6, head_x + 0.88, head_y + 1.5)
-        box(top, "Metal3", head_x, head_y + 0.6, head_x + 0.96, height - RAIL)
+        box(top, "Metal3", head_x, head_y + 0.6, head_x + head.width(), height - RAIL)
 
     # ports
     port = drawing.port

@@ -171,3 +171,9 @@ def gate_x(x, length, index):
 
 def activ_width(length, fingers):
     return fingers * finger_pitch(length) + 0.30
+
+
+def pin_boxes(drawing, cell, metal):
+    """The pin shapes that a PCell draws on one metal, in um, from the bottom up."""
+    shapes = cell.shapes(drawing.layer(metal, PIN))
+    return sorted((shape.dbox for shape in shapes.each()), key=lambda box: (box.bottom, box.left))
