@@ -3,251 +3,360 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, activ_width, gate_x, stripe_x  # noqa: E402
+from kit import Drawing, activ_width, gate_x, pin_boxes, stripe_x  # noqa: E402
 
-# tail and output NMOS
-TAIL_W, TAIL_L, TAIL_FINGERS = 15.0, 4.0, 3
-OUT_W, OUT_L = 2.0, 2.0
-
-# input pair in unit devices: A on inp, B on inn, D a dummy
-PAIR_W, PAIR_L = 3.0, 2.0
-PAIR_ORDER = "DBABBD"
-
-# PMOS loads and output sources from left to right: width, gate net, drain net
-LOADS = [
-    (2.0, "db", "dc"),
-    (2.0, "da", "da"),
-    (2.8, "db", "da"),
-    (2.8, "da", "db"),
-    (2.0, "db", "db"),
-    (2.0, "da", "dout"),
+# NMOS row from left to right: name, width, length, gate, drain, source
+NMOS_ROW = [
+    ("m9", 2.0, 2.0, "dc", "dc", "vss"),
+    ("mb", 1.0, 4.0, "vbn", "pbias", "vss"),
+    ("ms", 1.0, 4.0, "r", "d", "vss"),
+    ("mf", 2.0, 1.0, "d", "sb", "r"),
+    ("mt", 5.0, 4.0, "vbn", "cs", "vss"),
+    ("mx", 2.5, 4.0, "vbn", "sb", "vss"),
+    ("m10", 2.0, 2.0, "dc", "dout", "vss"),
 ]
-LOAD_L = 2.0
+
+# tracks above the NMOS row, from the row up
+NMOS_TRACKS = ["vbn", "d", "r", "sb", "dc"]
+
+# input pair in unit devices: A on inp and sa, B on inn and sb, D a dummy
+PAIR_W, PAIR_L = 3.0, 2.0
+PAIR_ORDER = "DABBAD"
+
+# PMOS row from left to right: name, width, length, gate, drain; the last five sit in the pair's columns
+PMOS_ROW = [
+    ("m8", 2.0, 2.0, "db", "dc"),
+    ("mpd", 1.0, 4.0, "pbias", "pbias"),
+    ("mpm", 1.0, 4.0, "pbias", "d"),
+    ("m3", 2.0, 2.0, "da", "da"),
+    ("m4", 2.3, 2.0, "db", "da"),
+    ("m5", 2.3, 2.0, "da", "db"),
+    ("m6", 2.0, 2.0, "db", "db"),
+    ("m7", 2.0, 2.0, "da", "dout"),
+]
+PAIR_COLUMNS = 5
+
+# rppd source resistors (sa and sb to cs) and the offset resistor (r to vss): width, length, bends
+SOURCE_RES = (1.0, 45.0, 4)
+OFFSET_RES = (0.5, 155.0, 4)
 
 RAIL = 2.5
 RING = 0.6
 TRACK = 0.4
+PITCH = 0.7
 GAP = 1.2
+CLEARANCE = 1.0
+
+
+def snap(value, grid=0.01):
+    return round(round(value / grid) * grid, 3)
 
 
 def main(path):
     drawing = Drawing()
     top = drawing.cell("comparator")
     box, via, landing = drawing.box, drawing.via, drawing.landing
-
     tracks = {}
+    risers = []
 
-    def track(name, x1, x2, low, high):
-        """A horizontal Metal2 track, kept by name so that the risers can be checked against it."""
-        box(top, "Metal2", x1, low, x2, high)
-        tracks[name] = (x1, x2)
+    def track(name, x1, x2, low):
+        box(top, "Metal2", x1, low, x2, low + TRACK)
+        tracks[name] = (x1, x2, low, low + TRACK)
 
-    def riser(*names):
-        """Centre of the span that the tracks share, where a Metal3 riser can join them all."""
-        low = max(tracks[name][0] for name in names)
-        high = min(tracks[name][1] for name in names)
-        assert high - low >= 0.7, f"tracks {names} share no place for a riser"
-        return round((low + high) / 2, 2)
+    def via1(x, low):
+        """One Via1 cut centred on x over a track whose bottom is low."""
+        via(top, "Via1", x - 0.095, low + 0.105, x + 0.095, low + TRACK - 0.105)
 
-    def stripe_via(x, span):
-        via(top, "Via1", x - 0.015, span[0] + 0.105, x + 0.175, span[1] - 0.105)
+    def via2(x, name):
+        low, high = tracks[name][2:]
+        via(top, "Via2", x - 0.3, low, x + 0.3, high)
 
-    def gate_bar(x, length, fingers, y_activ, bar_low, bar_high):
-        """Finger extensions from the Activ edge to a poly bar joining every finger."""
-        for index in range(fingers):
-            left = gate_x(x, length, index)
-            box(top, "GatPoly", left, y_activ, left + length, bar_low if bar_low < y_activ else bar_high)
-        box(top, "GatPoly", gate_x(x, length, 0), bar_low, gate_x(x, length, fingers - 1) + length, bar_high)
+    def pick(names, centre=None):
+        """A riser place inside every named track, clear of the risers so far, nearest the middle."""
+        low = max(tracks[name][0] for name in names) + 0.35
+        high = min(tracks[name][1] for name in names) - 0.35
+        centre = (low + high) / 2 if centre is None else centre
+        steps = int((high - low) / 0.02) + 1
+        for x in sorted((snap(low + 0.02 * step) for step in range(steps)), key=lambda x: abs(x - centre)):
+            if all(abs(x - other) >= CLEARANCE for other in risers):
+                risers.append(x)
+                return x
+        raise AssertionError(f"no room for a riser on {names}")
 
-    def gate_pad(x, length, bar_low, bar_high):
-        """Contact pad in the middle of the first finger; returns the pad centre."""
+    def claim(x):
+        assert all(abs(x - other) >= CLEARANCE for other in risers), f"riser at {x:.2f} is crowded"
+        risers.append(x)
+        return x
+
+    def gate_pad(x, length, bar):
+        """A contact pad in the middle of a single finger; returns its centre."""
         centre = gate_x(x, length, 0) + length / 2
-        drawing.poly_contact(top, centre - 0.5, bar_low, centre + 0.5, bar_high)
+        half = min(1.0, length - 0.4) / 2
+        drawing.poly_contact(top, centre - half, bar[0], centre + half, bar[1])
         return centre
 
-    # columns shared by the input row and the PMOS row, wide enough for the bottom row too
+    # columns: the pair and the PMOS loads share them, on the right
     ring_left = 2.0
     left = ring_left + RING + 1.0
-    columns = max(len(PAIR_ORDER), len(LOADS))
-    widest = max(activ_width(PAIR_L, 1), activ_width(LOAD_L, 1))
-    bottom_row = 2 * activ_width(OUT_L, 1) + activ_width(TAIL_L, TAIL_FINGERS) + 2 * GAP
-    column = max(widest + 1.0, (bottom_row - widest) / (columns - 1))
-    column = math.ceil(column / 0.02 - 1e-6) * 0.02
-    content_right = left + (columns - 1) * column + widest
+    extra = PMOS_ROW[:-PAIR_COLUMNS]
+    loads = PMOS_ROW[-PAIR_COLUMNS:]
+    widest = max([activ_width(PAIR_L, 1)] + [activ_width(row[2], 1) for row in loads])
+    column = math.ceil((widest + CLEARANCE) / 0.02 - 1e-6) * 0.02
+    extra_x = []
+    x = left
+    for _, _, length, _, _ in extra:
+        extra_x.append(x)
+        x += activ_width(length, 1) + GAP
+    pair_span = (len(PAIR_ORDER) - 1) * column + widest
+    nmos_span = sum(activ_width(row[2], 1) for row in NMOS_ROW) + GAP * (len(NMOS_ROW) - 1)
+    content_right = snap(max(x + (PAIR_COLUMNS - 1) * column + widest, left + pair_span, left + nmos_span))
+    column_x = [content_right - widest - (len(PAIR_ORDER) - 1 - index) * column for index in range(len(PAIR_ORDER))]
+    pair_x = column_x
+    load_x = extra_x + column_x[-PAIR_COLUMNS:]
     ring_right = content_right + 1.0 + RING
-    width = ring_right + 1.6
 
-    # bottom row: output diode, tail, output NMOS, gates on a bar below
-    row_n = 4.2
-    n_bar = (row_n - 0.86, row_n - 0.5)
-    out_diode_x = left
-    tail_x = out_diode_x + activ_width(OUT_L, 1) + GAP
-    out_x = content_right - activ_width(OUT_L, 1)
-    assert tail_x + activ_width(TAIL_L, TAIL_FINGERS) + GAP <= out_x + 1e-9
-
-    output = drawing.pcell("nmos", w=OUT_W * 1e-6, l=OUT_L * 1e-6, ng=1)
-    tail = drawing.pcell("nmos", w=TAIL_W * 1e-6, l=TAIL_L * 1e-6, ng=TAIL_FINGERS)
-    drawing.place(top, output, out_diode_x, row_n)
-    drawing.place(top, tail, tail_x, row_n)
-    drawing.place(top, output, out_x, row_n)
-
+    # NMOS row, tops aligned under the tracks, sources down to the ring
     ring_bottom = 1.0
-    for x, length, fingers in ((out_diode_x, OUT_L, 1), (tail_x, TAIL_L, TAIL_FINGERS), (out_x, OUT_L, 1)):
-        gate_bar(x, length, fingers, row_n, *n_bar)
-        for index in range(0, fingers + 1, 2):
-            source = stripe_x(x, length, index)
-            box(top, "Metal1", source, ring_bottom + RING, source + 0.16, row_n)
+    tallest = max(row[1] for row in NMOS_ROW)
+    n_top = snap(ring_bottom + RING + 0.8 + tallest)
+    n_bar = (n_top + 0.5, n_top + 0.86)
+    n_level = {net: n_bar[1] + 0.35 + index * PITCH for index, net in enumerate(NMOS_TRACKS)}
 
-    # tail drains onto cs, gate down to the vbn pin
-    cs_tail = (row_n + 2.3, row_n + 2.3 + TRACK)
-    tail_drains = [stripe_x(tail_x, TAIL_L, index) for index in range(1, TAIL_FINGERS + 1, 2)]
-    track("cs tail", tail_x, tail_x + activ_width(TAIL_L, TAIL_FINGERS), *cs_tail)
-    for x in tail_drains:
-        stripe_via(x, cs_tail)
-    vbn_x = gate_pad(tail_x, TAIL_L, *n_bar)
-    via(top, "Via1", vbn_x - 0.095, n_bar[0] + 0.085, vbn_x + 0.095, n_bar[1] - 0.085)
-    box(top, "Metal2", vbn_x - 0.2, 0, vbn_x + 0.2, n_bar[1] - 0.04)
+    nmos = []
+    x = left
+    for index, (name, w, length, gate, drain, source) in enumerate(NMOS_ROW):
+        if index == len(NMOS_ROW) - 1:
+            x = content_right - activ_width(length, 1)
+        nmos.append((x, w, length, gate, drain, source))
+        x += activ_width(length, 1) + GAP
 
-    # output diode: gate to drain in Metal1, dc up on Metal3 and across on Metal4 to the output gate
-    diode_gate = gate_pad(out_diode_x, OUT_L, *n_bar)
-    diode_drain = stripe_x(out_diode_x, OUT_L, 1)
-    box(top, "Metal1", diode_drain, n_bar[0] + 0.02, diode_drain + 0.16, row_n)
-    box(top, "Metal1", diode_gate, n_bar[0] + 0.02, diode_drain + 0.16, n_bar[1] - 0.02)
-    dc_x = diode_drain + 0.08
-    n_mid = sum(n_bar) / 2
-    landing(top, "Metal1", "Metal3", dc_x, row_n + 1.0)
-    landing(top, "Metal3", "Metal4", dc_x, n_mid)
-    out_gate = gate_pad(out_x, OUT_L, *n_bar)
-    landing(top, "Metal1", "Metal4", out_gate, n_mid)
-    box(top, "Metal4", dc_x - 0.35, n_mid - 0.35, out_gate + 0.35, n_mid + 0.35)
-    dout_x = stripe_x(out_x, OUT_L, 1) + 0.08
-    landing(top, "Metal1", "Metal3", dout_x, row_n + 1.0)
+    pins = {}
+    direct = {}
+    for x, w, length, gate, drain, source in nmos:
+        cell = drawing.pcell("nmos", w=w * 1e-6, l=length * 1e-6, ng=1)
+        bottom = n_top - w
+        drawing.place(top, cell, x, bottom)
+        finger = gate_x(x, length, 0)
+        box(top, "GatPoly", finger, n_top, finger + length, n_bar[1])
+        centre = gate_pad(x, length, n_bar)
+        box(top, "Metal1", centre - 0.145, n_bar[0] + 0.02, centre + 0.145, n_level[gate] + TRACK)
+        via1(centre, n_level[gate])
+        pins.setdefault(gate, []).append(centre)
+        for stripe, net in ((stripe_x(x, length, 1), drain), (stripe_x(x, length, 0), source)):
+            if net == "vss":
+                box(top, "Metal1", stripe, ring_bottom + RING, stripe + 0.16, bottom)
+            elif net in n_level:
+                box(top, "Metal1", stripe, n_top, stripe + 0.16, n_level[net] + TRACK)
+                via1(stripe + 0.08, n_level[net])
+                pins.setdefault(net, []).append(stripe + 0.08)
+            else:
+                direct[net] = (stripe + 0.08, bottom + w / 2)
+                landing(top, "Metal1", "Metal3", stripe + 0.08, bottom + w / 2)
 
-    # middle tie strip between the NMOS rows
-    row_n_top = row_n + max(TAIL_W / TAIL_FINGERS, OUT_W)
-    strip = (row_n_top + 0.8, row_n_top + 0.8 + RING)
+    # offset resistor beside the rings, its foot on r and its head on vss
+    res_w, res_l, res_b = OFFSET_RES
+    offset = drawing.pcell("rppd", w=res_w * 1e-6, l=res_l * 1e-6, b=res_b)
+    offset_foot, offset_head = pin_boxes(drawing, offset, "Metal1")
+    offset_x, offset_y = ring_right + 2.0, 4.5
+    offset_foot_x = offset_x + offset_foot.center().x
+    pins["r"].append(offset_foot_x)
+
+    for net in NMOS_TRACKS:
+        xs = pins[net]
+        track(f"n {net}", min(xs) - 0.3, max(xs) + 0.3, n_level[net])
+
+    # middle tie strip, then the pair row with four tracks over its Activ
+    strip = (n_level[NMOS_TRACKS[-1]] + TRACK + 0.5, n_level[NMOS_TRACKS[-1]] + TRACK + 0.5 + RING)
     drawing.tap(top, ring_left + RING, strip[0], ring_right - RING, strip[1])
-
-    # input row, gates on a bar above, tracks for cs, db and da over the Activ
     row_i = strip[1] + 0.8
-    pair_x = [left + index * column for index in range(len(PAIR_ORDER))]
-    unit = drawing.pcell("nmos", w=PAIR_W * 1e-6, l=PAIR_L * 1e-6, ng=1)
+    i_level = {"sa": row_i + 0.2, "sb": row_i + 0.9, "db": row_i + 1.6, "da": row_i + 2.3}
     i_bar = (row_i + PAIR_W + 0.5, row_i + PAIR_W + 0.86)
-    cs_pair = (row_i + 0.3, row_i + 0.3 + TRACK)
-    drain_pair = {"B": (row_i + 1.3, row_i + 1.3 + TRACK), "A": (row_i + 2.3, row_i + 2.3 + TRACK)}
-    gate_pair = {"B": (i_bar[1] + 0.35, i_bar[1] + 0.35 + TRACK), "A": (i_bar[1] + 1.15, i_bar[1] + 1.15 + TRACK)}
-    for x, name in zip(pair_x, PAIR_ORDER):
+    i_gate = {"B": i_bar[1] + 0.35, "A": i_bar[1] + 0.35 + PITCH}
+    unit = drawing.pcell("nmos", w=PAIR_W * 1e-6, l=PAIR_L * 1e-6, ng=1)
+    sources = {"A": "sa", "B": "sb"}
+    drains = {"A": "da", "B": "db"}
+    pair_pins = {}
+    for x, kind in zip(pair_x, PAIR_ORDER):
         drawing.place(top, unit, x, row_i)
-        gate_bar(x, PAIR_L, 1, row_i + PAIR_W, *i_bar)
-        centre = gate_pad(x, PAIR_L, *i_bar)
+        finger = gate_x(x, PAIR_L, 0)
+        box(top, "GatPoly", finger, row_i + PAIR_W, finger + PAIR_L, i_bar[1])
+        centre = gate_pad(x, PAIR_L, i_bar)
         source, drain = stripe_x(x, PAIR_L, 0), stripe_x(x, PAIR_L, 1)
-        if name == "D":
+        if kind == "D":
             for stripe in (source, drain):
                 box(top, "Metal1", stripe, strip[1], stripe + 0.16, row_i)
             box(top, "Metal1", source, row_i + PAIR_W, source + 0.16, i_bar[1] - 0.02)
-            box(top, "Metal1", source, i_bar[0] + 0.02, centre + 0.48, i_bar[1] - 0.02)
+            box(top, "Metal1", source, i_bar[0] + 0.02, centre, i_bar[1] - 0.02)
             continue
-        stripe_via(source, cs_pair)
-        stripe_via(drain, drain_pair[name])
-        low, high = gate_pair[name]
-        box(top, "Metal1", centre - 0.145, i_bar[0] + 0.02, centre + 0.145, high)
-        via(top, "Via1", centre - 0.095, low + 0.105, centre + 0.095, high - 0.105)
-
-    active = [x for x, name in zip(pair_x, PAIR_ORDER) if name != "D"]
-    track("cs pair", active[0] - 0.2, active[-1] + 0.4, *cs_pair)
-
-    # the drain tracks reach over the load drains of their net, where the risers go up
-    load_x = [left + index * column for index in range(len(LOADS))]
-    for name, net in (("A", "da"), ("B", "db")):
-        members = [x for x, kind in zip(pair_x, PAIR_ORDER) if kind == name]
-        drains = [stripe_x(x, PAIR_L, 1) for x in members]
-        drains += [stripe_x(x, LOAD_L, 1) for x, load in zip(load_x, LOADS) if load[2] == net]
-        drains.sort()
-        track(f"drain {name}", drains[0] - 0.6, drains[-1] + 0.6, *drain_pair[name])
-        gates = [gate_x(x, PAIR_L, 0) + PAIR_L / 2 for x in members]
-        track(f"gate {name}", 0, gates[-1] + 0.3, *gate_pair[name])
-    ring_top = gate_pair["A"][1] + 0.4 + RING
+        via1(source + 0.08, i_level[sources[kind]])
+        via1(drain + 0.08, i_level[drains[kind]])
+        box(top, "Metal1", centre - 0.145, i_bar[0] + 0.02, centre + 0.145, i_gate[kind] + TRACK)
+        via1(centre, i_gate[kind])
+        pair_pins.setdefault(sources[kind], []).append(source + 0.08)
+        pair_pins.setdefault(drains[kind], []).append(drain + 0.08)
+        pair_pins.setdefault(kind, []).append(centre)
+    for kind in "AB":
+        track(f"gate {kind}", 0, max(pair_pins[kind]) + 0.3, i_gate[kind])
+    ring_top = i_gate["A"] + TRACK + 0.4 + RING
     drawing.tap_ring(top, ring_left, ring_bottom, ring_right, ring_top, RING)
-
-    # cs from the tail up to the pair sources
-    cs_x = riser("cs tail", "cs pair")
-    box(top, "Metal3", cs_x - 0.35, sum(cs_tail) / 2 - 0.35, cs_x + 0.35, sum(cs_pair) / 2 + 0.35)
-    via(top, "Via2", cs_x - 0.3, cs_tail[0], cs_x + 0.3, cs_tail[1])
-    via(top, "Via2", cs_x - 0.3, cs_pair[0], cs_x + 0.3, cs_pair[1])
 
     # PMOS row in its own well, gates on a bar below, sources up to the well ties
     well_bottom = ring_top + 1.2
     tie_bottom = well_bottom + 0.5
     row_p = tie_bottom + RING + 3.2
     p_bar = (row_p - 0.86, row_p - 0.5)
-    gate_load = {"db": (p_bar[0] - 1.55, p_bar[0] - 1.55 + TRACK), "da": (p_bar[0] - 0.75, p_bar[0] - 0.75 + TRACK)}
-    drain_load = {"da": (row_p + 0.3, row_p + 0.3 + TRACK), "db": (row_p + 1.3, row_p + 1.3 + TRACK)}
-    tie_top = row_p + max(load[0] for load in LOADS) + 1.2 + RING
-    spans = {"gate": {}, "drain": {}}
-    direct = {}
-    for x, (w, gate_net, drain_net) in zip(load_x, LOADS):
-        device = drawing.pcell("pmos", w=w * 1e-6, l=LOAD_L * 1e-6, ng=1)
-        drawing.place(top, device, x, row_p)
-        gate_bar(x, LOAD_L, 1, row_p, *p_bar)
-        centre = gate_pad(x, LOAD_L, *p_bar)
-        low, high = gate_load[gate_net]
-        box(top, "Metal1", centre - 0.145, low, centre + 0.145, p_bar[1] - 0.02)
-        via(top, "Via1", centre - 0.095, low + 0.105, centre + 0.095, high - 0.105)
-        spans["gate"].setdefault(gate_net, []).append(centre)
-        source, drain = stripe_x(x, LOAD_L, 0), stripe_x(x, LOAD_L, 1)
+    p_gate = {"db": p_bar[0] - 1.55, "da": p_bar[0] - 0.85}
+    p_drain = {"da": row_p + 0.3, "db": row_p + 1.0}
+    tie_top = row_p + max(row[1] for row in PMOS_ROW) + 1.2 + RING
+    load_pins = {}
+    pbias = []
+    for x, (name, w, length, gate, drain) in zip(load_x, PMOS_ROW):
+        cell = drawing.pcell("pmos", w=w * 1e-6, l=length * 1e-6, ng=1)
+        drawing.place(top, cell, x, row_p)
+        finger = gate_x(x, length, 0)
+        box(top, "GatPoly", finger, p_bar[0], finger + length, row_p)
+        source, drain_x = stripe_x(x, length, 0), stripe_x(x, length, 1)
         box(top, "Metal1", source, row_p + w, source + 0.16, tie_top - RING)
-        if drain_net in drain_load:
-            stripe_via(drain, drain_load[drain_net])
-            spans["drain"].setdefault(drain_net, []).append(drain)
+        if gate in p_gate:
+            centre = gate_pad(x, length, p_bar)
+            box(top, "Metal1", centre - 0.145, p_gate[gate], centre + 0.145, p_bar[1] - 0.02)
+            via1(centre, p_gate[gate])
+            load_pins.setdefault(f"gate {gate}", []).append(centre)
         else:
-            direct[drain_net] = drain + 0.08
-            landing(top, "Metal1", "Metal3", drain + 0.08, row_p + 1.0)
-    for net, (low, high) in gate_load.items():
-        xs = spans["gate"][net]
-        track(f"gate {net}", xs[0] - 0.3, xs[-1] + 0.3, low, high)
-    for net, (low, high) in drain_load.items():
-        xs = spans["drain"][net]
-        track(f"drain {net}", xs[0] - 0.6, xs[-1] + 0.6, low, high)
+            pbias.append((x, length))
+        if drain in p_drain:
+            via1(drain_x + 0.08, p_drain[drain])
+            load_pins.setdefault(f"drain {drain}", []).append(drain_x + 0.08)
+        else:
+            landing(top, "Metal1", "Metal3", drain_x + 0.08, row_p + w / 2)
+            direct[f"p {drain}"] = (drain_x + 0.08, row_p + w / 2)
+
+    # the mirror's gates share one bar, contacted once and tied to the diode's drain
+    (diode_x, diode_l), (mirror_x, mirror_l) = pbias
+    box(top, "GatPoly", gate_x(diode_x, diode_l, 0), p_bar[0], gate_x(mirror_x, mirror_l, 0) + mirror_l, p_bar[1])
+    centre = gate_pad(diode_x, diode_l, p_bar)
+    diode_drain = stripe_x(diode_x, diode_l, 1)
+    box(top, "Metal1", diode_drain, p_bar[0] + 0.02, diode_drain + 0.16, row_p)
+    box(top, "Metal1", centre, p_bar[0] + 0.02, diode_drain + 0.16, p_bar[1] - 0.02)
+
+    for name, low in list(p_gate.items()):
+        xs = load_pins[f"gate {name}"]
+        track(f"gate {name}", min(xs) - 0.3, max(xs) + 0.3, low)
+    for name, low in p_drain.items():
+        xs = load_pins[f"drain {name}"]
+        track(f"drain {name}", min(xs) - 0.6, max(xs) + 0.6, low)
+
+    # pair tracks reach over the loads of their net, where the risers go up
+    for net in ("da", "db"):
+        xs = pair_pins[net] + load_pins[f"drain {net}"]
+        track(f"i {net}", min(xs) - 0.6, max(xs) + 0.6, i_level[net])
     drawing.tap_ring(top, ring_left, tie_bottom, ring_right, tie_top, RING, well=True)
     box(top, "NWell", ring_left - 0.5, well_bottom, ring_right + 0.5, tie_top + 0.5)
 
-    # da and db from the pair drains up through the load gates to the load drains
-    da_x = riser("drain A", "gate da", "drain da")
-    db_x = riser("drain B", "gate db", "drain db")
-    assert abs(da_x - db_x) > 1.0
-    for net, x, pair_track in (("da", da_x, drain_pair["A"]), ("db", db_x, drain_pair["B"])):
-        box(top, "Metal3", x - 0.35, sum(pair_track) / 2 - 0.35, x + 0.35, sum(drain_load[net]) / 2 + 0.35)
-        for low, high in (pair_track, gate_load[net], drain_load[net]):
-            via(top, "Via2", x - 0.3, low, x + 0.3, high)
+    # risers: straight ones from single drains first, then those between tracks
+    for net in ("dc", "dout", "pbias", "d", "cs"):
+        claim(direct[net][0] if net in direct else direct[f"p {net}"][0])
+    da_x = pick(["i da", "gate da", "drain da"])
+    db_x = pick(["i db", "gate db", "drain db"])
+    for net, x in (("da", da_x), ("db", db_x)):
+        box(top, "Metal3", x - 0.35, i_level[net], x + 0.35, p_drain[net] + TRACK)
+        for name in (f"i {net}", f"gate {net}", f"drain {net}"):
+            via2(x, name)
 
-    # dc and dout straight up between the rows
-    box(top, "Metal3", dc_x - 0.35, n_mid - 0.35, dc_x + 0.35, row_p + 1.35)
-    box(top, "Metal3", dout_x - 0.35, row_n + 0.65, dout_x + 0.35, row_p + 1.35)
-    for net, x in (("dc", dc_x), ("dout", dout_x)):
-        box(top, "Metal3", min(x, direct[net]) - 0.35, row_p + 0.65, max(x, direct[net]) + 0.35, row_p + 1.35)
+    # sa and sb from the pair sources, sb also from the NMOS row
+    sb_span = pair_pins["sb"] + [min(tracks["n sb"][:2]) + 0.35, max(tracks["n sb"][:2]) - 0.35]
+    track("i sb", min(sb_span) - 0.35, max(sb_span) + 0.35, i_level["sb"])
+    track("i sa", min(pair_pins["sa"]) - 0.6, max(pair_pins["sa"]) + 0.6, i_level["sa"])
+    sb_x = pick(["i sb", "n sb"])
+    sa_x = pick(["i sa"])
 
-    # supply rails and their taps
-    height = tie_top + 1.4
+    # straight risers between the rows, with a jog where the columns differ
+    for net, start, end in (("dc", n_level["dc"], "p dc"), ("dout", None, "p dout"),
+                            ("pbias", None, "p pbias"), ("d", n_level["d"], "p d")):
+        x_top, y_top = direct[end]
+        x_bottom = direct[net][0] if net in direct else pins_x(pins, net, x_top)
+        y_bottom = start if start is not None else direct[net][1]
+        box(top, "Metal3", x_bottom - 0.35, y_bottom - 0.35, x_bottom + 0.35, y_top + 0.35)
+        box(top, "Metal3", min(x_bottom, x_top) - 0.35, y_top - 0.35, max(x_bottom, x_top) + 0.35, y_top + 0.35)
+        if start is not None:
+            via2(x_bottom, f"n {net}")
+
+    # source resistors above the well, feet on sa and sb, heads joined on cs
+    res_w, res_l, res_b = SOURCE_RES
+    source_res = drawing.pcell("rppd", w=res_w * 1e-6, l=res_l * 1e-6, b=res_b)
+    foot, head = pin_boxes(drawing, source_res, "Metal1")
+    res_y = tie_top + 3.0
+    res_pitch = source_res.dbbox().width() + 1.0
+    cs_x, cs_y = direct["cs"]
+    head_y = res_y + head.top + 0.8
+    heads = []
+    for index, (net, riser_x) in enumerate((("sa", sa_x), ("sb", sb_x))):
+        x = ring_left + 3.0 + index * res_pitch
+        drawing.place(top, source_res, x, res_y)
+        foot_x = x + foot.center().x
+        lane = res_y - 1.0 - index * 1.0
+        box(top, "Metal1", x + foot.left, lane - 0.4, x + foot.right, res_y + foot.top)
+        landing(top, "Metal1", "Metal4", foot_x, lane)
+        landing(top, "Metal3", "Metal4", riser_x, lane)
+        box(top, "Metal4", foot_x - 0.35, lane - 0.35, riser_x + 0.35, lane + 0.35)
+        box(top, "Metal3", riser_x - 0.35, i_level[net], riser_x + 0.35, lane)
+        via2(riser_x, f"i {net}")
+        head_x = x + head.center().x
+        box(top, "Metal1", x + head.left, res_y + head.bottom, x + head.right, head_y + 0.4)
+        landing(top, "Metal1", "Metal3", head_x, head_y)
+        heads.append(head_x)
+    via2(sb_x, "n sb")
+    box(top, "Metal3", sb_x - 0.35, n_level["sb"], sb_x + 0.35, i_level["sb"])
+    box(top, "Metal3", cs_x - 0.35, direct["cs"][1] - 0.35, cs_x + 0.35, head_y + 0.35)
+    box(top, "Metal3", min(heads + [cs_x]) - 0.35, head_y - 0.35, max(heads + [cs_x]) + 0.35, head_y + 0.35)
+
+    # offset resistor: r from its track down to the foot, the head to vss beside it
+    drawing.place(top, offset, offset_x, offset_y)
+    foot_y = offset_y - 1.0
+    box(top, "Metal1", offset_x + offset_foot.left, foot_y - 0.4, offset_x + offset_foot.left + 0.8,
+        offset_y + offset_foot.top)
+    landing(top, "Metal1", "Metal3", offset_foot_x, foot_y)
+    box(top, "Metal3", offset_foot_x - 0.35, foot_y, offset_foot_x + 0.35, n_level["r"] + TRACK)
+    via2(offset_foot_x, "n r")
+    strap_x = offset_x + offset.dbbox().right + 1.0
+    head_top = offset_y + offset_head.top
+    box(top, "Metal1", offset_x + offset_head.left, offset_y + offset_head.bottom, strap_x + 0.4, head_top)
+    box(top, "Metal1", strap_x - 0.4, head_top - 0.8, strap_x + 0.4, head_top)
+    landing(top, "Metal1", "Metal3", strap_x, head_top - 0.4)
+    width = strap_x + 1.4
+    height = max(head_y, head_top) + 3.0
+
+    # rails, ring taps and the vdd strap to the well ties
+    box(top, "Metal3", strap_x - 0.35, 0, strap_x + 0.35, head_top)
     box(top, "Metal3", 0, 0, width, RAIL)
     box(top, "Metal3", 0, height - RAIL, width, height)
-    for x in (ring_left + 1.2, (ring_left + ring_right) / 2 + 2.0, ring_right - 1.2):
+    vbn_x = min(pins["vbn"])
+    for x in (ring_left + 1.2, (ring_left + ring_right) / 2, ring_right - 1.2):
         assert abs(x - vbn_x) > 1.2
         drawing.stack(top, "Metal1", "Metal3", x - 0.5, ring_bottom + 0.1, x + 0.5, ring_bottom + RING - 0.1)
-        drawing.stack(top, "Metal1", "Metal3", x - 0.5, tie_top - RING + 0.1, x + 0.5, tie_top - 0.1)
+    drawing.stack(top, "Metal1", "Metal3", ring_left + 0.1, tie_bottom + RING, ring_left + RING - 0.1,
+                  tie_top - RING)
+    box(top, "Metal3", ring_left, tie_bottom + RING, ring_left + 1.4, height - RAIL)
 
     # ports
-    dout_pin = (row_n + 0.8, row_n + 0.8 + TRACK)
-    box(top, "Metal2", dout_x, dout_pin[0], width, dout_pin[1])
+    box(top, "Metal2", vbn_x - 0.2, 0, vbn_x + 0.2, n_level["vbn"])
+    dout_x, dout_y = direct["dout"]
+    box(top, "Metal2", dout_x, dout_y - 0.2, width, dout_y + 0.2)
     port = drawing.port
     port(top, "Metal3", "vss", 0, 0, width, RAIL)
     port(top, "Metal3", "vdd", 0, height - RAIL, width, height)
-    port(top, "Metal2", "inp", 0, gate_pair["A"][0], 1.0, gate_pair["A"][1])
-    port(top, "Metal2", "inn", 0, gate_pair["B"][0], 1.0, gate_pair["B"][1])
+    port(top, "Metal2", "inp", 0, i_gate["A"], 1.0, i_gate["A"] + TRACK)
+    port(top, "Metal2", "inn", 0, i_gate["B"], 1.0, i_gate["B"] + TRACK)
     port(top, "Metal2", "vbn", vbn_x - 0.2, 0, vbn_x + 0.2, 1.0)
-    port(top, "Metal2", "dout", width - 1.0, dout_pin[0], width, dout_pin[1])
+    port(top, "Metal2", "dout", width - 1.0, dout_y - 0.2, width, dout_y + 0.2)
 
     drawing.write(top, path)
     print(f"comparator {width:.2f} x {height:.2f} um")
+
+
+def pins_x(pins, net, target):
+    """The pin of a net nearest a target x."""
+    return min(pins[net], key=lambda x: abs(x - target))
 
 
 if __name__ == "__main__":
