@@ -9,7 +9,6 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
-CASES = Path(__file__).resolve().parent / "cases"
 
 spec = importlib.util.spec_from_file_location("rules", SCRIPT)
 rules = importlib.util.module_from_spec(spec)
@@ -178,10 +177,20 @@ def test_missing_layout_fails(tmp_path):
     assert "no such file" in result.stderr
 
 
-@pytest.mark.parametrize("path", [CASES / "rules_truncated.gds", "garbled"])
-def test_unreadable_layout_fails(tmp_path, path):
-    if path == "garbled":
-        path = tmp_path / "garbled.gds"
+# a stream file cut off inside its first structure header
+TRUNCATED = bytes.fromhex(
+    "000600020258001c010207ea000c0019000d003b001c07ea000c0019000d003b"
+    "001c00080206"
+    "4c494200001403053e4189374bc6a7f03944b82fa09b5a54001c050207ea000c"
+    "0019000d003b001c07ea000c001900")
+
+
+@pytest.mark.parametrize("kind", ["truncated", "garbled"])
+def test_unreadable_layout_fails(tmp_path, kind):
+    path = tmp_path / f"{kind}.gds"
+    if kind == "truncated":
+        path.write_bytes(TRUNCATED)
+    else:
         path.write_text("not a stream file\n")
     result = run(path)
     assert result.returncode not in (0, 1)
