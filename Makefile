@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all setup spiral layout test demo signoff clean
 
-all: setup spiral controller
+all: setup spiral controller layout
 
 setup: $(VENV)/.installed
 
@@ -27,6 +27,9 @@ include rtl/rtl.mk
 layout:
 	$(PYTHON_EXE) layout/detector.py $(BUILD)/gds/detector.gds
 	$(PYTHON_EXE) layout/comparator.py $(BUILD)/gds/comparator.gds
+	$(PYTHON_EXE) layout/amplifier.py
+	$(PYTHON_EXE) layout/core.py $(BUILD)/gds $(BUILD)/gds/core.gds
+	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -45,5 +48,5 @@ clean:
 
 loop-break: all
 	$(PYTHON) scripts/loop_break.py netlist $(BUILD)/loop_break
-	signoff sim runs/loop_break.toml loop_break --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/loop_break/explicit
-	signoff sim signoff/trewur.toml loop --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/loop_break/closed_loop
+	signoff sim runs/loop_break.toml loop_break --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/explicit
+	signoff sim signoff/trewur.toml loop --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/closed_loop

@@ -36,6 +36,7 @@ btripped tripped 0 v = v(dout) - 0.5 * v(vdd)
 * trapezoidal integration for the rf: gear damps the 2.45 GHz resonance of the match at 25 ps
 * steps and reads the step about 5% low. With reltol=2e-4 the step reads 0.8% below reltol=1e-4
 * in half the time. The ramp is read at the comparator input itself, so reltol=1e-3 serves it.
+* linearize pads a stopped run with zeros, so the ramp is written as simulated.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -53,7 +54,6 @@ option method=trap reltol=1e-3
 save v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd) v(tripped)
 stop when v(tripped) > 0
 tran 1n 1.7u 0 40p
-linearize
 wrdata trip_ramp.dat v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 .endc
 

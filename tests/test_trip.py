@@ -129,8 +129,10 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_recorded_case():
-    folder = ROOT / "tests" / "cases" / "trip_ramp"
-    result = run(folder)
+    # sample 1 of the trip bench at tt, its ramp record thinned to every 20th point before 0.78 us
+    result = run(ROOT / "tests" / "cases" / "trip_split")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["trip_over_half_step"]) == pytest.approx(0.8, abs=0.01)
+    assert float(figures["trip_mv"]) == pytest.approx(70.39, abs=0.1)
+    assert float(figures["half_step_mv"]) == pytest.approx(82.64, abs=0.05)
+    assert float(figures["trip_over_half_step"]) == pytest.approx(0.8517, abs=0.002)
