@@ -1,20 +1,36 @@
-* continuous-time comparator with hysteresis and a built-in offset
+* continuous-time comparator with hysteresis and an offset that follows the step
 
 .subckt comparator inp inn dout vbn vdd vss
 
-* tail, three times the vbc diode, 1 uA, since its drain sits higher
-xmt cs vbn vss vss sg13_lv_nmos w=15u l=4u ng=3
+* tail and tree share of the offset current
+xmt cs vbn vss vss sg13_lv_nmos w=5u l=4u ng=1
+xmx sb vbn vss vss sg13_lv_nmos w=2.5u l=4u ng=1
 
-* input pair
-* inn is 3 times wider, so in weak inversion inp must sit about nVt ln(3) above inn to balance
-xm1 da inp cs vss sg13_lv_nmos w=3u l=2u ng=1
-xm2 db inn cs vss sg13_lv_nmos w=9u l=2u ng=3
+* gate-voltage share of the offset current
+* xmf holds r at the gate voltage of xms, so xrr carries about 0.3 uA that falls with
+* temperature and at the fast corner as the detector step does
+xmb pbias vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
+xmpd pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xmpm d pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xms d r vss vss sg13_lv_nmos w=1u l=4u ng=1
+xmf sb d r vss sg13_lv_nmos w=2u l=1u ng=1
+xrr r vss vss rppd w=0.5u l=155u b=4
+
+* input pair, four units for a common-centroid row
+xm1a da inp sa vss sg13_lv_nmos w=3u l=2u ng=1
+xm1b da inp sa vss sg13_lv_nmos w=3u l=2u ng=1
+xm2a db inn sb vss sg13_lv_nmos w=3u l=2u ng=1
+xm2b db inn sb vss sg13_lv_nmos w=3u l=2u ng=1
+
+* source resistors
+* the offset current leaves through xrb only, so inp must sit its drop above inn to balance
+xra sa cs vss rppd w=1u l=45u b=4
+xrb sb cs vss rppd w=1u l=45u b=4
 
 * diode and cross-coupled loads
-* cross-coupled 1.4 times the diodes for about 14 mV of hysteresis
 xm3 da da vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm4 da db vdd vdd sg13_lv_pmos w=2.8u l=2u ng=1
-xm5 db da vdd vdd sg13_lv_pmos w=2.8u l=2u ng=1
+xm4 da db vdd vdd sg13_lv_pmos w=2.3u l=2u ng=1
+xm5 db da vdd vdd sg13_lv_pmos w=2.3u l=2u ng=1
 xm6 db db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * push-pull output
