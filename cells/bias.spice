@@ -45,10 +45,32 @@ xmsw vbi ten_b vbi_src vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xmni vbi vbi vss vss sg13_lv_nmos w=5u l=1u ng=1
 xmoff vbi ten_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* start-up hold, charged by the supply ramp through a gate capacitor and run down from vbn1
-xmhc vdd hold vdd vdd sg13_lv_pmos w=20u l=10u ng=1
-xmhs hold vbn1 vss vss sg13_lv_nmos w=0.15u l=10u ng=1
-xmhp ready hold vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-xmhn ready hold vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-xmhl hold ready vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* start-up hold
+* supply level
+* the tree current through xrly sets about 0.7 V of the level, so the resistor and tree
+* corners cancel most of the threshold spread of xmgc
+xmly y pb vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1
+xrly y vss vss rppd w=0.5u l=530u b=9
+
+* good is high only with tree current and the supply above the level
+* without tree current xmgt is off and the leakage of xmgl pulls good low
+xmgt gt pb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xmgc good y gt vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xmgs good vbn2 vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+xmgl good vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmbp bad good vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xmbn bad good vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+
+* timer, a few nA from the tree into the mim capacitor, cleared while bad is high
+* no latch on the timer, since its snap stalled ngspice at release
+xmtc timer pb vdd vdd sg13_lv_pmos w=0.3u l=45u ng=1
+xmtd timer bad tdis vss sg13_lv_nmos w=0.15u l=2u ng=1
+xmtd2 tdis bad vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xct timer vss cap_cmim w=45u l=45u
+
+* hold and ready
+xmhp hold timer vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xmhn hold timer vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xmrp ready hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmrn ready hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bias
