@@ -1,0 +1,78 @@
+longburst: 254-chip test-mode burst with the comparator input saved, and the static trip of a comparator sample
+
+.include ../cells/receiver.spice
+
+* supply and bench current
+vdd vdd 0 {vdd}
+iref vdd iref dc 1u
+riref vdd iref 100meg
+
+* rf port idle
+rport pad 0 50
+xpad pad bondpad
+xcpad pad 0 cparasitic c=80f
+
+* tester pins: reset, start and test_en
+vrst rst_pin 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vstart start_pin 0 pwl(0 0 1u 0 1.002u {vdd} 1.1u {vdd} 1.102u 0)
+vten ten_drive 0 dc {vdd}
+xbten test_en ten_drive vdd 0 sg13g2_buf_1
+
+* 16 MHz tester clock
+vosc osc_control 0 dc 1
+aclk osc_control clk tester_clock
+.model tester_clock d_osc cntl_array=[0 2] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=180
++ rise_delay=100p fall_delay=100p
+
+* pins into the controller
+abridge_in [rst_pin test_en start_pin dout] [rst_n ten start dout_sampled] to_logic
+.model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p
+
+* delay[4:0] = 12
+ad4 d4 logic_low
+ad3 d3 logic_high
+ad2 d2 logic_high
+ad1 d1 logic_low
+ad0 d0 logic_low
+.model logic_high d_pullup load=1f
+.model logic_low d_pulldown load=1f
+
+.model controller d_cosim simulation="$ROOT/build/rtl/controller.so" delay=1n
+actrl [clk rst_n ten start d4 d3 d2 d1 d0 dout_sampled] [inject_logic done sout strobe] controller
+
+abridge_out [inject_logic] [inj_drive] to_pin
+.model to_pin dac_bridge out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=1n t_fall=1n input_load=1f
+xbinj inject inj_drive vdd 0 sg13g2_buf_1
+
+xrx pad iref test_en inject dout ready vdd 0 receiver
+xload dout_load dout vdd 0 sg13g2_buf_1
+
+* comparator sample on its own bias block
+* the comparator inside the receiver cannot be driven from the deck, so this sample draws
+* its own mismatch from the same distribution; the slow triangle reads its static trips
+iref_probe vdd iref_probe dc 1u
+xbias_probe iref_probe 0 vbg_probe vbn1_probe vbn2_probe vbr_probe vbc_probe vbi_probe hold_probe
++ ready_probe vdd 0 bias
+vdiff diff 0 pwl(0 -30m 10u -30m 150u 110m 290u -30m)
+vcommon common 0 {vdd - 0.3}
+edrive inp_probe common diff 0 1
+xcmp_probe inp_probe common dout_probe vbc_probe vdd 0 comparator
+xw_probe dout_probe 0 cparasitic c=15f
+xload_probe out_probe dout_probe vdd 0 sg13g2_buf_1
+
+.control
+save v(dout) v(inject) v(xrx.xcore.op2) v(xrx.xcore.on2) v(diff) v(dout_probe)
+tran 10n 300u 0 10n
+eprvcd clk done sout strobe > testmode.vcd
+meas tran trip_rise find v(diff) when v(dout_probe)={0.5 * vdd} rise=1
+meas tran trip_fall find v(diff) when v(dout_probe)={0.5 * vdd} fall=1
+let rising_trip_mv = trip_rise * 1000
+let falling_trip_mv = trip_fall * 1000
+print rising_trip_mv falling_trip_mv > trip.txt
+linearize v(inject) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout)
+set wr_singlescale
+set wr_vecnames
+wrdata longburst.dat v(inject) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout)
+.endc
+
+.end
