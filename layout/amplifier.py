@@ -451,6 +451,33 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
             cut("Via3", low, target["y"])
             target["x"].append(snap(low))
     top_array = array_y + (ARRAY_ROWS - 1) * pitch_y + plate
+
+    # dummy ring tied to vss on TopMetal1
+    # a floating dummy plate is a node with no dc path, which stops the operating point of the extracted core
+    gap, ring = 1.8, 2.0
+    column_x = [array_x + column * pitch_x + pitch_x / 2 for column in range(ARRAY_COLUMNS)]
+    row_y = [array_y + row * pitch_y + plate / 2 for row in range(ARRAY_ROWS)]
+    plate_left = column_x[0] - unit / 2 - 0.02
+    plate_right = column_x[-1] + unit / 2 + 0.02
+    plate_bottom = row_y[0] - unit / 2 - 0.02
+    tab_top = row_y[-1] + unit / 2 + 0.6 + 1.29
+    ring_left, ring_right = plate_left - gap - ring, plate_right + gap + ring
+    ring_bottom, ring_top = plate_bottom - gap - ring, tab_top + gap + ring
+    box("TopMetal1", ring_left, ring_bottom, ring_left + ring, ring_top)
+    box("TopMetal1", ring_right - ring, ring_bottom, ring_right, ring_top)
+    box("TopMetal1", ring_left, ring_bottom, ring_right, ring_bottom + ring)
+    box("TopMetal1", ring_left, ring_top - ring, ring_right, ring_top)
+    for y in row_y:
+        box("TopMetal1", ring_left, y - 1.0, column_x[0], y + 1.0)
+        box("TopMetal1", column_x[-1], y - 1.0, ring_right, y + 1.0)
+    for x in column_x:
+        box("TopMetal1", x - 1.0, ring_bottom, x + 1.0, row_y[0])
+        box("TopMetal1", x + 0.8 - 0.82, row_y[-1], x + 0.8 + 0.82, ring_top)
+    drop_x, drop_y = ring_left + ring / 2, ring_bottom + ring / 2
+    climb("Metal4", "TopMetal1", drop_x, drop_y)
+    box("Metal4", drop_x - 0.25, RAIL / 2 - 0.25, drop_x + 0.25, drop_y + 0.25)
+    cut("Via3", drop_x, RAIL / 2)
+
     for net, xs in strips.items():
         stage.busses[net]["y"].append(feedback_strip)
         stage.feedback[net] = xs
