@@ -28,6 +28,9 @@ xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
 * each case starts from zero with uic, so the hold sees a real power-up
+* trtol=1 keeps the steps short where the supply comes back from the dip, since at the default
+* a step of 1 us there failed to converge and the step size collapsed
+.option trtol=1
 .control
 save v(vdd) v(bench) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(ready)
 set wr_singlescale
