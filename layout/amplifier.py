@@ -290,8 +290,10 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     inner = max(array_width / 2, row_half - 1.5) + 0.9
     width = snap(max(2 * (inner + 6 * 0.8 + 2.2), 64.0))
     middle = width / 2
-    left_busses = ["gn_p", "gp_p", "hold", "holdb", left_input, "outp"]
-    right_busses = ["gn_n", "gp_n", "vcas", "vrp", right_input, "outn"]
+    # each gate bus and track has the same kind of neighbour on both sides, and none beside hold or
+    # holdb, because a one-sided coupling from the hold edge kicked op1 27 mV apart at release
+    left_busses = ["gn_p", "gp_p", left_input, "outp", "hold", "holdb"]
+    right_busses = ["gn_n", "gp_n", right_input, "outn", "vcas", "vrp"]
     for index, net in enumerate(left_busses):
         stage.bus(net, middle - inner - index * 0.8)
     for index, net in enumerate(right_busses):
@@ -311,7 +313,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
         box("Metal1", min(even_c[0], odd_n[0]), odd_n[1], max(even_c[2], odd_n[2]), even_c[3])
         otas[side] = (dev_n, gate_n, even_n, odd_n, gate_c, odd_c)
     band_1 = row_n + 13.4
-    nets_1 = ["outp", "vcas", "gn_p", "vbn", "hold", "vcb", "holdb", "vbr", "gn_n", "vrp", "outn"]
+    nets_1 = ["gn_p", "outp", "vcas", "vbn", "hold", "holdb", "vcb", "vbr", "vrp", "outn", "gn_n"]
     top_1 = stage.band("b1", band_1, nets_1)
     nets_2 = ["outp", "vrp", "gp_p", "gn_p", "vbr", "gn_n", "gp_n", "vbn", "outn"]
     top_2 = stage.band("b2", top_1 + 0.3, nets_2)
@@ -484,7 +486,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
 
     # pmos row
     band_3 = top_array + 1.8
-    nets_3 = ["outp", "vx", "gp_p", "hold", "vcas", "holdb", "gp_n", "vrp", "outn"]
+    nets_3 = ["gp_p", "outp", "vx", "hold", "holdb", "vcas", "vrp", "outn", "gp_n"]
     top_3 = stage.band("b3", band_3, nets_3)
     row_p = max(top_3 + 1.6, least_height - (5.6 + 1.0 + 1.0 + RAIL))
     vdd_points = []
