@@ -6,9 +6,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup spiral layout test demo signoff clean
+.PHONY: all setup spiral layout pex test demo signoff clean
 
-all: setup spiral controller layout
+all: setup spiral controller layout pex
 
 setup: $(VENV)/.installed
 
@@ -30,6 +30,12 @@ layout:
 	$(PYTHON_EXE) layout/amplifier.py
 	$(PYTHON_EXE) layout/core.py $(BUILD)/gds $(BUILD)/gds/core.gds
 	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
+
+# magic writes each finger as a device of its own, which the kit's models count differently from one
+# multi-finger device, and which costs the benches about 30% of their time
+pex: layout
+	signoff extract layout/magic.toml core --to $(BUILD)/extracted
+	$(PYTHON) scripts/reduce_extraction.py $(BUILD)/extracted/core.spice $(BUILD)/pex/core.spice
 
 test: all
 	$(PYTHON) -m pytest -q tests
