@@ -44,9 +44,20 @@ clean:
 	rm -rf $(BUILD)
 
 # runs kept outside CI, whose results are recorded in doc/
-.PHONY: loop-break
+.PHONY: loop-break crossings
+
+CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 
 loop-break: all
 	$(PYTHON) scripts/loop_break.py netlist $(BUILD)/loop_break
-	signoff sim runs/loop_break.toml loop_break --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/explicit
-	signoff sim signoff/trewur.toml loop --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/closed_loop
+	signoff sim runs/loop_break.toml loop_break --corner tt,ss_cold,ff_hot --schematic -j 2 --out $(BUILD)/loop_break/explicit
+	signoff sim signoff/trewur.toml loop --corner tt,ss_cold,ff_hot --schematic -j 2 --out $(BUILD)/loop_break/closed_loop
+
+# every bench runs even when an earlier one misses a row, and the target still fails after;
+# trip runs at the nominal only, since --samples 0 leaves its 30-sample rows out
+crossings: all
+	status=0; \
+	signoff sim runs/crossings.toml match loop inject --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings/receiver || status=1; \
+	signoff sim runs/crossings.toml trip --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings/trip || status=1; \
+	signoff sim runs/crossings_core.toml core_step --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings/core || status=1; \
+	exit $$status
