@@ -1,5 +1,7 @@
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -98,3 +100,20 @@ def test_broken_netlist_splits_the_drains():
     assert "xmc_p outp_ota" in broken and "xmp_n outn_ota" in broken
     assert "vbreak_a1p outp outp_ota dc 0 ac 0" in broken
     assert broken.count("outp_ota") == 3
+
+
+def test_broken_receiver_reaches_every_subcircuit(tmp_path):
+    loop_break.write_netlist(tmp_path)
+    text = (tmp_path / "receiver_break.spice").read_text()
+    defined = set(re.findall(r"^\.subckt (\S+)", text, flags=re.M))
+    used = {[word for word in line.split() if "=" not in word][-1]
+            for line in text.splitlines() if line.lower().startswith("x")}
+
+    run = tomllib.loads((ROOT / "runs" / "loop_break.toml").read_text())
+    receiver = tomllib.loads((ROOT / "signoff" / "trewur.toml").read_text())
+    cells = set(receiver["library"]["cells"]) | {cell["name"] for cell in run.get("cell", [])}
+    kit = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "cparasitic", "bondpad", "sg13g2_buf_1"}
+
+    assert used - defined - cells - kit == set()
+    for cell in cells - {"spiral"}:
+        assert (ROOT / "cells" / f"{cell}.spice").exists()
