@@ -50,7 +50,7 @@ clean:
 	rm -rf $(BUILD)
 
 # runs kept outside CI, whose results are recorded in doc/
-.PHONY: loop-break crossings
+.PHONY: loop-break crossings early-start static-trip layout-plot
 
 CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 
@@ -67,3 +67,12 @@ crossings: all
 	signoff sim runs/crossings.toml trip --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings/trip || status=1; \
 	signoff sim runs/crossings_core.toml core_step --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings/core || status=1; \
 	exit $$status
+
+early-start: all
+	signoff sim runs/early_start.toml early_start --corner tt --out $(BUILD)/early_start
+
+static-trip: all
+	signoff sim runs/static_trip.toml static_trip --corner tt --out $(BUILD)/static_trip
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png --width 900 --height 660
