@@ -90,6 +90,66 @@ it and the bench or run that covers it.
      - high
      - See the note on R1 below.
      - a 254-chip ff_hot case on the model (not built yet)
+   * - E1
+     - At ff_hot the rising trip, a built-in offset of nVt ln 3 that rises with
+       temperature, met the high level of a long burst, whose mean fell to
+       57.5 mV against a 55 mV trip 70 to 110 us into a 254-chip burst.
+     - high
+     - The comparator's offset is set by a tree current and by a current from
+       a gate voltage across rppd, both through a source resistor, so the trip
+       falls with temperature like the step (note on E1 below).
+     - `make long-burst`, the testmode burst over 30 seeds at ff_hot on the
+       extracted core with a comparator sample for the trip (Long bursts
+       note); the model's long-burst margin in CI is not built yet
+   * - E2
+     - A hold released by the tree current alone lets go half way up a 1 ms
+       supply ramp, and the first cut's ramp-charged hold never rose on one.
+     - high
+     - The bias block asserts the hold while the supply is below a level set
+       by the tree current in rppd or while the tree current is absent, and a
+       timer of a few nA into a MIM releases it 0.39 to 0.62 ms after both
+       hold. Either condition dropping out restarts it.
+     - startup bench at every corner, the worst of 10 us, 100 us and 1 ms
+       ramps, a bench current 1 ms late and a dip to 0.8 V
+   * - E3
+     - The benches came to about 230 CPU minutes against 240 for 30 minutes
+       on 8 cores, and extraction slows every run.
+     - medium
+     - The benches simulate Magic's extraction with the fingers merged back
+       (Core layout note), the receive burst starts at 0.3 us with no
+       maximum step, and the trip ramp stops at the trip.
+     - the CPU time of every bench at tt on the extracted core and the wall
+       time of the whole CI run, below
+   * - E4
+     - An explicit loop break has no net to break in the flat extracted core.
+     - medium
+     - The loop rows keep the return ratio from the closed-loop response, the
+       lower of the two OTAs of each stage, with gain bounds printed.
+     - loop bench at every corner on the extracted core, and `make
+       loop-break` on the schematic (Amplifier stability note)
+   * - E5
+     - Start applied 20 us after a 10 us supply ramp sent bits into held
+       amplifiers.
+     - medium
+     - The bias block brings the released hold out as ready, and the
+       controller starts its 32-chip wait only once ready is high.
+     - `make early-start` at tt on the extracted core (note on E5 below); the
+       logic bench on the model is not built yet
+   * - S1
+     - The trip bench reads the rising trip on a ramp of about 0.1 mV/ns,
+       where the comparator's delay adds to it, so it does not give the
+       static trip.
+     - low
+     - One sample at tt run once with the ramp at a tenth of the rate and with
+       a slow fall for the falling trip.
+     - `make static-trip` (note on S1 below)
+   * - S2
+     - A whole CI run took 36 minutes on 8 cores, 217 of its 276 CPU minutes in
+       trip samples of 3.6 min each.
+     - medium
+     - As E3, with the trip bench's step at reltol 2e-4 and its ramp written
+       as simulated.
+     - the CI run below
 
 Note on R1
 ----------

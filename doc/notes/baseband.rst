@@ -112,6 +112,30 @@ The bias block draws 2.46 uA with iref at tt in receive mode (plain ngspice
 operating point, scratch deck). In test mode vbi carries 0.245 uA at tt, 0.206 uA
 at ss_cold and 0.294 uA at ff_hot.
 
+Start-up hold
+-------------
+
+The bias block holds both amplifiers at rest until the supply and the tree are
+up. good is high only while the tree current flows and the supply is above
+about 0.95 V, a level set by the tree current through a long rppd (xrly), so
+that the resistor and tree corners cancel most of the threshold spread of
+xmgc. While good is low, bad discharges the timer, a MIM of
+45 x 45 um. Once good is high, a few nA from the tree charge it, and the hold
+inverter releases the hold when the timer passes its threshold. Either condition
+dropping out restarts the timer. ready is the released hold as a logic level,
+and the controller starts its 32-chip wait only once ready is high.
+
+The startup bench runs five power-ups, each from zero. ready rose 434 us after
+the supply passed 0.95 V with the bench current present at tt, 622 us at
+ss_cold and 386 us at ff_hot for a 10 us ramp, and after a 1 ms ramp it rose
+18 to 309 us after the ramp's end, so the hold covers every ramp of the bench
+(runs of `signoff sim signoff/trewur.toml startup --corner tt,ss_cold,ff_hot`,
+2026-12-25, commit 25c1355).
+
+A transient that reset the circuit between the five cases stopped on a collapsed
+time step where the supply came back from the dip at tt. Each case alone ran
+through. The bench sets trtol=1, which keeps the steps short there.
+
 Results
 -------
 
@@ -184,8 +208,8 @@ reads G_direct at 10 GHz, where T is far below one, solves for the return ratio
 T and takes the phase margin where its magnitude falls through one. It fails when
 the gain has not flattened over the top decade of the sweep. The return ratio is
 that of the whole OTA transconductance with the stage input held by an ideal
-source. A cross-check against an explicit break (Tian's method on a scratch copy
-with a probe source) has not been run.
+source. The cross-check against an explicit double-injection break is in the
+Amplifier stability note.
 
 Design failures met
 -------------------
@@ -227,7 +251,9 @@ Start-up of about 4 ms
    a diode-connected clamp with low enough leakage at ff_hot is still off at
    ss_cold, and below about 0.1 V of error the stage still slews through the gate
    resistors. The start-up hold described under Amplifiers holds both stages at
-   rest until the bias and the detector have settled.
+   rest until the bias and the detector have settled. Its first timer was a gate
+   capacitor charged by the ramp itself, which never rose on a 1 ms ramp. The
+   hold now comes from the bias block (Start-up hold).
 
 Noise record empty
    A .save line before .noise leaves .noise nothing to store. The trip bench
@@ -238,22 +264,15 @@ Open items
 
 - amplifier1 closed-loop bandwidth is 5.43 MHz at tt and 4.56 MHz at ss_cold,
   below 6 MHz.
-- The comparator falling delay is 92 to 134 ns, above 80 ns, and the rising
-  delay at ss_cold is 78 ns. Near the trip on the slow ramp of the trip bench,
-  dout rises about 20 mV of input after the static trip.
-- trip_over_half_step is 0.93 on two seeds at tt, so the 30-seed row is at risk.
-  ss_cold has not been run.
+- The comparator switches slowly near its trip. On a scratch ramp of the
+  comparator alone at 0.075 mV/ns the trip read 64.3 mV at tt and 56.9 mV at
+  ff_hot against 48.0 and 40.6 mV at a tenth of the rate, and a tail three
+  times wider changed that by under 2 mV. The trip bench's ramp therefore reads
+  the trip 15 to 20 mV above the static trip (crossings note, static trip
+  below).
 - The OTA currents follow the tree only within plus or minus 20% over corners.
-- The trip bench takes about 3 CPU minutes a sample, twice its budget.
-- The crossings and the receive bench have not been run with these cells.
 
 CPU time
 --------
 
-============  =====================================================  ==============
-Bench         Command                                                CPU time at tt
-============  =====================================================  ==============
-loop          signoff sim signoff/trewur.toml loop --corner tt -j 1  1.9 s
-trip          signoff sim signoff/trewur.toml trip --corner tt       6.0 min for 2
-              --samples 2 -j 2                                       samples
-============  =====================================================  ==============
+The CPU time of every bench on the extracted core is in the design review.
