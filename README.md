@@ -23,7 +23,7 @@ rfin --[pad]--[Cs]--+-- rfg --------[Msig]-- outp ===[A1]=== op1 ===[A2]=== op2 
                     |                 |  injector (test_en, inject) sinks I_inj from outp
                vbg (bypassed)         |
 iref --> [bias mirror tree] --> vbg, amplifier, comparator and injector bias
-clk rst_n test_en start delay[4:0] --> [controller] --> inject, done, sout   (samples dout)
+clk rst_n test_en start ready delay[4:0] --> [controller] --> inject, done, sout   (samples dout)
 ```
 
 ## Ports
@@ -35,7 +35,16 @@ clk rst_n test_en start delay[4:0] --> [controller] --> inject, done, sout   (sa
 | test_en | in | test mode, active high (logic level) |
 | inject | in | injector control in test mode, from the controller |
 | dout | out | recovered chips, rail to rail |
+| ready | out | high once the start-up hold has released the amplifiers (logic level) |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+## Layout
+
+The core (detector, both amplifiers with their MIM arrays, and the comparator)
+measures 230.66 x 170.07 um. It is drawn by the scripts in layout/ and is DRC
+clean in the kit's KLayout deck and LVS matched to cells/core.spice.
+
+![Core layout](doc/core_layout.png)
 
 ## Results
 
@@ -86,7 +95,9 @@ make test
 Both create a Python environment in build/venv from requirements.txt, generate
 the spiral model and build the controller's d_cosim library with Verilator.
 They need these tools of the machine image: ngspice 45 with its vlnggen script,
-Verilator, the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command.
+Verilator, the IHP SG13G2 kit under $PDK_ROOT, the Python with KLayout's
+module that the kit's PCells run in ($PYTHON_EXE, /opt/eda/bin/python3 by
+default), and the `signoff` command, which also runs Magic for the extraction.
 `bash .ci/run` is what CI runs: the tests, then `signoff run` on every
 configuration in signoff/, then the list of open items.
 
@@ -100,6 +111,14 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, the one list of
 rows and parts that are not met or not built yet.
 
+The core is drawn, so every bench simulates its extracted netlist with the
+match, bias and injector on their schematics. `make layout` draws
+build/gds/core.gds, and `make pex` extracts it with Magic and merges the
+fingers back into multi-finger devices (see doc/notes, Core layout). A second
+configuration, signoff/core.toml, judges the core's own DRC and LVS and the
+step over noise of the extracted core alone, driven through the match and
+biased by the bias schematic.
+
 | Corner | MOS | Passives | vdd | Temperature |
 |---|---|---|---|---|
 | tt | tt | typical | 1.2 V | 27 C |
@@ -110,11 +129,13 @@ rows and parts that are not met or not built yet.
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block, and the top level receiver |
+| cells | one hand-written SPICE subcircuit a block, the drawn core and the top level receiver |
+| layout | the klayout.db scripts that draw the core, the rule script, the plot script and the extraction configuration |
 | spiral | the spiral model generator, its input and its generated model |
 | benches | ngspice testbenches, one a figure group |
-| scripts | measurement scripts that the benches run after ngspice |
+| scripts | measurement scripts that the benches run after ngspice, and the extraction's finger merge |
+| runs | configurations, decks and scripts of the runs kept outside CI (make loop-break, crossings, long-burst, early-start, static-trip) |
 | rtl | the test controller and its d_cosim wrapper |
 | signoff | the sign-off configuration, the locked limits and the open items |
 | tests | tests of the measurement scripts, the spiral generator and the controller |
-| doc | design review, design notes and failures met |
+| doc | design review, design notes and failures met, and the layout plot |
