@@ -79,6 +79,34 @@ Every row that signoff judged was met: s11_band, stability_first,
 stability_second and inject_step on the receiver, and core_snr on the core.
 trip_noise holds at every crossing.
 
+Rerun on the merged extraction
+------------------------------
+
+The benches now simulate Magic's extraction with the fingers merged back into
+multi-finger devices (Core layout note), and the amplifier layout was changed
+after the run above. ``make crossings`` was run again on 2026-12-25 at commit
+ce15e0d, started at 15:40 UTC, with the same commands.
+
+=========================  ================  ===========  ===========  ============  ==========  ======  ======
+Figure                     Row               Limit        ss_cold_low  ss_cold_high  ff_hot_low  ss_bcs  ff_wcs
+=========================  ================  ===========  ===========  ============  ==========  ======  ======
+match.s11_worst_db         s11_band          at most -8   -9.63        -9.61         -10.68      -8.78   -9.76
+match.match_gain_db                                       12.55        12.55         11.75       12.52   11.70
+loop.pm_first_deg          stability_first   at least 60  103.56       103.44        104.30      103.85  103.62
+loop.pm_second_deg         stability_second  at least 60  97.87        97.83         100.83      99.87   98.40
+inject.step_ratio_db       inject_step       -3 to 3      -0.36        -0.08         -1.04       -1.36   -0.02
+inject.inject_sign                                        1            1             1           1       1
+trip.trip_over_noise       trip_noise        at least 3   27.09        25.75         17.65       26.97   18.37
+trip.trip_over_half_step   trip_step         at most 1    0.867        0.811         1.054       0.831   1.066
+trip.trip_mv                                              80.33        85.01         54.91       77.75   62.40
+trip.half_step_mv                                         92.66        104.83        52.12       93.60   58.55
+core_step.step_over_noise  core_snr          at least 6   62.49        63.50         33.50       64.93   34.46
+core_step.step_mv                                         185.30       209.64        104.24      187.19  117.08
+=========================  ================  ===========  ===========  ============  ==========  ======  ======
+
+Every judged row holds at every crossing. trip_over_half_step still exceeds 1
+at ff_hot_low and ff_wcs, and stays in signoff/pending as crossing_trip.
+
 Findings
 --------
 
