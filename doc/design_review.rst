@@ -165,6 +165,18 @@ chain at every corner and decodes them without error, with an injected step
 0.4 dB below the RF step at ff_hot. That run is on the injector, not on RF, so
 the 254-chip RF case on the model stays on the list of open items.
 
+Note on E5
+----------
+
+`make early-start` runs the testmode bench from power-up at tt on the extracted
+core: the supply and the bench current ramp in 10 us, reset is released at
+15 us and start is pulsed at 30 us, 20 us after the ramp. In the run of
+2026-12-25 at commit ce15e0d ready rose at 443.5 us, the first chip was sampled
+at 476.5 us, 33 us later, and all 127 bits were decoded without error. The
+same run before the amplifier layout was reordered (Core layout note, kick at
+the release of the hold) counted 4 errors, because the kick at the release was
+still decaying when the chips began.
+
 Design failures
 ---------------
 
