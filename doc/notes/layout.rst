@@ -97,8 +97,9 @@ Operating point of the extracted receiver
    of 6 of the 30 samples at tt failed to converge by gmin and source stepping
    in one of their analyses. ngspice then takes the state after a 10 us
    transient with the supplies on, in which the start-up timer has not yet
-   charged, so the amplifiers were held: three samples read a half step of
-   under 0.03 mV and three a noise of about 110 uV against about 3 mV. Both
+   charged, so the amplifiers were held: samples 1, 11 and 28 read a half step
+   of under 0.03 mV, and samples 2, 5 and 11 a noise of about 110 uV against
+   about 3 mV. Both
    signoff configurations now set the transient to 1.5 ms, long enough for the
    hold to release and the chain to settle, and samples 1 and 2 then read
    0.888 and 0.895 of half the step with a noise of 2.98 and 2.93 mV (runs of
