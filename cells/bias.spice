@@ -46,16 +46,17 @@ xmni vbi vbi vss vss sg13_lv_nmos w=5u l=1u ng=1
 xmoff vbi ten_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * start-up hold
-* supply level
-* the tree current through xrly sets about 0.7 V of the level, so the resistor and tree
-* corners cancel most of the threshold spread of xmgc
-xmly y pb vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1
-xrly y vss vss rppd w=0.5u l=530u b=9
+* supply level, about 0.95 V
+* xmgc runs long and narrow at a high current density, near the point where its vsg moves
+* least with temperature, and so sets most of the level. With y at 0.7 V and a short xmgc
+* the level spread from 0.87 to 1.09 V at ss_cold over 30 seeds, which held some parts at 1.08 V
+xmly y pb vdd vdd sg13_lv_pmos w=6u l=8u ng=1
+xrly y vss vss rppd w=0.5u l=200u b=9
 
 * good is high only with tree current and the supply above the level
 * without tree current xmgt is off and the leakage of xmgl pulls good low
 xmgt gt pb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
-xmgc good y gt vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xmgc good y gt vdd sg13_lv_pmos w=0.3u l=120u ng=1
 xmgs good vbn2 vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmgl good vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmbp bad good vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
