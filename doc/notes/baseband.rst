@@ -125,12 +125,21 @@ inverter releases the hold when the timer passes its threshold. Either condition
 dropping out restarts the timer. ready is the released hold as a logic level,
 and the controller starts its 32-chip wait only once ready is high.
 
-The startup bench runs five power-ups, each from zero. ready rose 434 us after
-the supply passed 0.95 V with the bench current present at tt, 622 us at
-ss_cold and 386 us at ff_hot for a 10 us ramp, and after a 1 ms ramp it rose
-18 to 309 us after the ramp's end, so the hold covers every ramp of the bench
-(runs of `signoff sim signoff/trewur.toml startup --corner tt,ss_cold,ff_hot`,
-2026-12-25, commit 25c1355).
+The level is set mostly by xmgc, a long, narrow PMOS at a high current density
+near the point where its vsg moves least with temperature. A DC sweep of the
+supply on the bias block alone over 30 seeds put the level between 0.874 and
+0.997 V at tt, 0.881 and 1.003 V at ss_cold and 0.898 and 1.020 V at ff_hot
+(sigma 31 mV), above the 0.8 V of the startup bench's dip and below the 1.08 V
+of the lowest supply (scratch sweeps by signoff sim, 2026-12-25, at the cells of
+commit 92c16e9).
+
+The startup bench runs five power-ups, each from zero. For a 10 us ramp ready
+rose 436 us after the supply passed 0.95 V with the bench current present at
+tt, 623 us at ss_cold and 389 us at ff_hot, and after a 1 ms ramp it rose 77 to
+423 us after the ramp's end, so the hold covers every ramp of the bench. settle_us
+was 439.8 us at tt, 627.0 us at ss_cold and 445.4 us at ff_hot on the extracted
+core (`signoff sim signoff/trewur.toml startup --corner tt,ss_cold,ff_hot`,
+2026-12-25, commit 92c16e9).
 
 A transient that reset the circuit between the five cases stopped on a collapsed
 time step where the supply came back from the dip at tt. Each case alone ran
@@ -254,6 +263,15 @@ Start-up of about 4 ms
    rest until the bias and the detector have settled. Its first timer was a gate
    capacitor charged by the ramp itself, which never rose on a 1 ms ramp. The
    hold now comes from the bias block (Start-up hold).
+
+Start-up level above the lowest supply
+   The first level detector took 0.7 V of its level from the tree current in
+   rppd and the rest from the vsg of a short PMOS. Its level spread with sigma
+   50 mV, from 0.87 to 1.09 V at ss_cold over 30 seeds, and in the first
+   30-sample trip run at ss_cold the hold never released in 5 samples, whose
+   chain then read no step. A long, narrow PMOS near its zero temperature
+   coefficient now sets most of the level, with a longer mirror and a quarter
+   of the drop across rppd, and the level stays within 0.87 to 1.02 V.
 
 Noise record empty
    A .save line before .noise leaves .noise nothing to store. The trip bench
