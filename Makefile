@@ -44,9 +44,13 @@ clean:
 	rm -rf $(BUILD)
 
 # runs kept outside CI, whose results are recorded in doc/
-.PHONY: loop-break
+.PHONY: loop-break long-burst
 
 loop-break: all
 	$(PYTHON) scripts/loop_break.py netlist $(BUILD)/loop_break
 	signoff sim runs/loop_break.toml loop_break --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/explicit
 	signoff sim signoff/trewur.toml loop --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/closed_loop
+
+long-burst: all
+	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot
+	$(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst

@@ -1,5 +1,6 @@
 """Lowest high level of the comparator input over a long test-mode burst, against a comparator sample's rising trip."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,49 +9,153 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 from testmode import from_folder as bit_errors  # noqa: E402
-from waveform import BenchError, column, crossings, main, read_number, read_table  # noqa: E402
+from waveform import BenchError, column, crossings, main, read_table, report  # noqa: E402
 
 SETTLING = 0.5e-6
 
+# 127 prbs-7 bits as manchester chips hold 96 runs of high chips
+HIGH_RUNS = 96
+
 
 def lowest_high(time, inject, differential, supply):
-    """Lowest input over every run of high chips, from 0.5 us after inject rises until it falls."""
+    """Idle level before the burst, the lowest input over every run of high chips from 0.5 us
+    after inject rises until it falls, the time of that low point, and the number of runs."""
     half = 0.5 * supply
     rises = crossings(time, inject, half, True)
     falls = crossings(time, inject, half, False)
-    if len(rises) < 100:
-        raise BenchError(f"only {len(rises)} injected runs in the record")
+    if len(rises) != HIGH_RUNS or len(falls) != HIGH_RUNS or np.any(falls <= rises):
+        raise BenchError(f"{len(rises)} rising and {len(falls)} falling inject edges, "
+                         f"where a whole burst has {HIGH_RUNS} runs of high chips")
     idle = time < rises[0]
-    levels = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if not len(later):
-            break
-        window = (time >= rise + SETTLING) & (time <= later[0])
-        if window.any():
-            levels.append(np.min(differential[window]))
-    return np.mean(differential[idle]), min(levels), len(levels)
+    if not idle.any():
+        raise BenchError("the record has no idle time before the burst")
+    lows = []
+    for rise, fall in zip(rises, falls):
+        window = (time >= rise + SETTLING) & (time <= fall)
+        if not window.any():
+            raise BenchError(f"no samples in the high run from {rise * 1e6:.3f} us")
+        low = np.argmin(np.where(window, differential, np.inf))
+        lows.append((differential[low], time[low]))
+    level, moment = min(lows)
+    return np.mean(differential[idle]), level, moment, len(lows)
+
+
+def burst_mean(time, inject, differential, supply):
+    """Mean input over the second half of the burst, from the first rise to the last fall."""
+    half = 0.5 * supply
+    start = crossings(time, inject, half, True)[0]
+    end = crossings(time, inject, half, False)[-1]
+    window = (time >= 0.5 * (start + end)) & (time <= end)
+    return np.mean(differential[window])
+
+
+def static_trips(time, drive, output, supply):
+    """Input at the one rise and the one fall of the comparator sample's output through half the supply."""
+    half = 0.5 * supply
+    if output[0] > half:
+        raise BenchError("the comparator sample starts high")
+    rises = crossings(time, output, half, True)
+    falls = crossings(time, output, half, False)
+    if len(rises) != 1 or len(falls) != 1:
+        raise BenchError(f"the comparator sample rose {len(rises)} and fell {len(falls)} times "
+                         "over the triangle, where once each is expected")
+    if falls[0] < rises[0]:
+        raise BenchError("the comparator sample fell before it rose")
+    rising, falling = np.interp([rises[0], falls[0]], time, drive)
+    if rising <= falling:
+        raise BenchError("the rising trip of the comparator sample is not above its falling trip")
+    return rising, falling
+
+
+def measure(table):
+    time = column(table, "time")
+    inject = column(table, "v(inject)")
+    supply = np.max(inject)
+    differential = column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)")
+    idle, lowest, moment, runs = lowest_high(time, inject, differential, supply)
+    rising, falling = static_trips(time, column(table, "v(diff)"), column(table, "v(dout_probe)"), supply)
+    return {
+        "idle_mv": idle * 1e3,
+        "lowest_high_mv": lowest * 1e3,
+        "lowest_high_us": moment * 1e6,
+        "high_runs": runs,
+        "burst_mean_shift_mv": (burst_mean(time, inject, differential, supply) - idle) * 1e3,
+        "rising_trip_mv": rising * 1e3,
+        "falling_trip_mv": falling * 1e3,
+        "margin_mv": (lowest - rising) * 1e3,
+    }
 
 
 def from_folder(folder):
-    table = read_table(folder / "longburst.dat")
-    inject = column(table, "v(inject)")
-    supply = np.max(inject)
-    idle, lowest, runs = lowest_high(column(table, "time"), inject,
-                                     column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)"), supply)
-    rising = read_number(folder / "trip.txt", "rising_trip_mv")
-    falling = read_number(folder / "trip.txt", "falling_trip_mv")
-    figures = {
-        "idle_mv": idle * 1e3,
-        "lowest_high_mv": lowest * 1e3,
-        "high_runs": runs,
-        "rising_trip_mv": rising,
-        "falling_trip_mv": falling,
-        "margin_mv": lowest * 1e3 - rising,
-    }
-    figures.update(bit_errors(folder))
+    figures = measure(read_table(Path(folder) / "longburst.dat"))
+    count = bit_errors(folder)
+    if not np.isfinite(count["bit_errors"]):
+        raise BenchError("the controller never read out its error count")
+    figures.update(count)
     return figures
 
 
+def samples(folder):
+    """Run folders of one corner's mismatch samples, in sample order."""
+    found = {}
+    for run in Path(folder).glob("*_sample_*"):
+        number = re.fullmatch(r"(.+)_sample_(\d+)", run.name)
+        if run.is_dir() and number:
+            found[(number.group(1), int(number.group(2)))] = run
+    if not found:
+        raise BenchError(f"{folder} holds no sample folders")
+    corners = {corner for corner, _ in found}
+    if len(corners) != 1:
+        raise BenchError(f"{folder} mixes corners {sorted(corners)}")
+    return [found[key] for key in sorted(found)]
+
+
+def margin(lowest_highs, rising_trips):
+    """Worst lowest high level less the mean rising trip and 3 sigma of the samples."""
+    if len(rising_trips) < 2 or len(lowest_highs) != len(rising_trips):
+        raise BenchError("the margin needs two samples or more of each figure")
+    mean = float(np.mean(rising_trips))
+    sigma = float(np.std(rising_trips, ddof=1))
+    worst = float(np.min(lowest_highs))
+    return {
+        "samples": len(rising_trips),
+        "worst_lowest_high_mv": worst,
+        "rising_trip_mean_mv": mean,
+        "rising_trip_sigma_mv": sigma,
+        "rising_trip_3sigma_mv": mean + 3 * sigma,
+        "margin_3sigma_mv": worst - mean - 3 * sigma,
+    }
+
+
+def summary(folder):
+    """A line a sample, then the margin over the samples."""
+    runs = samples(folder)
+    rows = []
+    for run in runs:
+        try:
+            rows.append((run.name, from_folder(run)))
+        except BenchError as error:
+            raise BenchError(f"{run.name}: {error}") from None
+    names = ["lowest_high_mv", "lowest_high_us", "rising_trip_mv", "falling_trip_mv", "margin_mv",
+             "burst_mean_shift_mv", "bit_errors", "bits_checked"]
+    print(" ".join(["sample", *names]))
+    for name, figures in rows:
+        print(" ".join([name, *(f"{figures[key]:.6g}" for key in names)]))
+    totals = margin([figures["lowest_high_mv"] for _, figures in rows],
+                    [figures["rising_trip_mv"] for _, figures in rows])
+    totals["bit_errors_total"] = sum(figures["bit_errors"] for _, figures in rows)
+    report(totals)
+
+
 if __name__ == "__main__":
-    main(from_folder)
+    if len(sys.argv) == 3 and sys.argv[1] == "summary":
+        try:
+            summary(sys.argv[2])
+        except BenchError as error:
+            print(f"error: {error}", file=sys.stderr)
+            sys.exit(1)
+    elif len(sys.argv) == 1:
+        main(from_folder)
+    else:
+        print("usage: longburst.py [summary FOLDER]", file=sys.stderr)
+        sys.exit(2)

@@ -25,7 +25,7 @@ aclk osc_control clk tester_clock
 + rise_delay=100p fall_delay=100p
 
 * pins into the controller
-abridge_in [rst_pin test_en start_pin dout] [rst_n ten start dout_sampled] to_logic
+abridge_in [rst_pin test_en start_pin ready dout] [rst_n ten start ready_logic dout_sampled] to_logic
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p
 
 * delay[4:0] = 12
@@ -38,7 +38,7 @@ ad0 d0 logic_low
 .model logic_low d_pulldown load=1f
 
 .model controller d_cosim simulation="$ROOT/build/rtl/controller.so" delay=1n
-actrl [clk rst_n ten start d4 d3 d2 d1 d0 dout_sampled] [inject_logic done sout strobe] controller
+actrl [clk rst_n ten start ready_logic d4 d3 d2 d1 d0 dout_sampled] [inject_logic done sout strobe] controller
 
 abridge_out [inject_logic] [inj_drive] to_pin
 .model to_pin dac_bridge out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=1n t_fall=1n input_load=1f
@@ -49,7 +49,9 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 
 * comparator sample on its own bias block
 * the comparator inside the receiver cannot be driven from the deck, so this sample draws
-* its own mismatch from the same distribution; the slow triangle reads its static trips
+* its own mismatch from the same distribution; the slow triangle reads its static trips.
+* With the extracted core the comparator subcircuit still comes from the schematic that
+* receiver.spice includes through core.spice, since only the core subcircuit is replaced
 iref_probe vdd iref_probe dc 1u
 xbias_probe iref_probe 0 vbg_probe vbn1_probe vbn2_probe vbr_probe vbc_probe vbi_probe hold_probe
 + ready_probe vdd 0 bias
@@ -61,18 +63,13 @@ xw_probe dout_probe 0 cparasitic c=15f
 xload_probe out_probe dout_probe vdd 0 sg13g2_buf_1
 
 .control
-save v(dout) v(inject) v(xrx.xcore.op2) v(xrx.xcore.on2) v(diff) v(dout_probe)
+save v(inject) v(xrx.xcore.op1) v(xrx.xcore.on1) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout) v(diff) v(dout_probe)
 tran 10n 300u 0 10n
 eprvcd clk done sout strobe > testmode.vcd
-meas tran trip_rise find v(diff) when v(dout_probe)={0.5 * vdd} rise=1
-meas tran trip_fall find v(diff) when v(dout_probe)={0.5 * vdd} fall=1
-let rising_trip_mv = trip_rise * 1000
-let falling_trip_mv = trip_fall * 1000
-print rising_trip_mv falling_trip_mv > trip.txt
-linearize v(inject) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout)
+linearize
 set wr_singlescale
 set wr_vecnames
-wrdata longburst.dat v(inject) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout)
+wrdata longburst.dat v(inject) v(xrx.xcore.op1) v(xrx.xcore.on1) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout) v(diff) v(dout_probe)
 .endc
 
 .end
