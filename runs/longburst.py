@@ -17,15 +17,15 @@ SETTLING = 0.5e-6
 HIGH_RUNS = 96
 
 
-def lowest_high(time, inject, differential, supply):
+def lowest_high(time, inject, differential, supply, runs=HIGH_RUNS):
     """Idle level before the burst, the lowest input over every run of high chips from 0.5 us
     after inject rises until it falls, the time of that low point, and the number of runs."""
     half = 0.5 * supply
     rises = crossings(time, inject, half, True)
     falls = crossings(time, inject, half, False)
-    if len(rises) != HIGH_RUNS or len(falls) != HIGH_RUNS or np.any(falls <= rises):
+    if len(rises) != runs or len(falls) != runs or np.any(falls <= rises):
         raise BenchError(f"{len(rises)} rising and {len(falls)} falling inject edges, "
-                         f"where a whole burst has {HIGH_RUNS} runs of high chips")
+                         f"where a whole burst has {runs} runs of high chips")
     idle = time < rises[0]
     if not idle.any():
         raise BenchError("the record has no idle time before the burst")
@@ -67,18 +67,18 @@ def static_trips(time, drive, output, supply):
     return rising, falling
 
 
-def measure(table):
+def measure(table, runs=HIGH_RUNS):
     time = column(table, "time")
     inject = column(table, "v(inject)")
     supply = np.max(inject)
     differential = column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)")
-    idle, lowest, moment, runs = lowest_high(time, inject, differential, supply)
+    idle, lowest, moment, count = lowest_high(time, inject, differential, supply, runs)
     rising, falling = static_trips(time, column(table, "v(diff)"), column(table, "v(dout_probe)"), supply)
     return {
         "idle_mv": idle * 1e3,
         "lowest_high_mv": lowest * 1e3,
         "lowest_high_us": moment * 1e6,
-        "high_runs": runs,
+        "high_runs": count,
         "burst_mean_shift_mv": (burst_mean(time, inject, differential, supply) - idle) * 1e3,
         "rising_trip_mv": rising * 1e3,
         "falling_trip_mv": falling * 1e3,
