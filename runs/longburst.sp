@@ -56,9 +56,12 @@ iref_probe vdd iref_probe dc 1u
 xbias_probe iref_probe 0 vbg_probe vbn1_probe vbn2_probe vbr_probe vbc_probe vbi_probe hold_probe
 + ready_probe vdd 0 bias
 vdiff diff 0 pwl(0 -30m 10u -30m 150u 110m 290u -30m)
-vcommon common 0 {vdd - 0.3}
-edrive inp_probe common diff 0 1
-xcmp_probe inp_probe common dout_probe vbc_probe vdd 0 comparator
+* inp copies op2, which stays within a millivolt of rest through the burst, and inn sits
+* the triangle below it as on2 sits below op2 under the chips, so the sample works at the
+* common mode of the comparator in the chain at every corner
+ecommon inp_probe 0 xrx.xcore.op2 0 1
+edrive inn_probe inp_probe diff 0 -1
+xcmp_probe inp_probe inn_probe dout_probe vbc_probe vdd 0 comparator
 xw_probe dout_probe 0 cparasitic c=15f
 xload_probe out_probe dout_probe vdd 0 sg13g2_buf_1
 
