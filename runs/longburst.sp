@@ -58,8 +58,10 @@ xbias_probe iref_probe 0 vbg_probe vbn1_probe vbn2_probe vbr_probe vbc_probe vbi
 vdiff diff 0 pwl(0 -30m 10u -30m 150u 110m 290u -30m)
 * inp copies op2, which stays within a millivolt of rest through the burst, and inn sits
 * the triangle below it as on2 sits below op2 under the chips, so the sample works at the
-* common mode of the comparator in the chain at every corner
-ecommon inp_probe 0 xrx.xcore.op2 0 1
+* common mode of the comparator in the chain at every corner.
+* The copy fades in over the first 2 us from a fixed level, because a sample tied to op2 in
+* the operating point stopped the dc solution for 2 of 30 seeds at ff_hot
+bcommon inp_probe 0 v = vdd - 0.3 + (v(xrx.xcore.op2) - vdd + 0.3) * min(time / 2e-6, 1)
 edrive inn_probe inp_probe diff 0 -1
 xcmp_probe inp_probe inn_probe dout_probe vbc_probe vdd 0 comparator
 xw_probe dout_probe 0 cparasitic c=15f
