@@ -50,7 +50,7 @@ clean:
 	rm -rf $(BUILD)
 
 # runs kept outside CI, whose results are recorded in doc/
-.PHONY: loop-break crossings early-start static-trip layout-plot
+.PHONY: loop-break crossings long-burst early-start static-trip layout-plot
 
 CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 
@@ -76,3 +76,7 @@ static-trip: all
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png --width 900 --height 660
+
+long-burst: all
+	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot
+	$(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst
