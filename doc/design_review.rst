@@ -165,6 +165,30 @@ chain at every corner and decodes them without error, with an injected step
 0.4 dB below the RF step at ff_hot. That run is on the injector, not on RF, so
 the 254-chip RF case on the model stays on the list of open items.
 
+Note on E1
+----------
+
+`make long-burst` runs the testmode bench's 254-chip burst at ff_hot over 30
+seeds on the extracted core, with the comparator input saved, and beside the
+receiver a comparator sample on its own bias block whose slow triangle reads
+its static trips. The run of 2026-12-25 on commit b868c5c (Magic's unmerged
+extraction, before the amplifier tracks were reordered) decoded all 127 bits at
+every seed. The lowest high level over the 30 seeds was 50.6 mV, and the rising
+trip of the samples averaged 37.3 mV with a sigma of 2.66 mV, so the trip plus
+3 sigma, 45.3 mV, stays 5.3 mV below the lowest high level. The Long bursts note
+has each seed and the settled mean of the burst.
+
+Note on S1
+----------
+
+`make static-trip` runs one sample of the trip bench at tt, the nominal, with
+the ramp also stretched to 15 us and with a slow fall over 15 us. In the run of
+2026-12-25 at commit bbf0b0b the rising trip read 71.3 mV on the bench's 1.5 us
+ramp, 49.5 mV on the 15 us ramp and the falling trip 30.3 mV, against a half
+step of 81.3 mV. The static rising trip is therefore about 22 mV below what the
+trip bench reads, 0.61 of half the step, because the comparator switches slowly
+near its trip (Baseband chain and bias, open items).
+
 Note on E5
 ----------
 
