@@ -35,6 +35,10 @@ xw_vbc vbc 0 cparasitic c=10f
 xw_hold hold 0 cparasitic c=10f
 
 * trapezoidal integration for the rf step, as in the trip bench
+* operating point started from the state after power-up, timer charged and hold released;
+* without it the operating point of some seeds converged only by ngspice's transient fallback
+.nodeset v(xbias.timer)=1 v(hold)=0
+
 .control
 set wr_singlescale
 set wr_vecnames

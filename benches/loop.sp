@@ -27,6 +27,10 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 iprobe_p 0 xrx.outp dc 0 ac 1n
 iprobe_n 0 xrx.xcore.outn dc 0 ac 0
 
+* operating point started from the state after power-up, timer charged and hold released;
+* without it the operating point of some seeds converged only by ngspice's transient fallback
+.nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -53,6 +53,10 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 
 .save v(dout)
 
+* operating point started from the state after power-up, timer charged and hold released;
+* without it the operating point of some seeds converged only by ngspice's transient fallback
+.nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
+
 .control
 tran 10n 300u 0 10n
 eprvcd clk done sout strobe > testmode.vcd

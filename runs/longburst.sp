@@ -67,6 +67,10 @@ xcmp_probe inp_probe inn_probe dout_probe vbc_probe vdd 0 comparator
 xw_probe dout_probe 0 cparasitic c=15f
 xload_probe out_probe dout_probe vdd 0 sg13g2_buf_1
 
+* operating point started from the state after power-up, timer charged and hold released;
+* without it the operating point of some seeds converged only by ngspice's transient fallback
+.nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
+
 .control
 save v(inject) v(xrx.xcore.op1) v(xrx.xcore.on1) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout) v(diff) v(dout_probe)
 tran 10n 300u 0 10n
