@@ -51,6 +51,7 @@ loop-break: all
 	signoff sim runs/loop_break.toml loop_break --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/explicit
 	signoff sim signoff/trewur.toml loop --corner tt,ss_cold,ff_hot --schematic -j 3 --out $(BUILD)/loop_break/closed_loop
 
+# the summary runs after failed samples too, to list them, and the target still fails
 long-burst: all
-	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot
-	$(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst
+	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot; \
+	status=$$?; $(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst && exit $$status

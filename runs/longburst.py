@@ -86,7 +86,18 @@ def measure(table, runs=HIGH_RUNS):
     }
 
 
+def started_at_rest(folder):
+    """A failed operating point becomes a transient one in ngspice, and leaves the amplifiers off rest."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise BenchError(f"{log} is missing")
+    if "transient op started" in log.read_text(errors="replace").lower():
+        raise BenchError("the operating point failed and ngspice started from a transient one, "
+                         "so the chain did not start at rest")
+
+
 def from_folder(folder):
+    started_at_rest(folder)
     figures = measure(read_table(Path(folder) / "longburst.dat"))
     count = bit_errors(folder)
     if not np.isfinite(count["bit_errors"]):
@@ -128,23 +139,28 @@ def margin(lowest_highs, rising_trips):
 
 
 def summary(folder):
-    """A line a sample, then the margin over the samples."""
+    """A line a sample, then the margin over the samples that ran, and a failure if any did not."""
     runs = samples(folder)
     rows = []
+    failures = []
     for run in runs:
         try:
             rows.append((run.name, from_folder(run)))
         except BenchError as error:
-            raise BenchError(f"{run.name}: {error}") from None
+            failures.append(f"{run.name}: {error}")
     names = ["lowest_high_mv", "lowest_high_us", "rising_trip_mv", "falling_trip_mv", "margin_mv",
              "burst_mean_shift_mv", "bit_errors", "bits_checked"]
     print(" ".join(["sample", *names]))
     for name, figures in rows:
         print(" ".join([name, *(f"{figures[key]:.6g}" for key in names)]))
+    for failure in failures:
+        print(f"failed {failure}", file=sys.stderr)
     totals = margin([figures["lowest_high_mv"] for _, figures in rows],
                     [figures["rising_trip_mv"] for _, figures in rows])
     totals["bit_errors_total"] = sum(figures["bit_errors"] for _, figures in rows)
     report(totals)
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(runs)} samples failed, and the figures above leave them out")
 
 
 if __name__ == "__main__":

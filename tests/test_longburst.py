@@ -89,10 +89,11 @@ def write_vcd(path, count):
     return path
 
 
-def write_run(folder, count=0, **burst):
+def write_run(folder, count=0, log="Note: Dynamic gmin stepping completed", **burst):
     folder.mkdir(parents=True, exist_ok=True)
     write_record(folder / "longburst.dat", burst_record(**burst))
     write_vcd(folder / "testmode.vcd", count)
+    (folder / "run.log").write_text(f"Note: Starting dynamic gmin stepping\n{log}\nNo. of Data Rows : 30001\n")
     return folder
 
 
@@ -190,7 +191,7 @@ def test_script_passes_errors_through(tmp_path):
     assert printed(done.stdout)["bit_errors"] == 3
 
 
-@pytest.mark.parametrize("missing", ["longburst.dat", "testmode.vcd"])
+@pytest.mark.parametrize("missing", ["longburst.dat", "testmode.vcd", "run.log"])
 def test_missing_file_fails(tmp_path, missing):
     (write_run(tmp_path) / missing).unlink()
     done = run_script(folder=tmp_path)
@@ -212,11 +213,20 @@ def test_garbled_case_fails_to_read():
         read_table(CASES / "longburst_garbled.dat")
 
 
+def test_transient_operating_point_fails(tmp_path):
+    write_run(tmp_path, log="Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully")
+    done = run_script(folder=tmp_path)
+    assert done.returncode != 0
+    assert "did not start at rest" in done.stderr
+    assert "margin_mv" not in done.stdout
+
+
 def test_cut_record_fails(tmp_path):
     path = write_record(tmp_path / "longburst.dat", burst_record())
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:20000]) + "\n")
     write_vcd(tmp_path / "testmode.vcd", 0)
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     done = run_script(folder=tmp_path)
     assert done.returncode != 0
     assert "runs of high chips" in done.stderr
@@ -269,13 +279,21 @@ def test_summary_over_samples(tmp_path):
     assert figures["bit_errors_total"] == 0
 
 
-def test_summary_names_the_broken_sample(tmp_path):
+def test_summary_leaves_out_and_names_the_failed_sample(tmp_path):
     bench = tmp_path / "spec" / "longburst"
-    write_run(bench / "ff_hot_sample_1")
-    (write_run(bench / "ff_hot_sample_2") / "longburst.dat").unlink()
+    write_run(bench / "ff_hot_sample_1", trip_rise=0.035, dip=0.030)
+    write_run(bench / "ff_hot_sample_2", trip_rise=0.039, dip=0.040)
+    write_run(bench / "ff_hot_sample_3", dip=0.090, log="Note: Transient op started")
+    (write_run(bench / "ff_hot_sample_4") / "longburst.dat").unlink()
     done = run_script("summary", bench)
     assert done.returncode != 0
-    assert "ff_hot_sample_2" in done.stderr
+    assert "ff_hot_sample_3: the operating point failed" in done.stderr
+    assert "ff_hot_sample_4:" in done.stderr
+    assert "2 of 4 samples failed" in done.stderr
+    figures = printed(done.stdout)
+    assert figures["samples"] == 2
+    assert figures["worst_lowest_high_mv"] == pytest.approx(52.5, abs=0.1)
+    assert figures["rising_trip_mean_mv"] == pytest.approx(37.0, abs=0.1)
 
 
 def test_summary_of_empty_folder_fails(tmp_path):
