@@ -106,15 +106,15 @@ def from_folder(folder):
     return figures
 
 
-def samples(folder):
+def samples(folder, corner=None):
     """Run folders of one corner's mismatch samples, in sample order."""
     found = {}
     for run in Path(folder).glob("*_sample_*"):
         number = re.fullmatch(r"(.+)_sample_(\d+)", run.name)
-        if run.is_dir() and number:
+        if run.is_dir() and number and corner in (None, number.group(1)):
             found[(number.group(1), int(number.group(2)))] = run
     if not found:
-        raise BenchError(f"{folder} holds no sample folders")
+        raise BenchError(f"{folder} holds no sample folders" + f" of corner {corner}" * bool(corner))
     corners = {corner for corner, _ in found}
     if len(corners) != 1:
         raise BenchError(f"{folder} mixes corners {sorted(corners)}")
@@ -138,9 +138,9 @@ def margin(lowest_highs, rising_trips):
     }
 
 
-def summary(folder):
+def summary(folder, corner=None):
     """A line a sample, then the margin over the samples that ran, and a failure if any did not."""
-    runs = samples(folder)
+    runs = samples(folder, corner)
     rows = []
     failures = []
     for run in runs:
@@ -164,14 +164,14 @@ def summary(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 3 and sys.argv[1] == "summary":
+    if len(sys.argv) in (3, 4) and sys.argv[1] == "summary":
         try:
-            summary(sys.argv[2])
+            summary(*sys.argv[2:])
         except BenchError as error:
             print(f"error: {error}", file=sys.stderr)
             sys.exit(1)
     elif len(sys.argv) == 1:
         main(from_folder)
     else:
-        print("usage: longburst.py [summary FOLDER]", file=sys.stderr)
+        print("usage: longburst.py [summary FOLDER [CORNER]]", file=sys.stderr)
         sys.exit(2)

@@ -296,6 +296,20 @@ def test_summary_leaves_out_and_names_the_failed_sample(tmp_path):
     assert figures["rising_trip_mean_mv"] == pytest.approx(37.0, abs=0.1)
 
 
+def test_summary_of_one_corner(tmp_path):
+    bench = tmp_path / "spec" / "longburst"
+    write_run(bench / "tt_sample_1", trip_rise=0.036)
+    write_run(bench / "tt_sample_2", trip_rise=0.040)
+    write_run(bench / "ss_cold_sample_1", trip_rise=0.050)
+    mixed = run_script("summary", bench)
+    assert mixed.returncode != 0
+    assert "mixes corners" in mixed.stderr
+    done = run_script("summary", bench, "tt")
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["rising_trip_mean_mv"] == pytest.approx(38.0, abs=0.1)
+    assert run_script("summary", bench, "ff_hot").returncode != 0
+
+
 def test_summary_of_empty_folder_fails(tmp_path):
     done = run_script("summary", tmp_path)
     assert done.returncode != 0
