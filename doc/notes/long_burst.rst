@@ -1,0 +1,238 @@
+Long-burst margin
+=================
+
+The comparator's rising trip must stay below the comparator input for the whole
+of every high chip, including the high chips late in a long burst, where the two
+AC-coupled stages have moved the baseline. The budget of the Trewur architecture
+(section Signal, noise and power budget) puts the rising trip plus 3 sigma of its
+mismatch spread below the lowest high level of a 254-chip burst at every corner,
+with an offset sigma of at most 4 mV. The comparator's trip falls with
+temperature as the step does, through its source resistors and a gate-voltage
+share of its offset current, and this note checks the margin on the extracted
+core.
+
+Testbench
+---------
+
+``runs/longburst.toml`` includes the receiver configuration, so the core is the
+Magic extraction of ``build/gds/core.gds`` and the match, bias and injector are
+simulated as schematics. The deck, ``runs/longburst.sp``, is the testmode
+testbench: the controller runs in d_cosim from a 16 MHz tester clock, waits 32
+chips and sends 127 PRBS-7 bits (254 chips) through the injector, sampling at
+delay 12. The run lasts 300 us. The comparator input,
+v(xrx.xcore.op2) - v(xrx.xcore.on2), is written every 10 ns together with op1,
+on1, inject and dout.
+
+The comparator inside the extracted core is part of a flat netlist and cannot be
+driven on its own. A comparator sample therefore sits beside the receiver on its
+own bias block, and it draws its own mismatch from the same distribution. It is
+the schematic subcircuit of ``cells/comparator.spice``, which the deck reaches
+through ``cells/receiver.spice`` and ``cells/core.spice`` (the extraction
+replaces only the core subcircuit). Its inp follows op2, which moves by less
+than 1 mV during the burst, and its inn sits a triangle below inp, from -30 mV
+at 10 us up to 110 mV at 150 us and back to -30 mV at 290 us. The sample thus
+works at the common mode of the comparator in the chain (1.02 V at ff_hot,
+0.84 V at tt and 0.67 V at ss_cold), and the triangle moves at 1 mV/us, so the
+trips are static. The op2 level is faded in over the first 2 us, because a sample
+tied to op2 in the operating point made the DC solution fail for seeds that
+converge without it.
+
+Note that the run samples two mismatch draws that are independent. The lowest
+high level carries the mismatch of the detector, both stages and the comparator
+in the chain (as the idle offset of the chain and the size of the step), and
+the trip carries that of the comparator sample.
+
+Figures
+-------
+
+``runs/longburst.py`` reads the written record and the controller's nets.
+
+======================  ==============================================================
+Figure                  Definition
+======================  ==============================================================
+idle_mv                 mean comparator input before the first injected chip
+lowest_high_mv          lowest comparator input over every run of high chips, from
+                        0.5 us after inject rises until it falls
+lowest_high_us          time of that low point
+high_runs               runs of high chips, which must be the 96 of the burst
+burst_mean_shift_mv     mean input over the second half of the burst, less idle_mv
+rising_trip_mv          triangle level where the sample's output rises through vdd/2
+falling_trip_mv         triangle level where it falls through vdd/2
+margin_mv               lowest_high_mv less rising_trip_mv, for one sample
+bit_errors              count read out by the controller, as in the testmode testbench
+bits_checked            sample strobes of the controller, halved
+======================  ==============================================================
+
+A sample fails when ngspice reports a transient operating point, when the burst
+is incomplete, when the sample's output does not rise and fall exactly once, or
+when the controller never reads out its count. ``runs/longburst.py summary``
+lists every sample of a corner, leaves out and names the failed ones, and gives
+the margin of the corner as the worst lowest high level less the mean rising
+trip and 3 sigma of the rising trips. It exits with an error when a sample has
+failed.
+
+Results
+-------
+
+===================================  ==========  ==========  ==========
+Figure                               ff_hot      tt          ss_cold
+===================================  ==========  ==========  ==========
+samples run                          30          10          10
+samples measured                     28          10          7
+lowest high level, worst (mV)        50.6        69.7        96.0
+lowest high level, best (mV)         71.0        92.9        108.3
+rising trip, mean (mV)               37.4        44.8        51.3
+rising trip, sigma (mV)              2.73        3.56        3.62
+rising trip, mean plus 3 sigma (mV)  45.6        55.5        62.1
+margin (mV)                          5.0         14.3        33.9
+bit errors, measured samples         0           0           0
+settled shift of the mean (mV)       25.3 to     36.3 to     60.0 to
+                                     33.9        45.1        70.3
+CPU time a sample (min)              5.9         4.7         3.4
+===================================  ==========  ==========  ==========
+
+Over the measured samples the margin holds at every corner, and the trip sigma
+stays under 4 mV. At ff_hot it is 5.0 mV, so the fast, hot corner remains the
+binding one. The lowest high level is reached 18 to 58 us after the burst
+starts, in the undershoot of the two high-passes, and the high chips then rise
+again as the mean of the burst settles above idle. Every measured sample decoded its 127 bits without error.
+
+The CPU time at ff_hot is the user time of the whole make target over its 30
+samples (176.5 min, extraction and the build included). At tt and ss_cold it is
+the time from each deck to the end of its log with three runs at once, whose sum
+agrees with the 80.7 CPU min of that invocation. Both ss_cold samples without a
+burst ended early. The deck carries the comparator sample and writes eight nodes
+every 10 ns, so these times are above those of the testmode testbench itself,
+whose budget is 3.5 CPU min a corner.
+
+Each sample's lowest high level and rising trip (mV):
+
+======  ===========  ===========  =======  =======  ============  ============
+Sample  ff_hot high  ff_hot trip  tt high  tt trip  ss_cold high  ss_cold trip
+======  ===========  ===========  =======  =======  ============  ============
+1       55.8         36.1         78.2     43.6     106.5         50.0
+2       56.9         38.8         78.9     46.4     106.7         52.8
+3       66.4         32.9         88.7     40.1     op failed
+4       59.3         42.4         80.4     49.6     108.3         55.5
+5       50.9         37.2         74.4     44.7     103.7         51.1
+6       55.8         32.7         75.8     40.0     102.7         46.3
+7       50.6         34.1         69.7     41.4     96.0          47.7
+8       60.8         37.0         83.3     44.5     no burst
+9       71.0         40.8         92.9     48.2     no burst
+10      57.4         41.6         79.3     49.2     107.3         55.6
+11      op failed
+12      62.6         41.0
+13      63.4         38.9
+14      57.4         40.8
+15      57.4         33.5
+16      63.5         38.7
+17      54.9         33.7
+18      65.8         39.2
+19      54.1         36.1
+20      62.8         36.9
+21      66.5         39.4
+22      62.0         39.6
+23      63.7         37.8
+24      59.2         35.3
+25      58.1         35.3
+26      54.1         37.7
+27      61.2         35.3
+28      op failed
+29      56.9         36.1
+30      61.0         39.0
+======  ===========  ===========  =======  =======  ============  ============
+
+Settled mean of a long burst
+----------------------------
+
+A linear AC-coupled chain brings the mean of a Manchester burst, which is high
+half of the time, back to the idle level. On the extracted core at ff_hot the
+mean of the comparator input settles 29.0 mV above idle instead (mean of the 28
+measured samples, 25.3 to 33.9 mV). The table gives the nominal ff_hot scratch
+run that saved the gate nodes, with each level less its value in the 20 us before
+the burst. The late mean is taken over the second half of the burst.
+
+=========================================  ==========  ==========  ==========
+Node or difference                         first high  late mean   late low
+=========================================  ==========  ==========  ==========
+op1 - on1                                  27.9 mV     -3.1 mV     -9.8 mV
+op2 - on2                                  104.6 mV    29.5 mV     4.4 mV
+op2 (quiet side)                           0.6 mV      0.0 mV      -0.3 mV
+on2 (signal side)                          -104.0 mV   -29.5 mV    -4.7 mV
+amplifier2 PMOS gate gp_n                  -0.2 mV     0.7 mV      0.8 mV
+amplifier2 NMOS gate gn_n                  0.8 mV      -0.4 mV     -0.6 mV
+amplifier2 PMOS stack, gp_n - on2          103.8 mV    30.2 mV     5.4 mV
+amplifier1 PMOS stack, gp_p - op1          -27.7 mV    3.4 mV      10.0 mV
+=========================================  ==========  ==========  ==========
+
+The shift is made in amplifier2. Amplifier1 shifts op1 by -3.1 mV, but that is a
+DC level at the input of an AC-coupled stage, and on2 falls by 29.5 mV while both
+gates of its OTA stay within 1 mV of rest. The whole shift therefore lies across
+the PMOS feedback stack from gp_n to on2 (30.2 mV). Apart from the leakage of the
+open hold switch beside it, that stack is the only DC path of gp_n, so its mean
+current hardly changes with the burst, and a linear resistor would keep its mean
+drop. The stack of four weak-inversion devices, whose gates sit at a fixed vrp,
+passes the same mean current only with about 30 mV more mean drop, because on2
+is pulled 80 to 100 mV below rest on every high chip and returns to within 5 mV
+of rest on the low chips. Amplifier1 does the same on its 28 mV swing, where the
+stack from gp_p to op1 takes 3.4 mV more.
+
+A second scratch run sized the injector source at w=2.5u in place of 5u, which
+gave a step of 42.2 mV at the comparator input in place of 104.6 mV (a ratio
+of 0.40). The settled shift fell to 5.1 mV, against 4.8 mV for a shift that goes
+as the square of the step and 11.9 mV for one that goes as the step. At op1 it
+fell to -0.8 mV, against -0.5 and -1.3 mV. Its operating point failed, and
+ngspice started it from a transient one, so op2 and on2 were still rising (by 63
+to 68 mV over the burst). These two figures are therefore only indicative.
+Across the corners of the mismatch runs the step grows 1.7 times from ff_hot to
+ss_cold, and the settled shift over the square of the step is 2.7/V at ff_hot,
+2.4/V at tt and 2.2/V at ss_cold. Process and temperature change between them
+as well, so they are no clean test of the law.
+
+The shift raises the high chips late in the burst. The lowest high level comes
+earlier, 18 to 58 us into the burst, while the mean is still settling.
+
+Failed samples
+--------------
+
+Two kinds of failure left samples out. In ff_hot samples 11 and 28 and ss_cold
+sample 3 the DC operating point failed, and ngspice started the transient from a
+transient operating point, which left the amplifiers off rest (in ff_hot sample
+11 op2 started at 0.75 V and was still rising at the burst). In ss_cold samples
+8 and 9 the operating point converged, but the start-up hold was still asserted
+at 1.08 V. The supply-level node y of the bias block sat at 0.745 V and 0.777 V,
+against 0.649 to 0.732 V in the samples that released, so good stayed low,
+ready never rose and the controller sent no burst. Such a part would never leave
+its start-up hold at 1.08 V. The testmode and startup testbenches are run
+without mismatch.
+
+A first 30-sample run at ff_hot, with the comparator sample tied to op2 from the
+operating point, lost samples 12 and 20 to a failed operating point in the same
+way, and the fade-in was added. Both samples converged in the run above.
+
+Runs
+----
+
+Every run was made on 2026-12-25 from the project's root.
+
+===============================================  ========  ==============================================================
+Run                                              Commit    Command
+===============================================  ========  ==============================================================
+ff_hot, 30 samples                               b868c5c   ``make long-burst``
+ff_hot figures above                             f23ef59   ``build/venv/bin/python runs/longburst.py summary
+                                                           build/longburst/ff_hot/spec/longburst``
+tt and ss_cold, 10 samples each                  d2ece6c   ``signoff sim runs/longburst.toml longburst --corner
+                                                           tt,ss_cold --samples 10 -j 3 --out build/longburst/tt_ss_cold``
+tt and ss_cold figures above                     f23ef59   ``build/venv/bin/python runs/longburst.py summary
+                                                           build/longburst/tt_ss_cold/spec/longburst CORNER``
+first ff_hot run, samples 12 and 20 failed       0f18437   ``make long-burst``
+scratch runs, nominal ff_hot                     d2ece6c   ``signoff sim build/longburst/scratch/scratch.toml full half
+                                                           --corner ff_hot --samples 0 -j 2``
+===============================================  ========  ==============================================================
+
+The scratch decks were copies of ``runs/longburst.sp`` without the comparator
+sample, with the injector and receiver subcircuits copied under new names (the
+source at w=5u and at w=2.5u) and the gate and stack nodes of both stages
+written. They are not kept in the repository. The settled-shift table comes from
+``build/longburst/scratch/analyse.py``, a scratch script that takes each level
+less its mean over the 20 us before the burst.
