@@ -77,6 +77,7 @@ static-trip: all
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png --width 900 --height 660
 
+# the summary runs after failed samples too, to list them, and the target still fails
 long-burst: all
-	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot
-	$(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst
+	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot; \
+	status=$$?; $(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst && exit $$status

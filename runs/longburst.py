@@ -86,7 +86,18 @@ def measure(table, runs=HIGH_RUNS):
     }
 
 
+def started_at_rest(folder):
+    """A failed operating point becomes a transient one in ngspice, and leaves the amplifiers off rest."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise BenchError(f"{log} is missing")
+    if "transient op started" in log.read_text(errors="replace").lower():
+        raise BenchError("the operating point failed and ngspice started from a transient one, "
+                         "so the chain did not start at rest")
+
+
 def from_folder(folder):
+    started_at_rest(folder)
     figures = measure(read_table(Path(folder) / "longburst.dat"))
     count = bit_errors(folder)
     if not np.isfinite(count["bit_errors"]):
@@ -95,15 +106,15 @@ def from_folder(folder):
     return figures
 
 
-def samples(folder):
+def samples(folder, corner=None):
     """Run folders of one corner's mismatch samples, in sample order."""
     found = {}
     for run in Path(folder).glob("*_sample_*"):
         number = re.fullmatch(r"(.+)_sample_(\d+)", run.name)
-        if run.is_dir() and number:
+        if run.is_dir() and number and corner in (None, number.group(1)):
             found[(number.group(1), int(number.group(2)))] = run
     if not found:
-        raise BenchError(f"{folder} holds no sample folders")
+        raise BenchError(f"{folder} holds no sample folders" + f" of corner {corner}" * bool(corner))
     corners = {corner for corner, _ in found}
     if len(corners) != 1:
         raise BenchError(f"{folder} mixes corners {sorted(corners)}")
@@ -127,35 +138,40 @@ def margin(lowest_highs, rising_trips):
     }
 
 
-def summary(folder):
-    """A line a sample, then the margin over the samples."""
-    runs = samples(folder)
+def summary(folder, corner=None):
+    """A line a sample, then the margin over the samples that ran, and a failure if any did not."""
+    runs = samples(folder, corner)
     rows = []
+    failures = []
     for run in runs:
         try:
             rows.append((run.name, from_folder(run)))
         except BenchError as error:
-            raise BenchError(f"{run.name}: {error}") from None
+            failures.append(f"{run.name}: {error}")
     names = ["lowest_high_mv", "lowest_high_us", "rising_trip_mv", "falling_trip_mv", "margin_mv",
              "burst_mean_shift_mv", "bit_errors", "bits_checked"]
     print(" ".join(["sample", *names]))
     for name, figures in rows:
         print(" ".join([name, *(f"{figures[key]:.6g}" for key in names)]))
+    for failure in failures:
+        print(f"failed {failure}", file=sys.stderr)
     totals = margin([figures["lowest_high_mv"] for _, figures in rows],
                     [figures["rising_trip_mv"] for _, figures in rows])
     totals["bit_errors_total"] = sum(figures["bit_errors"] for _, figures in rows)
     report(totals)
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(runs)} samples failed, and the figures above leave them out")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 3 and sys.argv[1] == "summary":
+    if len(sys.argv) in (3, 4) and sys.argv[1] == "summary":
         try:
-            summary(sys.argv[2])
+            summary(*sys.argv[2:])
         except BenchError as error:
             print(f"error: {error}", file=sys.stderr)
             sys.exit(1)
     elif len(sys.argv) == 1:
         main(from_folder)
     else:
-        print("usage: longburst.py [summary FOLDER]", file=sys.stderr)
+        print("usage: longburst.py [summary FOLDER [CORNER]]", file=sys.stderr)
         sys.exit(2)
