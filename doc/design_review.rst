@@ -171,12 +171,26 @@ Note on E1
 `make long-burst` runs the testmode bench's 254-chip burst at ff_hot over 30
 seeds on the extracted core, with the comparator input saved, and beside the
 receiver a comparator sample on its own bias block whose slow triangle reads
-its static trips. The run of 2026-12-25 on commit b868c5c (Magic's unmerged
-extraction, before the amplifier tracks were reordered) decoded all 127 bits at
-every seed. The lowest high level over the 30 seeds was 50.6 mV, and the rising
-trip of the samples averaged 37.3 mV with a sigma of 2.66 mV, so the trip plus
-3 sigma, 45.3 mV, stays 5.3 mV below the lowest high level. The Long bursts note
-has each seed and the settled mean of the burst.
+its static trips. The same deck was run over 10 seeds at tt and ss_cold. Every
+measured seed decoded all 127 bits, and the rising trip plus 3 sigma stayed
+below the lowest high level at every corner:
+
+=========  ========  ===============  ================  ======
+Corner     Measured  Lowest high      Trip, mean + 3    Margin
+                     level, worst     sigma
+=========  ========  ===============  ================  ======
+ff_hot     28 of 30  50.6 mV          45.6 mV           5.0 mV
+tt         10 of 10  69.7 mV          55.5 mV           14.3 mV
+ss_cold    7 of 10   96.0 mV          62.1 mV           33.9 mV
+=========  ========  ===============  ================  ======
+
+The runs were made on 2026-12-25 at branch commits b868c5c and d2ece6c, before
+the extraction's fingers were merged and before the start-up level and the
+operating point were repaired, which is what the five unmeasured seeds met
+(Long bursts note). The run was not repeated after those changes. The mean of a
+long burst settles about 30 mV above idle at ff_hot because the PMOS feedback
+resistor stack of amplifier2 rectifies the one-sided swing of on2, in the Long
+bursts note.
 
 Note on S1
 ----------

@@ -60,33 +60,25 @@ Polarity            outp = -4 inp         outp = -4 inn
 Comparator
 ----------
 
-An NMOS pair with a tail of 1 uA drives diode loads with cross-coupled PMOS
-devices of 1.4 times their size, which give the hysteresis. The inn device is
-three times wider than the inp device, so that in weak inversion inp must sit
-about nVt ln 3 above inn before the pair balances. The trip is thus above the
-idle baseline, and at idle the comparator has only one stable state, which
-gives it a defined start. A push-pull output from the two diode nodes swings
-rail to rail into the kit buffer.
+An NMOS pair, two units on each side in a common-centroid row, drives diode
+loads with cross-coupled PMOS devices 1.15 times their size, which give the
+hysteresis. Each side has an rppd source resistor to the tail. An offset
+current leaves the inn side through its source resistor only, so inp must sit
+that resistor's drop above inn before the pair balances. The offset current has
+two shares: one mirrored from the tree, and one set by a gate voltage across a
+long rppd, which falls with temperature and at the fast corner as the detector
+step does. The trip is thus above the idle baseline and follows the step, and
+at idle the comparator has only one stable state, which gives it a defined
+start. A push-pull output from the two diode nodes swings rail to rail into the
+kit buffer.
 
-The rising trip was first placed at the planned 70 mV. The first trip run gave
-a step of 154 mV at the comparator at tt (half step 77 mV), and dout rose about
-135 ns after the differential input crossed the static trip, so the input-referred
-trip read 95 to 101 mV and trip_over_half_step was 1.23 to 1.32. The built-in
-offset was therefore lowered to a static rising trip of about 48 mV at tt, which
-is also what the fast, hot corner needs, since the step shrinks with temperature
-and sags through the two high-passes during long bursts.
-
-================================  ========  ========  ========
-Static trip, scratch ramp         tt        ss_cold   ff_hot
-================================  ========  ========  ========
-Rising                            47.7 mV   43.0 mV   54.9 mV
-Falling                           33.9 mV   29.2 mV   41.2 mV
-Delay, 150 mV step, rising edge   66 ns     78 ns     58 ns
-Delay, 150 mV step, falling edge  111 ns    134 ns    92 ns
-================================  ========  ========  ========
-
-The delays are taken from the step at 2 us to dout crossing vdd/2, with 15 fF
-and a sg13g2_buf_1 on dout, and include the 10 ns input edge.
+The first comparator set its offset by a 3 to 1 pair, nVt ln 3, which rises
+with temperature while the step falls as 1/T^2, and met the high level of a long
+burst at ff_hot (case E1 of the design review). With the present offset the
+rising trip of a comparator sample at ff_hot averaged 37.4 mV with a sigma of
+2.73 mV over 28 seeds (Long bursts note). One nominal sample at tt read a static
+rising trip of 49.5 mV and a falling trip of 30.3 mV on 15 us ramps, against
+71.3 mV on the trip bench's 1.5 us ramp (design review, note on S1).
 
 Bias
 ----

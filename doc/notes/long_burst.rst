@@ -236,3 +236,16 @@ source at w=5u and at w=2.5u) and the gate and stack nodes of both stages
 written. They are not kept in the repository. The settled-shift table comes from
 ``build/longburst/scratch/analyse.py``, a scratch script that takes each level
 less its mean over the 20 us before the burst.
+
+Since these runs
+----------------
+
+The runs above were made on branch commits that still had Magic's unmerged
+extraction, the first start-up level detector and ngspice's default transient
+operating point. Two of the failures they met have been repaired since. The
+hold that never released at ss_cold (samples 8 and 9) came from the level
+detector's spread (Baseband chain and bias, start-up level above the lowest
+supply). The failed operating points are met by an operating point hint in
+every bench and by a transient fallback long enough for the hold to release
+(Core layout, operating point of the extracted receiver). The long-burst run was
+not repeated after these changes.
