@@ -292,25 +292,29 @@ Bench time-outs
 Bench CPU time
 --------------
 
-The times below are the run times at tt in the signoff run of 2026-12-25 at
-commit 32aa53e, read from the start and end of each run's files. Eight runs
-shared the eight cores, and each ngspice run is single-threaded, so the times
-track CPU time. The whole run took 31 minutes of wall time and 219 CPU
-minutes.
+The times below are the run times at tt in the run of `.ci/run` on a clean
+clone on 2026-12-25 at commit bb6de13, on the extracted core, read from the
+start and end of each run's files. Eight runs shared the eight cores and each
+ngspice run is single-threaded, so the times track CPU time. The whole run,
+build and tests included, took 17 min 54 s of wall time and 127 CPU minutes.
+The benches came to 125 CPU minutes over all corners and samples, against the
+180 that the plan budgets.
 
 =========  ==========================  ============  =================================
 Bench      Run at tt                   Plan          Remark
 =========  ==========================  ============  =================================
-match      3 s                         10 s          .sp and post script
-receive    15.8 min                    10 min        14 us of RF on 120 PSP devices
-trip       3.3 to 4.0 min a sample     1.5 min       2 us of RF, 60 samples
-inject     83 s                        2 min
-testmode   128 s                       3.5 min       controller in d_cosim, 300 us
-loop       1 s                         10 s
-startup    3 s                         1 min
+match      3 s                         10 s
+receive    8.4 min                     10 min        13.3 us of RF, no maximum step
+trip       1.3 to 2.1 min a sample,    1.5 min       84 CPU min for the 60 samples
+           1.5 min on average
+inject     98 s                        2 min
+testmode   141 s                       3.5 min       controller in d_cosim, 300 us
+loop       4 s                         10 s
+startup    23 s                        3 min         five power-ups in one deck
+core_step  40 s                        2 min         signoff/core.toml
 =========  ==========================  ============  =================================
 
-The receive and trip benches exceed their plan because every Newton iteration
-evaluates about 120 PSP devices at about 3 us each, and the carrier needs steps
-of about 25 to 40 ps. On a machine with two cores the same run would take
-about 110 minutes, close to the 120 minutes that CI may use.
+The earlier run of `.ci/run` at commit 59a2838 took 18 min 40 s, and the one at
+ad7b8ac, with three long-burst runs sharing the machine, 25 min 52 s. Both
+lost trip samples whose operating point converged only by a transient that
+stalled, which the 100 ns steps of that transient repaired.

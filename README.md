@@ -48,37 +48,43 @@ clean in the kit's KLayout deck and LVS matched to cells/core.spice.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/trewur.toml` on
-2026-12-25 at commit 32aa53e, on the schematic (no layout is drawn yet). The
-trip rows give the range over 30 mismatch samples at each corner. A row is met
-when every corner and sample is inside its limit.
+Every figure below comes from one run of `.ci/run` on a clean clone on
+2026-12-25 at commit bb6de13, in which `signoff run signoff/trewur.toml` and
+`signoff run signoff/core.toml` simulated the extracted core (Magic's extraction
+of build/gds/core.gds with the fingers merged, see doc/notes, Core layout) with
+the match, bias and injector on their schematics. signoff labels such rows "met
+on the schematic", because those three cells have no layout. The trip rows give
+the range over 30 mismatch samples at each corner. A row is met when every
+corner and sample is inside its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| S11 from 2.400 to 2.4835 GHz (dB) | at most -8 | -17.0 | -10.1 | -10.2 | met |
-| match gain, port to rfg (dB) | none | 12.4 | 12.6 | 11.7 | printed |
+| S11 from 2.400 to 2.4835 GHz (dB) | at most -8 | -15.9 | -9.6 | -10.7 | met |
 | chip errors, 12-chip burst at -40 dBm | 0 | 0 | 0 | 0 | met |
-| first data edge after the RF edge (ns) | at most 400 | 127 | 137 | 145 | met |
-| pulse-width distortion (% of a chip) | at most 20 | 10.4 | 16.1 | 2.6 | met |
-| step at the comparator over rms noise (estimate) | at least 6 | 48.7 | 54.4 | 30.9 | met |
-| step at the comparator, -40 dBm (mV) | none | 150 | 167 | 108 | printed |
-| receive power (uW) | at most 70 (stretch 35) | 28.4 | | | met, stretch met |
-| comparator trip over rms noise | at least 3 | 19.1 to 22.8 | 19.2 to 22.9 | | met |
-| comparator trip over half the step | at most 1 | 0.71 to 0.85 | 0.61 to 0.72 | | met |
+| first data edge after the RF edge (ns) | at most 400 | 171 | 178 | 183 | met |
+| pulse-width distortion (% of a chip) | at most 20 | 14.4 | 16.0 | 10.6 | met |
+| step at the comparator over rms noise (estimate) | at least 6 | 49.5 | 54.7 | 32.9 | met |
+| receive power (uW) | at most 70 (stretch 35) | 28.7 | | | met, stretch met |
+| comparator trip over rms noise | at least 3 | 21.8 to 26.2 | 25.5 to 29.3 | | met |
+| comparator trip over half the step | at most 1 | 0.82 to 0.98 | 0.81 to 0.95 | | met |
 | test mode bit errors, 127 bits | 0 | 0 | 0 | 0 | met |
 | test mode bits compared | at least 127 | 127 | 127 | 127 | met |
-| injected step over the RF step (dB) | -3 to 3 | -1.76 | -0.44 | -0.77 | met |
-| phase margin, amplifier1 (deg) | at least 60 | 105.8 | 105.8 | 106.3 | met |
-| phase margin, amplifier2 (deg) | at least 60 | 100.9 | 99.6 | 103.4 | met |
-| start-up settling (us) | at most 1000 | 116 | 17 | 35 | met |
+| injected step over the RF step (dB) | -3 to 3 | -1.73 | -0.36 | -0.80 | met |
+| phase margin, amplifier1 (deg) | at least 60 | 103.6 | 103.6 | 104.0 | met |
+| phase margin, amplifier2 (deg) | at least 60 | 98.9 | 97.9 | 100.5 | met |
+| start-up settling (us) | at most 1000 | 439.8 | 627.0 | 445.4 | met |
+| core step over noise, core alone (signoff/core.toml) | at least 6 | 54.4 | 62.5 | 34.8 | met on the extracted core, open in signoff/pending |
 | model step against the transistors (dB) | -1.5 to 1.5 | | | | not built |
 | -50 dBm, 1000 chips, BER on the model | stretch 1e-3 | | | | not built |
 | controller bench and reset test, flow and slack | 0 failures, no violation, slack at least 0 | | | | not built |
 
 The noise is integrated from .noise over 10 kHz to 2 MHz at the comparator
 input, so step over noise is an estimate. The stability rows come from the
-closed-loop response of each stage with its real loads (see doc/notes,
-Baseband chain and bias, Loop bench), not from an explicit loop break.
+closed-loop response of each stage with its real loads, checked against an
+explicit loop break on the schematic (doc/notes, Amplifier stability). The
+crossings of process, passives, supply and temperature that the ranges allow,
+the long-burst margin, the early start and the static trip are runs outside CI,
+recorded in doc/notes and doc/design_review.rst.
 
 ## Set-up
 
