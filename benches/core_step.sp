@@ -34,11 +34,11 @@ xw_vbr vbr 0 cparasitic c=15f
 xw_vbc vbc 0 cparasitic c=10f
 xw_hold hold 0 cparasitic c=10f
 
-* trapezoidal integration for the rf step, as in the trip bench
 * operating point started from the state after power-up, timer charged and hold released;
 * without it the operating point of some seeds converged only by ngspice's transient fallback
 .nodeset v(xbias.timer)=1 v(hold)=0
 
+* trapezoidal integration for the rf step, as in the trip bench
 .control
 set wr_singlescale
 set wr_vecnames

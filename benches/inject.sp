@@ -29,12 +29,12 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 
 .save v(env) v(inj_drive) v(xrx.xcore.op2) v(xrx.xcore.on2)
 
-* trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
-* at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps
 * operating point started from the state after power-up, timer charged and hold released;
 * without it the operating point of some seeds converged only by ngspice's transient fallback
 .nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
 
+* trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
+* at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps
 .control
 set wr_singlescale
 set wr_vecnames

@@ -26,15 +26,15 @@ xbinj inject inj_drive vdd 0 sg13g2_buf_1
 xrx pad iref test_en inject dout ready vdd 0 receiver
 xload dout_load dout vdd 0 sg13g2_buf_1
 
+* operating point started from the state after power-up, timer charged and hold released;
+* without it the operating point of some seeds converged only by ngspice's transient fallback
+.nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
+
 * trapezoidal integration for the rf transient: gear damps the 2.45 GHz resonance of the match
 * at 25 ps steps and reads the step about 5% low, where trap at 40 ps is within 1% of 8 ps steps.
 * Under the carrier trap's own error control keeps the steps near 25 ps, and a scratch run without
 * a maximum step read the step 0.3% off one at 40 ps, so none is set and the steps between the
 * chips grow to 1 ns. reltol=2e-4 as in the trip bench.
-* operating point started from the state after power-up, timer charged and hold released;
-* without it the operating point of some seeds converged only by ngspice's transient fallback
-.nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
-
 .control
 noise v(xrx.xcore.op2, xrx.xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt

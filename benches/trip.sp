@@ -33,14 +33,14 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 * positive once dout has risen through half the supply, to end the ramp there
 btripped tripped 0 v = v(dout) - 0.5 * v(vdd)
 
-* trapezoidal integration for the rf: gear damps the 2.45 GHz resonance of the match at 25 ps
-* steps and reads the step about 5% low. With reltol=2e-4 the step reads 0.8% below reltol=1e-4
-* in half the time. The ramp is read at the comparator input itself, so reltol=1e-3 serves it.
-* linearize pads a stopped run with zeros, so the ramp is written as simulated.
 * operating point started from the state after power-up, timer charged and hold released;
 * without it the operating point of some seeds converged only by ngspice's transient fallback
 .nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
 
+* trapezoidal integration for the rf: gear damps the 2.45 GHz resonance of the match at 25 ps
+* steps and reads the step about 5% low. With reltol=2e-4 the step reads 0.8% below reltol=1e-4
+* in half the time. The ramp is read at the comparator input itself, so reltol=1e-3 serves it.
+* linearize pads a stopped run with zeros, so the ramp is written as simulated.
 .control
 set wr_singlescale
 set wr_vecnames

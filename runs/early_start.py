@@ -1,4 +1,4 @@
-"""Bit errors of a test-mode run started before ready, with the times of ready, start and the first sample."""
+"""Bit errors of a test-mode run started before ready, with the times at which ready rose and the first chip was sampled."""
 
 import sys
 from pathlib import Path

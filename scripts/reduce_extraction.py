@@ -68,11 +68,12 @@ def reduce(text, cell):
         if words[0][0].lower() == "x" and len(words) > 5 and words[5] in MOS:
             drain, gate, source, body = words[1:5]
             values = parameters(words[6:])
-            if drain == gate == source:
-                dropped += 1
-                continue
             if drain == source:
-                dropped += 1
+                # a shorted dummy goes, a gate capacitor stays as written
+                if gate == drain:
+                    dropped += 1
+                else:
+                    kept.append(line)
                 continue
             for name in ("w", "l", "ad", "as", "pd", "ps"):
                 if name not in values:
