@@ -140,6 +140,11 @@ through. The bench sets trtol=1, which keeps the steps short there.
 Results
 -------
 
+Every figure in this section is on the schematic, from the first cut before the
+core was drawn and before the comparator, the hold and the layout were changed.
+The figures on the extracted core are in the README's results table and the
+design review.
+
 The stage figures come from a scratch deck run in plain ngspice with the kit
 models of each corner. The stages are driven through 80 kohm and 0.3 pF, as the
 detector drives them, and the comparator and wire loads are in place.
