@@ -50,7 +50,7 @@ clean:
 	rm -rf $(BUILD)
 
 # runs kept outside CI, whose results are recorded in doc/
-.PHONY: loop-break crossings long-burst early-start static-trip layout-plot
+.PHONY: loop-break crossings long-burst early-start static-trip layout-plot model-compare
 
 CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 
@@ -81,3 +81,10 @@ layout-plot: layout
 long-burst: all
 	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot; \
 	status=$$?; $(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst && exit $$status
+
+# the model's comparator input over the testmode burst against the extracted core's, nominal at ff_hot
+model-compare: all
+	signoff sim signoff/trewur.toml model --corner ff_hot --out $(BUILD)/model_compare/model
+	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 0 --out $(BUILD)/model_compare/transistors
+	$(PYTHON) runs/model_compare.py $(BUILD)/model_compare/transistors/spec/longburst/ff_hot/longburst.dat \
+		$(BUILD)/model_compare/model/spec/model/ff_hot/parameters.txt $(BUILD)/model_compare/run --plot doc/model_long_burst.png

@@ -1,0 +1,235 @@
+"""Model bench: block benches, the transistor step of the whole receiver, and the real-number model."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from trip import settled_step  # noqa: E402
+from waveform import BenchError, column, read_table, report  # noqa: E402
+
+CHIP_NS = 1000.0
+SAMPLE_NS = 750.0
+SETTLING_NS = 500.0
+STEP_START_NS = 55.0
+STEP_END_NS = 550.0
+IDLE_BEFORE_BURST_NS = 20000.0
+SEED = 1
+
+
+def prbs7_chips(bits):
+    """Manchester chips of PRBS-7 (x^7 + x^6 + 1, seed all ones), a one as high then low."""
+    state = 0x7F
+    chips = []
+    for _ in range(bits):
+        bit = (state >> 6) & 1
+        chips += [bit, 1 - bit]
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return chips
+
+
+# events and traces
+
+def burst_events(chips, power_dbm, start_ns, tail_ns=5000.0, test_mode=False):
+    """Events that send chips from start_ns, as rf at power_dbm or through the injector."""
+    lines = []
+    for index, chip in enumerate(chips):
+        at = start_ns + index * CHIP_NS
+        if test_mode:
+            lines.append(f"{at:.3f} {power_dbm} 0 1 {chip}")
+        else:
+            lines.append(f"{at:.3f} {power_dbm} {chip} 0 0")
+    end = start_ns + len(chips) * CHIP_NS
+    off = "0 1 0" if test_mode else "0 0 0"
+    lines.append(f"{end:.3f} {power_dbm} {off}")
+    lines.append(f"end {end + tail_ns:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def read_trace(path):
+    table = read_table(path)
+    return {name: column(table, name) for name in ("time", "rf_on", "inject", "comparator_in", "dout")}
+
+
+def decode_errors(trace, chips, start_ns):
+    """Bit errors with each chip sampled SAMPLE_NS into it, a bit wrong when either chip is."""
+    time, dout = trace["time"], trace["dout"]
+    moments = start_ns + np.arange(len(chips)) * CHIP_NS + SAMPLE_NS
+    if moments[-1] > time[-1]:
+        raise BenchError("the model's trace ends before the last chip")
+    samples = dout[np.searchsorted(time, moments)] > 0.5
+    wrong = samples != np.array(chips, dtype=bool)
+    return int(np.count_nonzero(wrong[0::2] | wrong[1::2]))
+
+
+def lowest_high(trace, chips, start_ns):
+    """Lowest comparator input over every run of high chips, from SETTLING_NS after the run starts to its end."""
+    time, level = trace["time"], trace["comparator_in"]
+    lows = []
+    index = 0
+    while index < len(chips):
+        if not chips[index]:
+            index += 1
+            continue
+        length = 1
+        while index + length < len(chips) and chips[index + length]:
+            length += 1
+        begin = start_ns + index * CHIP_NS + SETTLING_NS
+        end = start_ns + (index + length) * CHIP_NS
+        window = (time >= begin) & (time <= end)
+        if not window.any():
+            raise BenchError(f"the trace has no samples in the high run from {begin:.0f} ns")
+        lows.append(np.min(level[window]))
+        index += length
+    if not lows:
+        raise BenchError("the burst has no high chips")
+    return min(lows), len(lows)
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{path}: unreadable line {line!r}")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise BenchError(f"{path}: {line!r} is no number") from None
+    return values
+
+
+# simulators
+
+def run(command, folder, log):
+    with open(folder / log, "w") as output:
+        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command))} failed, see {folder / log}")
+
+
+def receiver_subcircuit():
+    """The receiver's top level from cells/receiver.spice, without its include of the schematic core."""
+    text = (ROOT / "cells" / "receiver.spice").read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.lower().startswith(".subckt receiver"))
+    end = next(i for i in range(start, len(text)) if text[i].lower().startswith(".ends"))
+    return "\n".join(text[start:end + 1])
+
+
+def write_deck(bench, folder):
+    """A deck of benches/<bench>.sp with the corner's header, the cells under test and the receiver."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".include {stdcell}", receiver_subcircuit()]
+    deck += [line for line in lines[1:] if not line.lower().startswith(".include")]
+    path = folder / f"{bench}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def spice(bench, folder):
+    deck = write_deck(bench, folder)
+    run(["ngspice", "-b", deck.name], folder, f"{bench}.log")
+    log = (folder / f"{bench}.log").read_text()
+    for word in ("Error", "error:", "Transient op started"):
+        if word in log:
+            raise BenchError(f"ngspice reports '{word}' in {folder / (bench + '.log')}")
+
+
+def model(folder, name, parameters, events, noise, seed=SEED):
+    """Compiles and runs the model around model/bench_tb.sv, and returns its trace."""
+    case = folder / name
+    case.mkdir(exist_ok=True)
+    (case / "events.txt").write_text(events)
+    binary = case / "bench.vvp"
+    run(["iverilog", "-g2012", "-o", binary.name, "-s", "model_bench",
+         f"-Pmodel_bench.PARAMETERS=\"{Path(parameters).resolve()}\"",
+         f"-Pmodel_bench.NOISE={int(noise)}", f"-Pmodel_bench.SEED={seed}",
+         str(ROOT / "model" / "receiver.sv"), str(ROOT / "model" / "bench_tb.sv")], case, "compile.log")
+    run(["vvp", "-n", binary.name], case, "run.log")
+    return read_trace(case / "trace.txt")
+
+
+# figures
+
+def transistor_step(folder, power):
+    table = read_table(folder / f"step_{power}dbm.dat")
+    return settled_step(column(table, "time"), column(table, "v(env)"),
+                        column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)"))
+
+
+def model_step(folder, parameters, power_dbm):
+    events = f"{STEP_START_NS} {power_dbm} 1 0 0\nend {STEP_END_NS}\n"
+    trace = model(folder, f"step_{-power_dbm}dbm", parameters, events, noise=False)
+    envelope = trace["rf_on"].astype(float)
+    return settled_step(trace["time"] * 1e-9, envelope, trace["comparator_in"])
+
+
+def measure(folder, parameters):
+    figures = {}
+
+    # step against the transistors
+    spice("model_step", folder)
+    for power in (40, 50):
+        on_transistors = transistor_step(folder, power)
+        on_model = model_step(folder, parameters, -power)
+        figures[f"step_{power}dbm_transistors_mv"] = on_transistors * 1e3
+        figures[f"step_{power}dbm_model_mv"] = on_model * 1e3
+    figures["step_error_db"] = 20 * math.log10(figures["step_40dbm_model_mv"] / figures["step_40dbm_transistors_mv"])
+
+    # step over rf power on the model
+    for power_dbm in range(-55, -29, 5):
+        figures[f"step_model_{-power_dbm}dbm_mv"] = model_step(folder, parameters, power_dbm) * 1e3
+
+    # 1000-chip burst at -50 dbm, with noise
+    chips = prbs7_chips(500)
+    trace = model(folder, "burst_50dbm", parameters, burst_events(chips, -50, IDLE_BEFORE_BURST_NS), noise=True)
+    figures["ber_50dbm"] = decode_errors(trace, chips, IDLE_BEFORE_BURST_NS) / (len(chips) // 2)
+
+    # 254-chip burst at -40 dbm, noise-free for the margin, then with noise for its bit errors
+    chips = prbs7_chips(127)
+    trips = read_parameters(parameters)
+    trace = model(folder, "burst_40dbm", parameters, burst_events(chips, -40, IDLE_BEFORE_BURST_NS), noise=False)
+    lowest, runs = lowest_high(trace, chips, IDLE_BEFORE_BURST_NS)
+    figures["long_burst_lowest_high_mv"] = lowest * 1e3
+    figures["long_burst_margin_mv"] = (lowest - trips["trip_rising_v"]) * 1e3
+    trace = model(folder, "burst_40dbm_noise", parameters, burst_events(chips, -40, IDLE_BEFORE_BURST_NS),
+                  noise=True)
+    figures["bit_errors_40dbm"] = decode_errors(trace, chips, IDLE_BEFORE_BURST_NS)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", help="a parameter file already written, in place of the block benches")
+    arguments = parser.parse_args()
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+            raise BenchError("SIGNOFF_DIR is not set to a folder")
+        parameters = folder / "parameters.txt"
+        if arguments.parameters:
+            parameters.write_text(Path(arguments.parameters).read_text())
+        else:
+            run([sys.executable, str(ROOT / "model" / "parameters.py"), str(parameters)], ROOT, str(folder / "blocks.log"))
+        print("model bench: figures from the real-number model of the receiver, its parameters from the block benches")
+        report(measure(folder, parameters))
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
