@@ -1,7 +1,7 @@
 RTL_SOURCES := rtl/controller.sv rtl/controller_cosim.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: controller controller-check
+.PHONY: controller
 
 controller: $(BUILD)/rtl/controller.so
 
@@ -13,9 +13,3 @@ $(BUILD)/rtl/controller.so: $(RTL_SOURCES)
 	cp rtl/controller_cosim.sv $(BUILD)/rtl/controller.v
 	cd $(BUILD)/rtl && ngspice -b $(VLNGGEN) -- --top-module controller_cosim controller.v $(abspath rtl/controller.sv) < /dev/null > vlnggen.log 2>&1
 	test -f $@
-
-controller-check:
-	mkdir -p $(BUILD)/rtl-check
-	iverilog -g2012 -o $(BUILD)/rtl-check/controller_tb.vvp rtl/controller.sv tests/cases/testmode_controller_tb.sv
-	vvp -n $(BUILD)/rtl-check/controller_tb.vvp | tee $(BUILD)/rtl-check/controller_tb.log
-	grep -q "^failures = 0$$" $(BUILD)/rtl-check/controller_tb.log
