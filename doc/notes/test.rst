@@ -105,17 +105,14 @@ ngspice's vlnggen script. vlnggen names the library after the first ``.v`` file
 it is given, so the wrapper is copied into the build folder as
 ``controller.v``. Verilator reads it as SystemVerilog.
 
-The core has its own Icarus bench, ``tests/cases/testmode_controller_tb.sv``
-(``make controller-check``, and run by ``tests/test_testmode.py``). It checks the
-chip sequence against the PRBS-7 recurrence, the settling time, the count of a
-clean, an inverted and a partly corrupted chain (0, 127 and 3 errors), the
-earliest and latest working delays around a chain of 5.16 cycles, saturation
-from a preloaded count, the read-out order, 254 strobes a run, and an idle
-controller with test_en low. Note that with the asynchronous reset an Icarus
-bench that holds rst_n low from time zero sees known outputs only after the
-first clock edge, since there is no falling edge of rst_n to trigger the
-reset. The pytest also runs the built library in ngspice with a digital chain
-stand-in (``tests/cases/testmode_loop.cir``), which checks the port order.
+The first Icarus bench of the controller, ``tests/cases/testmode_controller_tb.sv``,
+drives it through an ideal chain and is still run by ``tests/test_testmode.py``.
+Every case that it checks is also in the logic testbench below. Note that with
+the asynchronous reset an Icarus bench that holds rst_n low from time zero sees
+known outputs only after the first clock edge, since there is no falling edge of
+rst_n to trigger the reset. The pytest also runs the built library in ngspice
+with a digital chain stand-in (``tests/cases/testmode_loop.cir``), which checks
+the port order.
 
 Testbenches
 -----------
@@ -165,6 +162,110 @@ ff_hot     0           127           105 s
 
 The figures are from ``signoff sim signoff/trewur.toml inject`` and ``testmode``
 at each corner, runs of 2026-12-25, with the blocks as they stood that day.
+
+Logic testbench
+---------------
+
+The logic bench is the command ``python3 scripts/logic.py``, run from the
+project root. It compiles and runs two Icarus benches (``iverilog -g2012``) and
+prints one result line a test, a line for every failed check with its expected
+and seen values, and ``failures = N`` last, where N counts the failed checks. A
+test that ran no checks counts as one failure. The script exits non-zero when
+iverilog or vvp is missing, a source or the model's parameter file is missing, a
+compile fails, vvp stops without reaching the end of its tests (a watchdog ends
+a run after a fixed count of clock cycles), or a result line is missing,
+repeated, garbled or disagrees with the failure lines printed. It writes only in
+``$SIGNOFF_DIR``, or in ``build/logic`` outside signoff. ``--controller``,
+``--model`` and ``--parameters`` replace the default sources
+(``rtl/controller.sv``, ``model/receiver.sv``, ``model/parameters_tt.txt``),
+and ``--bench reset`` runs the reset test alone. ``tests/test_logic.py`` tests
+the parsing of the bench output and the script's failures.
+
+``rtl/tb/controller_tb.sv`` places the controller around the real-number
+receiver model (``receiver_model``, seed 1, noise on) in test mode with RF off,
+from a 16 MHz clock. Three bench-side paths sit between them: an XOR of the
+model's dout with an error mask before the controller's dout input, a gate that
+can hold the controller's ready low, and an ideal chain of 5.16 cycles that can
+replace the model's dout. Every run is followed through the same steps. The
+first chip is due 512 cycles after the clock edge that takes start, or 513
+cycles after the first edge that sees ready high if that is later, and inject
+must be low until then. From that edge the 254 chips on inject are compared,
+cycle by cycle, with the bench's own reference, which is PRBS-7 by its
+recurrence (each bit the XOR of the bits 6 and 7 before it, seed all ones) and
+a Manchester encoder that sends a one high then low. The bench samples dout at
+the same clock edges as the controller's first synchroniser flop, delay cycles
+into each chip, and counts bit errors itself. Each strobe must fall delay + 2
+cycles into a chip, and 254 must come before done. The eight bits on sout from
+the rise of done must equal the bench's own count (saturated at 255), done must
+stay high through them and sout must be low after. A gap of 64 chips follows
+every run, so the AC-coupled chain of the model returns to rest before the next
+start.
+
+=============  ==============================================  =========================================
+Test           Applied                                         Checked
+=============  ==============================================  =========================================
+ready_late     supply of the model raised, start 20 us later;  ready still low at start, first chip
+               then a run with ready held low for four         32 chips plus one to two cycles after
+               cycles 20 chips into the settling wait          ready rises or returns, count 0
+clean          a run at delay 12                               count 0, 254 strobes (127 bits), done
+chips          every complete run                              chips on inject against the reference,
+                                                               inject low after the last chip
+forced_errors  one wrong chip in each of two bits and both     counts 3, 127 and 255
+               chips of a third; every chip wrong; every
+               chip wrong with the count preloaded to 200
+readout        75 bits with one wrong chip each                sout reads 01001011 MSB first with done
+test_en_drop   test_en low in a high chip of the burst, then   inject, done, sout and strobe low a clock
+               600 cycles with start high; test_en low in      later and throughout, a clean run after
+               the third bit of a read-out of 127
+delay_sweep    a run at each delay from 0 to 31                one window of delays with count 0, which
+                                                               holds 12, with delays 0 and 31 failing
+sample_point   the ideal chain of 5.16 cycles at delays 5,     counts 127, 0, 0 and 127
+               6, 21 and 22
+=============  ==============================================  =========================================
+
+Saturation needs more errors than a run of 127 bits can make, so the bench
+writes 200 into the controller's error_count at the first chip, after start
+has cleared it. This is the only check that reaches inside the controller.
+
+``rtl/tb/reset_tb.sv`` runs the controller alone with every input defined and
+dout from a chain of 5.16 cycles. rst_n is asserted by a falling edge 10 ns
+into the run and released four cycles later. The bench then applies start with
+ready low, raises ready, runs to the read-out, drops test_en for 20 cycles in
+the burst of a second run, runs a third to the read-out, and asserts rst_n
+again in the burst of a fourth. From 1 ns after the first assertion, inject,
+done, sout and strobe are checked at every falling clock edge and at every
+change, and any x or z fails the test. The outputs must also be low 1 ns into
+each reset and at its end.
+
+Two faults of Icarus 13 shape the benches. A string parameter of an instance takes
+a literal only, so the model's parameter file reaches the bench as the macro
+RECEIVER_PARAMETERS. ``$isunknown`` of a concatenation reads 1 for known bits,
+so the reset test takes the reduction XOR instead.
+
+Results
+~~~~~~~
+
+The reset test passes on ``rtl/controller.sv`` at commit 44fed6b
+(``python3 scripts/logic.py --bench reset``, 2026-12-25), with 12153 clock
+cycles watched and 8 checks. The controller testbench has not run on
+``model/receiver.sv``, which is not in the project at that commit, and the logic
+bench fails there with a missing source. Its first cut was run at the same
+commit on a scratch stand-in outside the project, in which dout follows inject
+by 250 ns rising and 150 ns falling and ready rises 450 us after power_on. That
+run passed every check, with the window of delays 5 to 18, the first chip
+32.09 us after ready, 16.5 ms simulated and 1.4 s of CPU time for both benches.
+The CPU time on the model itself is not known yet. Scratch copies of
+``rtl/controller.sv`` with a deliberate slip were run the same way. With the
+second slip the controller reads a count of 0 on every clean run, and only the
+comparison with the bench's own reference and count finds it.
+
+==========================================================  ===========  ====================================
+Slip                                                        Failures     Tests that failed
+==========================================================  ===========  ====================================
+Manchester polarity inverted in the encoder                 62           every test but reset
+Polarity inverted in the encoder and the receive replica    91           every test but reset
+Saturation of the count removed                             2            forced_errors (255 read as 71)
+==========================================================  ===========  ====================================
 
 Design notes
 ------------
