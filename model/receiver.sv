@@ -13,8 +13,8 @@ module receiver_model #(
     input  logic power_on,
     input  logic test_en,
     input  logic inject,
-    output logic dout,
-    output logic ready,
+    output logic dout = 1'b0,
+    output logic ready = 1'b0,
     output real  comparator_in
 );
 
@@ -50,8 +50,6 @@ module receiver_model #(
     stage2 = 0.0;
     noise = 0.0;
     decision = 1'b0;
-    dout = 1'b0;
-    ready = 1'b0;
     comparator_in = 0.0;
     $display("receiver_model: real-number model of the receiver, parameters %0s", PARAMETERS);
   end

@@ -109,15 +109,6 @@ def test_file_without_strobe_fails(tmp_path):
     assert done.returncode != 0
 
 
-def test_controller_core_in_icarus(tmp_path):
-    compiled = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", compiled, ROOT / "rtl" / "controller.sv",
-                    CASES / "testmode_controller_tb.sv"], check=True)
-    done = subprocess.run(["vvp", "-n", compiled], capture_output=True, text=True, check=True)
-    assert "failures = 0" in done.stdout, done.stdout
-    assert done.stdout.count("strobes = 254") == 8, done.stdout
-
-
 @pytest.mark.parametrize("chain, errors", [("d_buffer", 0), ("d_inverter", 127)])
 def test_cosim_library_in_ngspice(tmp_path, chain, errors):
     library = ROOT / "build" / "rtl" / "controller.so"

@@ -55,10 +55,13 @@ module controller_tb #(
 
   always @(inject) ideal_dout <= #(IDEAL_DELAY) inject;
 
+  // 5 ns steps in place of the model's 2 ns keep the 46 runs within the bench's minute;
+  // the shortest time constant of the chain is about four times longer
   receiver_model #(
       .PARAMETERS(`RECEIVER_PARAMETERS),
       .SEED(SEED),
-      .NOISE(1)
+      .NOISE(1),
+      .STEP_NS(5.0)
   ) receiver (
       .rf_dbm(rf_dbm),
       .rf_on(rf_on),
