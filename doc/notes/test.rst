@@ -66,6 +66,7 @@ clk         in        tester clock, 16 MHz
 rst_n       in        asynchronous reset, active low
 test_en     in        low holds the controller idle with inject low
 start       in        taken while idle or finished, starts a run
+ready       in        the receiver's start-up hold has released, through a two-flop synchroniser
 delay[4:0]  in        sample point, in clock cycles after a chip starts
 dout        in        comparator output, through a two-flop synchroniser
 inject      out       Manchester chips to the injector
@@ -75,9 +76,11 @@ strobe      out       one clock wide at every chip sample
 =========== ========= ==================================================
 
 After start the controller waits 32 chips (512 cycles) with inject low, so the
-AC-coupled chain settles. It then sends 127 bits of PRBS-7 (x^7 + x^6 + 1, seed
-all ones), a one as a high chip followed by a low chip. The first chip leaves
-512 cycles after the clock edge that takes start. A receive replica of the
+AC-coupled chain settles. The wait counts only while ready is high, and starts
+over if ready falls, so a start applied during power-up waits for the hold to
+release. It then sends 127 bits of PRBS-7 (x^7 + x^6 + 1, seed
+all ones), a one as a high chip followed by a low chip. With ready already high,
+the first chip leaves 512 cycles after the clock edge that takes start. A receive replica of the
 sequence starts delay + 2 cycles after the transmitter, so every chip is
 compared with dout as it was at the clock edge delay cycles after that chip
 started. The two cycles are the synchroniser's latency. A bit is an error when
@@ -105,9 +108,8 @@ ngspice's vlnggen script. vlnggen names the library after the first ``.v`` file
 it is given, so the wrapper is copied into the build folder as
 ``controller.v``. Verilator reads it as SystemVerilog.
 
-The first Icarus bench of the controller, ``tests/cases/testmode_controller_tb.sv``,
-drives it through an ideal chain and is still run by ``tests/test_testmode.py``.
-Every case that it checks is also in the logic testbench below. Note that with
+The first Icarus bench of the controller drove it through an ideal chain. It
+was retired when the logic testbench below took over its cases. Note that with
 the asynchronous reset an Icarus bench that holds rst_n low from time zero sees
 known outputs only after the first clock edge, since there is no falling edge of
 rst_n to trigger the reset. The pytest also runs the built library in ngspice
