@@ -37,6 +37,14 @@ pex: layout
 	signoff extract layout/magic.toml core --to $(BUILD)/extracted
 	$(PYTHON) scripts/reduce_extraction.py $(BUILD)/extracted/core.spice $(BUILD)/pex/core.spice
 
+# the controller's testbenches around the model, and its flow, as signoff runs them
+.PHONY: logic flow
+logic: setup
+	$(PYTHON) scripts/logic.py
+
+flow: setup
+	$(PYTHON) flow/run.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
