@@ -78,7 +78,10 @@ burst at ff_hot (case E1 of the design review). With the present offset the
 rising trip of a comparator sample at ff_hot averaged 37.4 mV with a sigma of
 2.73 mV over 28 seeds (Long bursts note). One nominal sample at tt read a static
 rising trip of 49.5 mV and a falling trip of 30.3 mV on 15 us ramps, against
-71.3 mV on the trip bench's 1.5 us ramp (design review, note on S1).
+71.3 mV on the trip bench's 1.5 us ramp (design review, note on S1). The
+model's trip testbench, whose input moves at under 1 mV/us, reads 44.3 and
+37.2 mV at tt, 50.6 and 41.9 mV at ss_cold and 36.4 and 31.2 mV at ff_hot on
+the nominal (Model parameters note).
 
 Bias
 ----
@@ -140,27 +143,38 @@ through. The bench sets trtol=1, which keeps the steps short there.
 Results
 -------
 
-Every figure in this section is on the schematic, from the first cut before the
-core was drawn and before the comparator, the hold and the layout were changed.
-The figures on the extracted core are in the README's results table and the
-design review.
+The stage figures below come from the block testbenches of the model (Model
+parameters note), on the extracted core with the match, bias and injector on
+their schematics, in the run of 2026-12-25 at commit 3bf888a (``signoff sim
+build/scratch/blocks.toml blocks --corner tt,ss_cold,ff_hot -j 3``, a scratch
+configuration that includes signoff/trewur.toml and adds the command bench of
+model/parameters.py). A current at the detector output drives the chain, each
+gain is the ratio of a stage's differential output to its differential input at
+300 kHz, and each corner is where that ratio has fallen by 3 dB.
 
-The stage figures come from a scratch deck run in plain ngspice with the kit
-models of each corner. The stages are driven through 80 kohm and 0.3 pF, as the
-detector drives them, and the comparator and wire loads are in place.
+=========================  ==========  ==========  ==========
+Figure                     tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========
+amplifier1 gain, 300 kHz   3.868       3.891       3.821
+amplifier2 gain, 300 kHz   3.799       3.847       3.722
+amplifier1 high-pass       3.67 kHz    4.63 kHz    2.50 kHz
+amplifier2 high-pass       2.95 kHz    2.75 kHz    2.96 kHz
+amplifier1 low-pass        4.63 MHz    4.19 MHz    5.03 MHz
+amplifier2 low-pass        8.65 MHz    8.11 MHz    9.02 MHz
+=========================  ==========  ==========  ==========
 
-=======================  ==========  ==========  ==========
-Figure                   tt          ss_cold     ff_hot
-=======================  ==========  ==========  ==========
-amplifier1 gain, 100 kHz 3.92        3.99        3.83
-amplifier2 gain, 100 kHz 3.86        3.91        3.76
-amplifier1 high-pass     4.34 kHz    5.62 kHz    2.74 kHz
-amplifier2 high-pass     4.03 kHz    3.74 kHz    3.84 kHz
-amplifier1 bandwidth     5.43 MHz    4.56 MHz    6.31 MHz
-amplifier2 bandwidth     6.36 MHz    6.07 MHz    6.20 MHz
-amplifier1 OTA current   1.44 uA     1.21 uA     1.76 uA
-amplifier2 OTA current   1.02 uA     0.83 uA     1.28 uA
-=======================  ==========  ==========  ==========
+Both stages also peak at low frequency, amplifier1 at 4.16 near 28 kHz and
+amplifier2 at 4.39 near 14 kHz at tt (Model parameters note, Stage gain and
+corners).
+
+The rest of this section is on the schematic, from the first cut before the core
+was drawn and before the comparator, the hold and the layout were changed. A
+stage deck of that cut, which was not kept, read gains at 100 kHz of 3.92 and
+3.86, high-pass corners of 4.34 and 4.03 kHz and bandwidths of 5.43 and
+6.36 MHz at tt, with OTA currents of 1.44 and 1.02 uA at tt, 1.21 and 0.83 uA at
+ss_cold and 1.76 and 1.28 uA at ff_hot. No committed bench measures the OTA
+currents. The figures on the extracted core are in the README's results table,
+the design review and the Model parameters note.
 
 The loop bench gives the phase margins below (signoff sim loop at each corner,
 run of 2026-12-25). The trip bench gives the trip figures (signoff sim trip
@@ -179,9 +193,10 @@ trip_over_half_step      0.88, 0.93  not run     not run
 =======================  ==========  ==========  ==========
 
 The startup bench gives the settling times below (signoff sim
-signoff/trewur.toml startup --corner CORNER -j 1). The high-pass and gain come
-from a scratch AC run on the loop bench netlist (op1 over outp, on2 over op1),
-which reads a little differently from the stage deck of the first table.
+signoff/trewur.toml startup --corner CORNER -j 1). The high-pass and gain rows
+come from an AC run on the loop bench netlist of the first cut (op1 over outp,
+on2 over op1), which was not kept. The block testbenches give the present
+figures in the first table of this section.
 
 =============================  ==========  ==========  ==========
 Figure                         tt          ss_cold     ff_hot
@@ -277,14 +292,16 @@ Noise record empty
 Open items
 ----------
 
-- amplifier1 closed-loop bandwidth is 5.43 MHz at tt and 4.56 MHz at ss_cold,
-  below 6 MHz.
-- The comparator switches slowly near its trip. On a scratch ramp of the
-  comparator alone at 0.075 mV/ns the trip read 64.3 mV at tt and 56.9 mV at
-  ff_hot against 48.0 and 40.6 mV at a tenth of the rate, and a tail three
-  times wider changed that by under 2 mV. The trip bench's ramp therefore reads
-  the trip 15 to 20 mV above the static trip (crossings note, static trip
-  below).
+- amplifier1's low-pass corner is 4.63 MHz at tt, 4.19 MHz at ss_cold and
+  5.03 MHz at ff_hot on the extracted core, below 6 MHz (block testbenches of
+  the model, first table of Results).
+- The comparator switches slowly near its trip. On the model's trip testbench
+  the nominal reads a rising trip of 44.3 mV at tt and 36.4 mV at ff_hot with
+  its input rising at under 1 mV/us, and 48.5 mV at tt on a ramp of 7.4 mV/us
+  (Model parameters note, Static trips). On a scratch ramp of the comparator
+  alone, a tail three times wider changed the trip by under 2 mV. The trip
+  bench's ramp therefore reads the trip 15 to 20 mV above the static trip
+  (crossings note, static trip below).
 - The OTA currents follow the tree only within plus or minus 20% over corners.
 
 CPU time

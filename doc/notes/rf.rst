@@ -113,24 +113,34 @@ S11 is the worst point from 2.400 to 2.4835 GHz, and the gain is taken at
 2.442 GHz from the incident port voltage to rfg. The crossing with ss MOS and
 bcs passives has the least margin against the specification's -8 dB.
 
-Detector figures come from scratch decks that are not part of the project: the
-match and detector with a pad, a 50 ohm source, 0.25 pF for each amplifier1
-input, and vbg from a 2-unit diode fed by an ideal 1.25 uA. They were run on
-2026-12-25. The step is the mean of outn - outp after 1 us of a -40 dBm carrier
-at 2.45 GHz, and the noise is integrated from .noise over 10 kHz to 2 MHz at
-outn - outp, flicker included. A lone rppd of the load size gave exactly
-4kTR in the same .noise, so the poly loads do make noise.
+The detector figures below come from the block testbenches of the model (Model
+parameters note), on the extracted core with the match, bias, injector and
+spiral on their schematics and amplifier1 as the detector's load, in the run of
+2026-12-25 at commit 3bf888a (``signoff sim build/scratch/blocks.toml blocks
+--corner tt,ss_cold,ff_hot -j 3``, a scratch configuration that includes
+signoff/trewur.toml and adds the command bench of model/parameters.py). The
+step is the fall of outp - outn over the last 0.15 us of 0.5 us of a -40 dBm
+carrier at 2.45 GHz, and the -50 dBm step that of the last 0.1 us of 0.35 us.
+The noise is integrated from .noise over 10 kHz to 2 MHz at outp - outn, flicker
+included, with the port terminated in 50 ohm.
 
-=======  ==========  ===========  ===========  ==============  ===========
-Corner   Gate (mV)   Step (mV)    Rise (ns)    Noise (uV rms)  outp (V)
-=======  ==========  ===========  ===========  ==============  ===========
-tt       12.8        10.5         59           180             0.62
-ss_cold  12.7        11.9         67           177             0.52
-ff_hot   12.2        7.7          49           183             0.72
-=======  ==========  ===========  ===========  ==============  ===========
+=======  ==========  ==========  ==========  ==========  ==============  ==========
+Corner   Gate (mV)   Step (mV)   -50 dBm     Pole (MHz)  Noise (uV rms)  outp (V)
+                                 step (mV)
+=======  ==========  ==========  ==========  ==========  ==============  ==========
+tt       13.21       11.06       1.121       3.60        175             0.614
+ss_cold  13.38       12.41       1.255       3.13        171             0.529
+ff_hot   12.31       8.21        0.832       4.19        180             0.703
+=======  ==========  ==========  ==========  ==========  ==============  ==========
 
-Gate is the peak amplitude at rfg and rise is the 10 to 90% time of the step,
-which corresponds to an output pole of about 6 MHz at tt.
+Gate is the match gain at 2.45 GHz, from an AC analysis at the operating point,
+times the 3.16 mV port amplitude of -40 dBm. The pole is the -3 dB frequency of
+outp - outn for a current into outp. The two steps keep a ratio of 9.87 to 9.89,
+a square law with an exponent of 1.99. A first cut of this table, from scratch
+decks of the match and detector alone with 0.25 pF for each amplifier1 input,
+read a 59 ns rise time at tt, about a 6 MHz pole. With amplifier1 itself as the
+load the pole is 3.6 MHz. In one of those scratch .noise runs a lone rppd of the
+load size gave exactly 4kTR, so the poly loads do make noise.
 
 Design failures met
 -------------------
@@ -153,8 +163,8 @@ Finger count of the trim
 
 Detector current above 5 uA
   The 8 to 2 unit ratio gives 7.3 uA per branch at tt because the drains sit far
-  above the diode voltage. The step at tt is 10.5 mV rather than 13 mV, while
-  the noise stays below 220 uV at every corner.
+  above the diode voltage. The step at tt is 11.1 mV rather than 13 mV, while
+  the noise stays below 220 uV at every corner (detector table above).
 
 Touchstone output of a one-port
   wrs2p writes only two-port files, so the bench carries a second port that is
