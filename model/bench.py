@@ -1,6 +1,5 @@
-"""Model bench: block benches, the transistor step of the whole receiver, and the real-number model."""
+"""Model bench: block benches, with the rf step of the whole receiver among them, and the real-number model."""
 
-import argparse
 import math
 import os
 import subprocess
@@ -11,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 
+from parameters import idle_end, segment, window_mean  # noqa: E402
 from trip import settled_step  # noqa: E402
 from waveform import BenchError, column, read_table, report  # noqa: E402
 
@@ -20,6 +21,13 @@ SAMPLE_NS = 750.0
 SETTLING_NS = 500.0
 STEP_START_NS = 55.0
 STEP_END_NS = 550.0
+
+# the rf of the block benches' step deck, edges at their midpoints: -50 dBm, off, then -40 dBm
+RF_STEP_EVENTS = "55 -50 1 0 0\n405 -50 0 0 0\n755 -40 1 0 0\nend 1300\n"
+RF_STEP_FULL_START_NS = 600.0
+AMPLITUDE_50DBM = 0.3162278
+STEP_40_WINDOW = 0.15e-6
+STEP_50_WINDOW = 0.1e-6
 IDLE_BEFORE_BURST_NS = 20000.0
 SEED = 1
 
@@ -117,37 +125,6 @@ def run(command, folder, log):
         raise BenchError(f"{' '.join(map(str, command))} failed, see {folder / log}")
 
 
-def receiver_subcircuit():
-    """The receiver's top level from cells/receiver.spice, without its include of the schematic core."""
-    text = (ROOT / "cells" / "receiver.spice").read_text().splitlines()
-    start = next(i for i, line in enumerate(text) if line.lower().startswith(".subckt receiver"))
-    end = next(i for i in range(start, len(text)) if text[i].lower().startswith(".ends"))
-    return "\n".join(text[start:end + 1])
-
-
-def write_deck(bench, folder):
-    """A deck of benches/<bench>.sp with the corner's header, the cells under test and the receiver."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    deck = [lines[0], f".include {header}", f".include {netlist}", f".include {stdcell}", receiver_subcircuit()]
-    deck += [line for line in lines[1:] if not line.lower().startswith(".include")]
-    path = folder / f"{bench}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
-
-
-def spice(bench, folder):
-    deck = write_deck(bench, folder)
-    run(["ngspice", "-b", deck.name], folder, f"{bench}.log")
-    log = (folder / f"{bench}.log").read_text()
-    for word in ("Error", "error:", "Transient op started"):
-        if word in log:
-            raise BenchError(f"ngspice reports '{word}' in {folder / (bench + '.log')}")
-
-
 def model(folder, name, parameters, events, noise, seed=SEED):
     """Compiles and runs the model around model/bench_tb.sv, and returns its trace."""
     case = folder / name
@@ -164,10 +141,31 @@ def model(folder, name, parameters, events, noise, seed=SEED):
 
 # figures
 
-def transistor_step(folder, power):
-    table = read_table(folder / f"step_{power}dbm.dat")
-    return settled_step(column(table, "time"), column(table, "v(env)"),
-                        column(table, "v(xrx.xcore.op2)") - column(table, "v(xrx.xcore.on2)"))
+def comparator_steps(time, envelope, comparator):
+    """Settled comparator steps at -40 and -50 dBm in the record of the rf step deck, each less the idle
+    level before the rf, over the windows that the block benches read the detector steps in."""
+    idle = window_mean(time, comparator, time[0], idle_end(time, envelope))
+    _, full_end = segment(time, envelope >= 0.999, "rf at -40 dBm")
+    _, low_end = segment(time, np.abs(envelope - AMPLITUDE_50DBM) < 1e-3, "rf at -50 dBm")
+    steps = (window_mean(time, comparator, full_end - STEP_40_WINDOW, full_end) - idle,
+             window_mean(time, comparator, low_end - STEP_50_WINDOW, low_end) - idle)
+    if min(steps) <= 0:
+        raise BenchError("rf does not raise the comparator input")
+    return steps
+
+
+def transistor_steps(folder):
+    table = read_table(folder / "rf_step.dat")
+    return comparator_steps(column(table, "time"), column(table, "v(env)"),
+                            column(table, "v(xcore.op2)") - column(table, "v(xcore.on2)"))
+
+
+def model_steps(folder, parameters):
+    """The model through the same rf as the step deck."""
+    trace = model(folder, "rf_step", parameters, RF_STEP_EVENTS, noise=False)
+    time = trace["time"]
+    envelope = np.where(time < RF_STEP_FULL_START_NS, AMPLITUDE_50DBM, 1.0) * trace["rf_on"]
+    return comparator_steps(time * 1e-9, envelope, trace["comparator_in"])
 
 
 def model_step(folder, parameters, power_dbm):
@@ -180,11 +178,8 @@ def model_step(folder, parameters, power_dbm):
 def measure(folder, parameters):
     figures = {}
 
-    # step against the transistors
-    spice("model_step", folder)
-    for power in (40, 50):
-        on_transistors = transistor_step(folder, power)
-        on_model = model_step(folder, parameters, -power)
+    # step against the transistors, the whole receiver in the block benches' rf step deck
+    for power, on_transistors, on_model in zip((40, 50), transistor_steps(folder), model_steps(folder, parameters)):
         figures[f"step_{power}dbm_transistors_mv"] = on_transistors * 1e3
         figures[f"step_{power}dbm_model_mv"] = on_model * 1e3
     figures["step_error_db"] = 20 * math.log10(figures["step_40dbm_model_mv"] / figures["step_40dbm_transistors_mv"])
@@ -212,18 +207,12 @@ def measure(folder, parameters):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parameters", help="a parameter file already written, in place of the block benches")
-    arguments = parser.parse_args()
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR") or "")
         if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
             raise BenchError("SIGNOFF_DIR is not set to a folder")
         parameters = folder / "parameters.txt"
-        if arguments.parameters:
-            parameters.write_text(Path(arguments.parameters).read_text())
-        else:
-            run([sys.executable, str(ROOT / "model" / "parameters.py"), str(parameters)], ROOT, str(folder / "blocks.log"))
+        run([sys.executable, str(ROOT / "model" / "parameters.py"), str(parameters)], ROOT, str(folder / "blocks.log"))
         print("model bench: figures from the real-number model of the receiver, its parameters from the block benches")
         report(measure(folder, parameters))
     except BenchError as error:

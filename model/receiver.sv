@@ -135,9 +135,15 @@ module receiver_model #(
     noise_drive = noise_rms_v * $sqrt(1.0 - noise_decay ** 2);
   endtask
 
+  // the exponential side grows without bound far from rest, so one step never moves the charge by
+  // more than the output's own deviation, which is as far as the relaxation itself can go
   function automatic real restore(input real output_v, input real restore_v, input real rate);
+    real change;
     if (restore_v == 0.0 || restore_v > 10.0 || restore_v < -10.0) return rate * output_v;
-    return rate * restore_v * (1.0 - $exp(-output_v / restore_v));
+    change = rate * restore_v * (1.0 - $exp(-output_v / restore_v));
+    if (change > 0.0 && change > output_v && output_v > 0.0) return output_v;
+    if (change < 0.0 && change < output_v && output_v < 0.0) return output_v;
+    return change;
   endfunction
 
   function automatic real gaussian();

@@ -6,9 +6,10 @@ iref vdd iref dc 1u
 riref vdd iref 100meg
 
 * rf generator, 50 ohm port and pad
-* 6.325 mV open circuit is 3.16 mV peak at the port, -40 dBm into 50 ohm; a -40 dBm burst
-* from 50 ns to 0.55 us, then -50 dBm (0.3162 of the amplitude) from 0.95 us
-venv env 0 pwl(0 0 50n 0 60n 1 0.55u 1 0.56u 0 0.95u 0 0.96u 0.3162278 1.3u 0.3162278)
+* 6.325 mV open circuit is 3.16 mV peak at the port, -40 dBm into 50 ohm; -50 dBm (0.3162 of the
+* amplitude) from 50 ns to 0.4 us, then a -40 dBm burst from 0.75 us. The small step comes first
+* because the chain's slow fall after the large one would still be on it 0.4 us later
+venv env 0 pwl(0 0 50n 0 60n 0.3162278 0.4u 0.3162278 0.41u 0 0.75u 0 0.76u 1 1.3u 1)
 bgen gen 0 v = 6.325m * v(env) * sin(6.283185307 * 2.45e9 * time)
 rport gen pad 50
 xpad pad bondpad

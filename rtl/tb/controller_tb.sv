@@ -56,7 +56,7 @@ module controller_tb #(
   always @(inject) ideal_dout <= #(IDEAL_DELAY) inject;
 
   // 5 ns steps in place of the model's 2 ns keep the 46 runs within the bench's minute;
-  // the shortest time constant of the chain is about four times longer
+  // the shortest time constant of the chain, about 18 ns, is more than three steps long
   receiver_model #(
       .PARAMETERS(`RECEIVER_PARAMETERS),
       .SEED(SEED),
