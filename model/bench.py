@@ -23,7 +23,7 @@ STEP_START_NS = 55.0
 STEP_END_NS = 550.0
 
 # the rf of the block benches' step deck, edges at their midpoints: -50 dBm, off, then -40 dBm
-RF_STEP_EVENTS = "55 -50 1 0 0\n405 -50 0 0 0\n755 -40 1 0 0\n1265 -40 0 0 0\nend 1600\n"
+RF_STEP_EVENTS = "55 -50 1 0 0\n405 -50 0 0 0\n755 -40 1 0 0\n1265 -40 0 0 0\nend 2000\n"
 RF_STEP_FULL_START_NS = 600.0
 AMPLITUDE_50DBM = 0.3162278
 STEP_40_WINDOW = 0.15e-6

@@ -9,7 +9,7 @@ riref vdd iref 100meg
 * 6.325 mV open circuit is 3.16 mV peak at the port, -40 dBm into 50 ohm; -50 dBm (0.3162 of the
 * amplitude) from 50 ns to 0.4 us, then a -40 dBm burst from 0.75 us to 1.26 us. The small step comes
 * first because the chain's slow fall after the large one would still be on it 0.4 us later
-venv env 0 pwl(0 0 50n 0 60n 0.3162278 0.4u 0.3162278 0.41u 0 0.75u 0 0.76u 1 1.26u 1 1.27u 0 1.6u 0)
+venv env 0 pwl(0 0 50n 0 60n 0.3162278 0.4u 0.3162278 0.41u 0 0.75u 0 0.76u 1 1.26u 1 1.27u 0 2u 0)
 bgen gen 0 v = 6.325m * v(env) * sin(6.283185307 * 2.45e9 * time)
 rport gen pad 50
 xpad pad bondpad
@@ -50,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 save v(env) v(outp) v(xcore.outn) v(xcore.op1) v(xcore.on1) v(xcore.op2) v(xcore.on2) v(dout) v(vdd)
 option method=trap reltol=2e-4
-tran 1n 1.6u
+tran 1n 2u
 wrdata rf_step.dat v(env) v(outp) v(xcore.outn) v(xcore.op1) v(xcore.on1) v(xcore.op2) v(xcore.on2) v(dout) v(vdd)
 .endc
 
