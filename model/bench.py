@@ -203,6 +203,13 @@ def measure(folder, parameters):
     trace = model(folder, "burst_40dbm_noise", parameters, burst_events(chips, -40, IDLE_BEFORE_BURST_NS),
                   noise=True)
     figures["bit_errors_40dbm"] = decode_errors(trace, chips, IDLE_BEFORE_BURST_NS)
+
+    # the same burst through the injector, as a tester sends it
+    trace = model(folder, "burst_test_mode", parameters,
+                  burst_events(chips, -40, IDLE_BEFORE_BURST_NS, test_mode=True), noise=False)
+    lowest, runs = lowest_high(trace, chips, IDLE_BEFORE_BURST_NS)
+    figures["long_burst_test_lowest_high_mv"] = lowest * 1e3
+    figures["long_burst_test_margin_mv"] = (lowest - trips["trip_rising_v"]) * 1e3
     return figures
 
 

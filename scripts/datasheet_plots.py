@@ -109,8 +109,8 @@ def trips(spec, out):
     axes.set_xlabel("seed (tt 1 to 30, ss_cold 1 to 30)")
     axes.set_xticks([])
     axes.set_ylabel("at the comparator input (mV)")
-    axes.set_ylim(bottom=0)
-    axes.legend(fontsize=7, ncol=2)
+    axes.set_ylim(0, 125)
+    axes.legend(fontsize=7, ncol=3, loc="upper left")
     axes.grid(alpha=0.3)
     save(figure, out / "trips.png")
 

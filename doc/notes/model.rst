@@ -1,5 +1,78 @@
-Model parameters
-================
+Model
+=====
+
+model/receiver.sv is a real-number SystemVerilog model of the receiver, module
+``receiver_model``. It runs in Icarus (``iverilog -g2012``) at a fixed step of
+2 ns (STEP_NS), and every voltage in it is a deviation from rest, positive in
+the direction of an RF step. Its ports are those of the receiver with the RF
+input as a power in dBm and an envelope (rf_dbm, rf_on), and with power_on for
+the supply. comparator_in brings out the comparator input less its idle level.
+It prints at its start that it is the model and which parameter file it read.
+
+Equations
+---------
+
+=====================  ======================================================================
+Block                  Equation
+=====================  ======================================================================
+match                  gate amplitude Vg = match_gain sqrt(2 x 50 ohm x P)
+detector               settled step D = detector_step_40 (Vg / Vg40)^n, with n from the steps
+                       at -40 and -50 dBm (1.99 at every corner), plus inject_step while
+                       test_en and inject are high; first-order pole at detector_pole_hz
+stage k                y = G_k x - q_k, low-passed at the stage's low-pass corner, and
+                       dq_k/dt = (Va / tau_k)(1 - exp(-y / Va)) with tau_k = 1/(2 pi f_hp,k)
+noise                  Gaussian samples of a fixed seed through a first-order low-pass whose
+                       band gives noise_rms_v at the density noise_density_v, added at the
+                       comparator input
+comparator             dout rises delay_rising_s after the input passes trip_rising_v, and
+                       falls delay_falling_s after it passes below trip_falling_v
+start-up               ready rises ready_delay_s after power_on; until then both stages are
+                       held at rest and dout is low
+=====================  ======================================================================
+
+The stage law is linear for small y. Its exponential side grows without bound
+far from rest, so one step never moves q by more than the output's own
+deviation. The model has no output limit of the stages, so above about -36 dBm,
+where amplifier1 leaves the range of the square wave that its Va was measured
+on, its figures were not compared with the transistors.
+
+Model bench
+-----------
+
+The model bench is the command bench ``model`` of signoff/trewur.toml, with the
+cells spiral, match, core, bias and injector. ``python3 model/bench.py`` runs
+model/parameters.py in $SIGNOFF_DIR, which runs the block testbenches below and
+writes parameters.txt, then compiles model/bench_tb.sv around the model for each
+case with the parameters of that corner. The testbench applies a list of timed
+events from the rise of ready and writes the model's comparator input and dout
+every 10 ns.
+
+The rf_step deck of the block testbenches is the whole receiver, so its
+comparator input is the transistor step against which the model is held. The
+model runs the same RF (-50 dBm from 55 to 405 ns, -40 dBm from 755 to
+1265 ns), and both steps are read over the same windows.
+
+=========================  ===========================================================================
+Figure                     Definition
+=========================  ===========================================================================
+step_error_db              20 log10 of the model's settled -40 dBm step over the transistors' (row
+                           model_step), noise off
+step_50dbm_*_mv            the same two steps at -50 dBm, printed
+step_model_NNdbm_mv        settled step of the model 0.5 us after an RF edge at -55 to -30 dBm
+ber_50dbm                  bit errors over 500 bits (1000 chips) of PRBS-7 at -50 dBm with noise,
+                           each chip sampled 750 ns into it, a bit wrong when either chip is
+                           (stretch row ber_stretch)
+long_burst_margin_mv       lowest comparator input over every run of high chips of a 254-chip
+                           -40 dBm burst, from 0.5 us into the run to its end, less trip_rising_v,
+                           noise off (row long_burst, the project's own)
+bit_errors_40dbm           bit errors of the same burst with noise, printed
+=========================  ===========================================================================
+
+Every burst starts 20 us after ready. The bench exits non-zero when a block
+testbench, Icarus or a measure fails.
+
+Parameters
+----------
 
 The real-number model of the receiver (model/receiver.sv) takes every block
 figure from a parameter file, one ``name value`` pair a line in SI units, with
@@ -42,8 +115,9 @@ Deck          Stimulus and analysis                            Parameters       
 small_signal  .noise at op2 - on2 and at outp - outn from      match gain, detector      4.9 s
               10 kHz to 2 MHz, AC at 2.45 GHz from the port,   pole, stage gains and
               AC current into outp from 100 Hz to 1 GHz        corners, noise
-rf_step       trapezoidal transient, -40 dBm from 50 ns to     detector steps, delays    70.0 s
-              0.55 us, then -50 dBm from 0.95 to 1.3 us
+rf_step       trapezoidal transient, -50 dBm from 50 ns to     detector steps, delays    70.0 s
+              0.4 us, then -40 dBm from 0.75 to 1.26 us,
+              to 2 us
 trip          current into outp that ramps the comparator      idle level, trips         4.6 s
               input slowly up and down, stopped once dout
               has fallen

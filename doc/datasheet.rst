@@ -1,0 +1,299 @@
+Trewur 2.45 GHz wake-up receiver
+================================
+
+Trewur is an always-on on-off-keyed wake-up receiver macro for the 2.4 GHz
+band on IHP SG13G2. It decodes a 500 kb/s Manchester burst (1 us chips) at
+-40 dBm, draws 28.7 uW at 1.2 V and 27 C, and works from 1.08 to 1.32 V and
+from 0 to 70 C. A test mode lets a production tester screen the baseband chain
+and the comparator with DC and low-speed digital pins only.
+
+An L-match takes about 12 dB of passive voltage gain from a modelled spiral
+inductor ahead of a subthreshold square-law envelope detector with a replica
+branch. Two AC-coupled capacitive-feedback stages amplify the detector step by
+about 14.7, and a continuous-time comparator with hysteresis turns it into
+chips on dout. One 1 uA bench current biases every block. In test mode a
+SystemVerilog test controller sends PRBS-7 chips to a MOS-switch injector,
+which sinks a current from the detector output, samples dout and reads out the
+error count.
+
+.. code-block:: text
+
+          pad      match                 detector           amplifier1        amplifier2        comparator
+   rfin --[bondpad]--[Cs]--+-- rfg ------[Msig]-- outp ===[A1p]=== op1 ===[A2p]=== op2 ==[+   ]-- dout
+      50 ohm port          |             [Mrep]-- outn ===[A1n]=== on1 ===[A2n]=== on2 ==[-   ]
+                       [spiral]            ^
+                           |               |  injector (test_en, inject) sinks I_inj from outp
+                      vbg (bypassed)       |
+    iref --> [bias mirror tree] --> vbg, amplifier, comparator and injector bias
+    clk rst_n test_en start delay[4:0] ready --> [controller] --> inject, done, sout  (samples dout)
+
+Pins
+----
+
+==========  =========  ===================================================================
+Pin         Direction  Function
+==========  =========  ===================================================================
+rfin        in         RF input, 50 ohm, through the bond pad
+iref        in         bench current, 1 uA into the pin
+test_en     in         test mode, active high, logic level
+inject      in         injector control in test mode, from the controller
+dout        out        recovered chips, rail to rail, one sg13g2_buf_1 input as load
+ready       out        high once the start-up hold has released the amplifiers
+vdd, vss    supply     1.08 to 1.32 V
+==========  =========  ===================================================================
+
+The test controller is a separate synthesisable block (rtl/controller.sv).
+
+==========  =========  ===================================================================
+Pin         Direction  Function
+==========  =========  ===================================================================
+clk         in         tester clock, 16 MHz
+rst_n       in         asynchronous reset, active low
+test_en     in         low holds the controller idle with its outputs low
+start       in         starts a run while idle or finished
+ready       in         from the receiver, through a two-flop synchroniser
+delay[4:0]  in         sample point in clock cycles after each chip starts
+dout        in         from the receiver, through a two-flop synchroniser
+inject      out        Manchester chips to the receiver's inject pin
+done        out        high from the read-out until the next start
+sout        out        8-bit error count, MSB first, one bit a clock
+strobe      out        one clock wide at every chip sample (for testbenches)
+==========  =========  ===================================================================
+
+Operating conditions
+--------------------
+
+=======================================  ===========  ===========  ===========  ======
+Parameter                                Min          Typ          Max          Unit
+=======================================  ===========  ===========  ===========  ======
+Supply voltage vdd                       1.08         1.2          1.32         V
+Temperature                              0            27           70           C
+Bench current into iref                               1                         uA
+RF band                                  2.400                     2.4835       GHz
+RF input power for decoding              -40                                    dBm
+Supply ramp to 90% of vdd                10 us                     1 ms
+Tester clock in test mode                             16                        MHz
+=======================================  ===========  ===========  ===========  ======
+
+Electrical characteristics
+--------------------------
+
+Typical is the tt corner (tt MOS, typical passives, 1.2 V, 27 C). Minimum and
+maximum are taken over tt, ss_cold (ss MOS, wcs passives, 1.08 V, 0 C) and
+ff_hot (ff MOS, bcs passives, 1.32 V, 70 C), with the corner in parentheses.
+The source column names how each figure was made.
+
+============  ==========================================================================================
+Source        Run
+============  ==========================================================================================
+E             extracted core (Magic, fingers merged) with the match, bias and injector on their
+              schematics, ``.ci/run`` on a clean clone, 2026-12-25, commit bb6de13
+B             block benches of the model bench (benches/blocks) on the same netlists,
+              ``signoff sim signoff/trewur.toml model --corner tt,ss_cold,ff_hot -j 3``, 2026-12-25,
+              commit fcaace2
+M             real-number model (model/receiver.sv) with the B parameters of its corner, same run as B
+============  ==========================================================================================
+
+RF front end
+
+==============================================  =============  =============  =============  =======  ======
+Parameter                                       Min            Typ            Max            Unit     Source
+==============================================  =============  =============  =============  =======  ======
+S11, worst from 2.400 to 2.4835 GHz             -15.9 (tt)     -15.9          -9.6 (ss)      dB       E
+Match voltage gain, port to rfg, 2.45 GHz       3.89 (ff)      4.18           4.23 (ss)      V/V      B
+Detector step outp - outn at -40 dBm            8.21 (ff)      11.06          12.41 (ss)     mV       B
+Detector step outp - outn at -50 dBm            0.832 (ff)     1.121          1.255 (ss)     mV       B
+Detector output pole                            3.13 (ss)      3.60           4.19 (ff)      MHz      B
+==============================================  =============  =============  =============  =======  ======
+
+Baseband chain
+
+==============================================  =============  =============  =============  =======  ======
+Parameter                                       Min            Typ            Max            Unit     Source
+==============================================  =============  =============  =============  =======  ======
+Amplifier1 gain at 300 kHz                      3.82 (ff)      3.87           3.89 (ss)               B
+Amplifier1 high-pass corner                     2.50 (ff)      3.67           4.63 (ss)      kHz      B
+Amplifier1 low-pass corner                      4.19 (ss)      4.63           5.03 (ff)      MHz      B
+Amplifier2 gain at 300 kHz                      3.72 (ff)      3.80           3.85 (ss)               B
+Amplifier2 high-pass corner                     2.75 (ss)      2.95           2.96 (ff)      kHz      B
+Amplifier2 low-pass corner                      8.10 (ss)      8.65           9.02 (ff)      MHz      B
+Phase margin, amplifier1                        103.6 (tt)     103.6          104.0 (ff)     deg      E
+Phase margin, amplifier2                        97.9 (ss)      98.9           100.5 (ff)     deg      E
+Settled step at the comparator, -40 dBm         117.2 (ff)     163.1          186.0 (ss)     mV       B
+Rms noise at the comparator, 10 kHz to 2 MHz    2.97 (ss)      2.99           3.36 (ff)      mV       E
+Step over noise, 12-chip burst (estimate)       32.9 (ff)      49.5           54.7 (ss)               E
+==============================================  =============  =============  =============  =======  ======
+
+The step over noise row takes the step at the end of the longest high run of
+the receive bench's 12-chip pattern (148.1 mV at tt), which sits below the
+settled step of an isolated burst because the high-passes have moved the
+baseline by then. The noise is integrated from .noise, so the figure is an
+estimate.
+
+Comparator
+
+==============================================  =============  =============  =============  =======  ======
+Parameter                                       Min            Typ            Max            Unit     Source
+==============================================  =============  =============  =============  =======  ======
+Rising trip, static, nominal                    36.4 (ff)      44.3           50.6 (ss)      mV       B
+Falling trip, static, nominal                   31.2 (ff)      37.2           41.9 (ss)      mV       B
+Delay after the rising trip, -40 dBm step       116.8 (tt)     116.8          129.0 (ff)     ns       B
+Delay after the falling trip, -40 dBm step      179.7 (ff)     183.0          188.3 (ss)     ns       B
+Trip on the trip bench's ramp, 30 seeds, tt     66.4           71.4 (mean)    79.1           mV       E
+Trip on the trip bench's ramp, 30 seeds, ss     75.6           80.5 (mean)    87.7           mV       E
+Trip over rms noise, 30 seeds at tt and ss      21.8 (tt)      23.8 (tt)      29.3 (ss)               E
+Trip over half the -40 dBm step, 30 seeds       0.81 (ss)      0.88 (tt)      0.98 (tt)               E
+==============================================  =============  =============  =============  =======  ======
+
+The trip bench reads the trip on a power ramp that moves the comparator input
+at about 0.1 mV/ns, so its figure holds the comparator's delay as well as the
+static trip. The static trips come from a current ramp at 0.4 to 1.1 mV/us.
+
+Receiver
+
+==============================================  =============  =============  =============  =======  ======
+Parameter                                       Min            Typ            Max            Unit     Source
+==============================================  =============  =============  =============  =======  ======
+Chip errors, 12-chip burst at -40 dBm           0              0              0                       E
+First data edge after the RF edge               171 (tt)       171            183 (ff)       ns       E
+Pulse-width distortion                          10.6 (ff)      14.4           16.0 (ss)      % chip   E
+Receive power, supply and bench current         22.2 (ss)      28.7           37.4 (ff)      uW       E
+Start-up, supply ramp to settled and idle       439.8 (tt)     439.8          627.0 (ss)     us       E
+ready after a 10 us supply ramp                 389 (ff)       437            623 (ss)       us       B
+Model step against the transistors, -40 dBm     -0.20 (ss)     -0.17          -0.13 (ff)     dB       M
+Long-burst margin, 254 chips at -40 dBm         35.6 (ff)      57.1           64.6 (ss)      mV       M
+Bit error rate, 1000 chips at -50 dBm           1              1              1                       M
+==============================================  =============  =============  =============  =======  ======
+
+The long-burst margin is the lowest comparator input over the high chips of a
+127-bit PRBS-7 burst at -40 dBm, from 0.5 us into each run of high chips, less
+the static rising trip, on the noise-free model. The bit error rate at -50 dBm
+misses the stretch goal of 1e-3. At -50 dBm the step at the comparator (11.7 to
+18.3 mV) stays below the rising trip, so dout never rises and every bit reads
+wrong. Meeting it takes a data slicer that follows the AC-coupled mean of the
+burst and about two to three times the detector current, because even a slicer
+at the mean needs a -40 dBm step of about 60 to 80 times the rms noise, against
+33 to 55 as built.
+
+Test mode
+
+==============================================  =============  =============  =============  =======  ======
+Parameter                                       Min            Typ            Max            Unit     Source
+==============================================  =============  =============  =============  =======  ======
+Bit errors, 127 PRBS-7 bits through the         0              0              0                       E
+injector, delay 12
+Injected step over the -40 dBm RF step          -1.73 (tt)     -1.73          -0.36 (ss)     dB       E
+Injected detector step outp - outn              7.38 (ff)      9.14           12.25 (ss)     mV       B
+==============================================  =============  =============  =============  =======  ======
+
+Test controller (rtl/controller.sv on sg13g2_stdcell, the kit's stock
+OpenROAD flow, ``python3 flow/run.py``, 2026-12-25, commit 9d39965)
+
+==============================================  ==================================================
+Parameter                                       Value
+==============================================  ==================================================
+Clock                                           16 MHz, 5% derate on every cell
+Setup slack, slow and fast corner               9.71 ns and 9.88 ns (bound on dout and ready);
+                                                45.7 ns and 46.8 ns on clocked paths
+Hold slack, slow and fast corner                0.286 ns and 0.118 ns
+Routing and antenna violations                  0
+Cells                                           613, of them 89 flip-flops, on a 183 x 183 um die
+==============================================  ==================================================
+
+Plots
+-----
+
+.. figure:: datasheet/s11.png
+
+   S11 of the match with the pad and the detector load, at the three corners
+   (E). The band is shaded, and the dashed line is the -8 dB limit.
+
+.. figure:: datasheet/step_over_power.png
+
+   Settled step at the comparator input against RF power on the model (M),
+   with the transistor steps of the same run at -50 and -40 dBm (B). Above
+   about -36 dBm amplifier1 leaves the range where its restore law was
+   measured, and the model has no output limit, so the model's figures there
+   were not compared with the transistors.
+
+.. figure:: datasheet/receive.png
+
+   The receive bench's 12-chip pattern at -40 dBm at tt (E): RF envelope,
+   comparator input less its idle level, and dout.
+
+.. figure:: datasheet/trips.png
+
+   Trip of each of the 30 mismatch seeds at tt and ss_cold on the trip bench's
+   ramp, against three times the rms noise and half the -40 dBm step of the
+   same seed (E).
+
+.. figure:: datasheet/startup.png
+
+   Start-up from a 1 ms supply ramp at tt (E): the hold releases ready about
+   0.14 ms after the ramp ends, and op2 and on2 are then at rest.
+
+Test mode
+---------
+
+With test_en high the controller runs from a 16 MHz tester clock, 16 cycles a
+chip. After start, and once ready is high, it waits 32 chips with inject low so
+that the AC-coupled chain settles. It then sends 127 bits of PRBS-7 (x^7 + x^6
++ 1, seed all ones) on inject, a one as a high chip followed by a low chip.
+Each chip of dout is sampled delay[4:0] clock cycles after the chip starts,
+through a two-flop synchroniser. A bit counts as an error when either of its
+chips reads wrong, and the 8-bit count saturates at 255. On the model at tt the
+delays from 6 to 18 cycles read no error, and delay 12 (750 ns) is the one that
+the testbenches use.
+
+=============================  =====================================================
+Event                          Time
+=============================  =====================================================
+start taken, ready high        clock edge 0
+first chip on inject           512 cycles (32 us) later
+last chip sample               about 4580 cycles (286 us) after start
+done rises, sout = bit 7       on the clock edge after the last sample
+sout = bits 6 to 0             on the next seven edges, then low
+=============================  =====================================================
+
+A tester reads sout just before each of the eight clock edges that follow the
+rise of done. test_en low returns the controller to idle with inject, done and
+sout low at once, and the receiver's injector draws no current.
+
+Application notes
+-----------------
+
+Bench current
+   iref takes 1 uA into the pin from a current source referred to vdd, for
+   example a precision mirror of the chip's reference. Every current of the
+   receiver scales with it, including the detector current and therefore the
+   step, the trips and the power. The pin has no internal current source, so
+   the receiver is fully off without it, and ready stays low.
+
+RF pad
+   The match expects a 50 ohm source through the kit's bond pad model with
+   about 50 fF of pad capacitance. The spiral lies outside the drawn core and is
+   placed beside the rfg pin of the core. Extra capacitance at the pad or at rfg
+   moves the match centre, which has 1.6 dB of S11 margin at ss_cold.
+
+Supply ramp
+   The start-up hold keeps both amplifiers at rest while the supply is below
+   0.87 to 1.02 V or the bench current is absent, and releases them 0.39 to
+   0.62 ms after both are present. Ramps from 10 us to 1 ms, a bench current
+   that arrives 1 ms after the supply, and a dip to 0.8 V and back all settle
+   within 0.63 ms at every corner. A dip below the hold level restarts the
+   hold, and ready falls during it. A tester that applies start before ready
+   rises loses no bits, because the controller's settling wait begins only once
+   ready is high.
+
+Layout
+------
+
+The drawn core holds the detector, both amplifiers with their MIM capacitor
+arrays and the comparator, and measures 230.66 x 170.07 um. It is drawn by the
+klayout.db scripts in layout/, is clean in the kit's KLayout DRC deck and is
+LVS matched to cells/core.spice. The match, bias tree and injector stay on
+their schematics, and the spiral stays a model.
+
+.. figure:: core_layout.png
+
+   The drawn core, detector on the left and the comparator on the right.

@@ -74,9 +74,12 @@ corner and sample is inside its limit.
 | phase margin, amplifier2 (deg) | at least 60 | 98.9 | 97.9 | 100.5 | met |
 | start-up settling (us) | at most 1000 | 439.8 | 627.0 | 445.4 | met |
 | core step over noise, core alone (signoff/core.toml) | at least 6 | 54.4 | 62.5 | 34.8 | met on the extracted core, open in signoff/pending |
-| model step against the transistors (dB) | -1.5 to 1.5 | | | | not built |
-| -50 dBm, 1000 chips, BER on the model | stretch 1e-3 | | | | not built |
-| controller bench and reset test, flow and slack | 0 failures, no violation, slack at least 0 | | | | not built |
+| model step against the transistors (dB), model | -1.5 to 1.5 | -0.17 | -0.20 | -0.13 | met |
+| long-burst margin over the rising trip (mV), model | at least 0 (own row) | 57.1 | 64.6 | 35.6 | met |
+| -50 dBm, 1000 chips, BER on the model | stretch 1e-3 | 1 | 1 | 1 | stretch missed |
+| controller testbench and reset test, failures | 0 | 0 | | | met |
+| controller routing and antenna violations | 0 | 0 | | | met |
+| controller slack, slow and fast, 5% derate (ns) | at least 0 | setup 9.71 and 9.88, hold 0.286 and 0.118 | | | met |
 
 The noise is integrated from .noise over 10 kHz to 2 MHz at the comparator
 input, so step over noise is an estimate. The stability rows come from the
@@ -138,10 +141,12 @@ biased by the bias schematic.
 | cells | one hand-written SPICE subcircuit a block, the drawn core and the top level receiver |
 | layout | the klayout.db scripts that draw the core, the rule script, the plot script and the extraction configuration |
 | spiral | the spiral model generator, its input and its generated model |
-| benches | ngspice testbenches, one a figure group |
-| scripts | measurement scripts that the benches run after ngspice, and the extraction's finger merge |
+| benches | ngspice testbenches, one a figure group, and the model's block testbenches (benches/blocks) |
+| scripts | measurement scripts that the benches run after ngspice, the extraction's finger merge, the logic testbench's runner and the datasheet's plots |
+| model | the real-number model of the receiver, its bench, the block benches' runner and the parameter file at tt |
+| flow | the controller's configuration, constraints and script for the kit's stock OpenROAD flow |
 | runs | configurations, decks and scripts of the runs kept outside CI (make loop-break, crossings, long-burst, early-start, static-trip) |
-| rtl | the test controller and its d_cosim wrapper |
+| rtl | the test controller, its d_cosim wrapper, and its testbench around the model and reset test (rtl/tb) |
 | signoff | the sign-off configuration, the locked limits and the open items |
-| tests | tests of the measurement scripts, the spiral generator and the controller |
-| doc | design review, design notes and failures met, and the layout plot |
+| tests | tests of the measurement scripts, the spiral generator, the model's parameters, the logic runner and the flow script, and the planted faults |
+| doc | the datasheet and its plots, design review, design notes and failures met, and the layout plot |
