@@ -77,7 +77,8 @@ it and the bench or run that covers it.
      - high on a stretch row
      - None within the plan. The stretch row stays printed as unmet until a
        high-sensitivity mode is added.
-     - model bench ber_50dbm (not built yet)
+     - model bench ber_50dbm, printed as the stretch row ber_stretch (1 at
+       every corner)
    * - D9
      - The bench budgets added to 210 CPU minutes before planted faults.
      - medium
@@ -89,7 +90,8 @@ it and the bench or run that covers it.
        two high-passes below a 70 mV rising trip.
      - high
      - See the note on R1 below.
-     - a 254-chip ff_hot case on the model (not built yet)
+     - the model bench's 254-chip -40 dBm burst at every corner in CI, row
+       long_burst (Model note)
    * - E1
      - At ff_hot the rising trip, a built-in offset of nVt ln 3 that rises with
        temperature, met the high level of a long burst, whose mean fell to
@@ -100,7 +102,8 @@ it and the bench or run that covers it.
        falls with temperature like the step (note on E1 below).
      - `make long-burst`, the testmode burst over 30 seeds at ff_hot on the
        extracted core with a comparator sample for the trip (Long bursts
-       note); the model's long-burst margin in CI is not built yet
+       note), and the model bench's 254-chip test-mode burst at every corner
+       in CI, row long_burst_test (Model note)
    * - E2
      - A hold released by the tree current alone lets go half way up a 1 ms
        supply ramp, and the first cut's ramp-charged hold never rose on one.
@@ -133,8 +136,9 @@ it and the bench or run that covers it.
      - medium
      - The bias block brings the released hold out as ready, and the
        controller starts its 32-chip wait only once ready is high.
-     - `make early-start` at tt on the extracted core (note on E5 below); the
-       logic bench on the model is not built yet
+     - `make early-start` at tt on the extracted core (note on E5 below), and
+       the logic bench's test ready_late, start applied before ready rises, on
+       the model (Test mode note, Logic testbench)
    * - S1
      - The trip bench reads the rising trip on a ramp of about 0.1 mV/ns,
        where the comparator's delay adds to it, so it does not give the
@@ -163,7 +167,9 @@ a scratch ramp of the comparator with its real loads), which is also what R1
 asks for. The testmode bench sends 254 Manchester chips through the whole
 chain at every corner and decodes them without error, with an injected step
 0.4 dB below the RF step at ff_hot. That run is on the injector, not on RF, so
-the 254-chip RF case on the model stays on the list of open items.
+the 254-chip RF case runs on the model. The model bench sends it at every
+corner in CI and holds the lowest high level over the static rising trip in
+the row long_burst (Model note).
 
 Note on E1
 ----------

@@ -71,6 +71,43 @@ bit_errors_40dbm           bit errors of the same burst with noise, printed
 Every burst starts 20 us after ready. The bench exits non-zero when a block
 testbench, Icarus or a measure fails.
 
+Long burst against the transistors
+----------------------------------
+
+``make model-compare`` runs the model bench at ff_hot for its parameters and the
+nominal of the long-burst deck (runs/longburst.sp, the testmode testbench's
+254-chip burst through the injector on the extracted core), then replays the
+record's inject edges into the model in test mode with noise off and compares
+the two comparator inputs, each less its own idle level
+(runs/model_compare.py). The run of 2026-12-25 at commit d1fb423 gave:
+
+===================================  ==============  ==============
+Figure                               Extracted core  Model
+===================================  ==============  ==============
+first high chip, 0.75 to 0.95 us     105.5 mV        102.6 mV
+lowest high level                    62.6 mV         63.6 mV
+time of the lowest high level        86.6 us         108.1 us
+mean of the burst's second half      30.2 mV         20.9 mV
+===================================  ==============  ==============
+
+Over the burst the two inputs differ by 8.1 mV rms and by 20.3 mV at most.
+
+.. figure:: ../model_long_burst.png
+
+   Comparator input over the 254-chip test-mode burst at ff_hot, extracted
+   core and model.
+
+The sag of the first 50 us follows the transistors, and the lowest high level,
+which the rows long_burst and long_burst_test hold against the rising trip,
+agrees within 1 mV. A linear model would have brought the burst's mean back to
+idle. The stage law with the Va of the square wave settles 9 mV short of the
+transistors' 30.2 mV, so late in the burst the model's high chips sit about
+10 mV below the transistors' and its low chips about as far above them. The
+Manchester burst holds runs of two equal chips, which the 1 us square wave of
+the restore deck does not, and the stages' gain peak near 14 to 28 kHz is not
+in the model's first-order high-pass (Stage gain and corners). Both errors lie
+on the safe side for the rows, since they lower the model's late high level.
+
 Parameters
 ----------
 

@@ -104,9 +104,11 @@ make test
 Both create a Python environment in build/venv from requirements.txt, generate
 the spiral model and build the controller's d_cosim library with Verilator.
 They need these tools of the machine image: ngspice 45 with its vlnggen script,
-Verilator, the IHP SG13G2 kit under $PDK_ROOT, the Python with KLayout's
-module that the kit's PCells run in ($PYTHON_EXE, /opt/eda/bin/python3 by
-default), and the `signoff` command, which also runs Magic for the extraction.
+Verilator, Icarus Verilog 13 (the model and the logic testbench), OpenROAD,
+Yosys and OpenROAD-flow-scripts in $FLOW_HOME (the controller's flow), the IHP
+SG13G2 kit under $PDK_ROOT, the Python with KLayout's module that the kit's
+PCells run in ($PYTHON_EXE, /opt/eda/bin/python3 by default), and the `signoff`
+command, which also runs Magic for the extraction.
 `bash .ci/run` is what CI runs: the tests, then `signoff run` on every
 configuration in signoff/, then the list of open items.
 
