@@ -26,7 +26,7 @@ xmn1 vbn1 vbn1 vss vss sg13_lv_nmos w=5u l=1u ng=1
 xmp2 vbn2 pb vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1
 xmn2 vbn2 vbn2 vss vss sg13_lv_nmos w=5u l=1u ng=1
 
-* vbc, 0.25 uA in a long diode, a quarter of the comparator tail
+* vbc, 0.25 uA in a long diode, half of the comparator tail
 * l=4u keeps the tail current from following its drain voltage
 xmpc vbc pb vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1
 xmnc vbc vbc vss vss sg13_lv_nmos w=5u l=4u ng=1

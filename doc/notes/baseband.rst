@@ -99,7 +99,7 @@ vbg      2-unit NMOS diode at 1.25 uA                                 match, det
 vbn1     1-unit NMOS diode at 0.375 uA (4 units at 1.5 uA)            amplifier1
 vbn2     1-unit NMOS diode at 0.25 uA (4 units at 1.0 uA)             amplifier2
 vbr      vbn1 plus a w=40u l=1u ng=8 NMOS diode at about 14 nA        amplifiers
-vbc      NMOS diode w=5u l=4u at 0.25 uA, tail is w=15u l=4u ng=3      comparator
+vbc      NMOS diode w=5u l=4u at 0.25 uA, tail is w=10u l=4u            comparator
 vbi      1-unit NMOS diode at 0.25 uA with test_en high, else vss     injector
 =======  ===========================================================  ===========
 
