@@ -3,18 +3,18 @@
 .subckt comparator inp inn dout vbn vdd vss
 
 * tail and tree share of the offset current
-xmt cs vbn vss vss sg13_lv_nmos w=5u l=4u ng=1
-xmx sb vbn vss vss sg13_lv_nmos w=2.5u l=4u ng=1
+xmt cs vbn vss vss sg13_lv_nmos w=10u l=4u ng=1
+xmx sb vbn vss vss sg13_lv_nmos w=5u l=4u ng=1
 
 * gate-voltage share of the offset current
-* xmf holds r at the gate voltage of xms, so xrr carries about 0.3 uA that falls with
+* xmf holds r at the gate voltage of xms, so xrr carries about 0.6 uA that falls with
 * temperature and at the fast corner as the detector step does
 xmb pbias vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xmpm d pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xms d r vss vss sg13_lv_nmos w=1u l=4u ng=1
 xmf sb d r vss sg13_lv_nmos w=2u l=1u ng=1
-xrr r vss vss rppd w=0.5u l=155u b=4
+xrr r vss vss rppd w=0.5u l=77.5u b=4
 
 * input pair, four units for a common-centroid row
 xm1a da inp sa vss sg13_lv_nmos w=3u l=2u ng=1
@@ -24,18 +24,20 @@ xm2b db inn sb vss sg13_lv_nmos w=3u l=2u ng=1
 
 * source resistors
 * the offset current leaves through xrb only, so inp must sit its drop above inn to balance
-xra sa cs vss rppd w=1u l=45u b=4
-xrb sb cs vss rppd w=1u l=45u b=4
+xra sa cs vss rppd w=1u l=21u b=4
+xrb sb cs vss rppd w=1u l=21u b=4
 
 * diode and cross-coupled loads
-xm3 da da vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm4 da db vdd vdd sg13_lv_pmos w=2.3u l=2u ng=1
-xm5 db da vdd vdd sg13_lv_pmos w=2.3u l=2u ng=1
-xm6 db db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+* the side that is off rests near vdd and must slew down before the loop regenerates, so
+* the current is twice that of the first cut and the gates on da and db are kept small
+xm3 da da vdd vdd sg13_lv_pmos w=2.8u l=1.4u ng=1
+xm4 da db vdd vdd sg13_lv_pmos w=3.22u l=1.4u ng=1
+xm5 db da vdd vdd sg13_lv_pmos w=3.22u l=1.4u ng=1
+xm6 db db vdd vdd sg13_lv_pmos w=2.8u l=1.4u ng=1
 
 * push-pull output
-xm7 dout da vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm8 dc db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm9 dc dc vss vss sg13_lv_nmos w=2u l=2u ng=1
-xm10 dout dc vss vss sg13_lv_nmos w=2u l=2u ng=1
+xm7 dout da vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xm8 dc db vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xm9 dc dc vss vss sg13_lv_nmos w=1u l=1u ng=1
+xm10 dout dc vss vss sg13_lv_nmos w=1u l=1u ng=1
 .ends comparator
