@@ -7,7 +7,7 @@ xmt cs vbn vss vss sg13_lv_nmos w=10u l=4u ng=1
 xmx sb vbn vss vss sg13_lv_nmos w=5u l=4u ng=1
 
 * gate-voltage share of the offset current
-* xmf holds r at the gate voltage of xms, so xrr carries about 0.6 uA that falls with
+* xmf holds r at the gate voltage of xms, so xrr carries about 0.95 uA at tt that falls with
 * temperature and at the fast corner as the detector step does
 xmb pbias vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
@@ -24,15 +24,15 @@ xm2b db inn sb vss sg13_lv_nmos w=3u l=2u ng=1
 
 * source resistors
 * the offset current leaves through xrb only, so inp must sit its drop above inn to balance
-xra sa cs vss rppd w=1u l=21u b=4
-xrb sb cs vss rppd w=1u l=21u b=4
+xra sa cs vss rppd w=1u l=20.75u b=4
+xrb sb cs vss rppd w=1u l=20.75u b=4
 
 * diode and cross-coupled loads
-* the side that is off rests near vdd and must slew down before the loop regenerates, so
-* the current is twice that of the first cut and the gates on da and db are kept small
+* the side that is off rests near vdd and must fall about 0.2 V before the loop regenerates,
+* so the pair runs at about 1 uA a side and the gates on da and db are kept small
 xm3 da da vdd vdd sg13_lv_pmos w=2.8u l=1.4u ng=1
-xm4 da db vdd vdd sg13_lv_pmos w=3.22u l=1.4u ng=1
-xm5 db da vdd vdd sg13_lv_pmos w=3.22u l=1.4u ng=1
+xm4 da db vdd vdd sg13_lv_pmos w=3.26u l=1.4u ng=1
+xm5 db da vdd vdd sg13_lv_pmos w=3.26u l=1.4u ng=1
 xm6 db db vdd vdd sg13_lv_pmos w=2.8u l=1.4u ng=1
 
 * push-pull output
