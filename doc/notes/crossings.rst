@@ -196,3 +196,146 @@ core_step  75 s         81 s          75 s        77 s    80 s    2 min a corner
 inject takes 2.4 to 2.9 min and trip 2.3 to 2.8 min at the crossings, over
 their budgets. The whole target took 19 min 45 s of wall time and 33 min 27 s
 of CPU.
+
+Attempts at the trip finding
+----------------------------
+
+The attempts were made on the schematic, which the benches simulate with
+``--schematic`` (cells/core.spice with its four blocks). With the comparator of
+commit b463fe1 the trip bench reads trip_over_half_step 1.015 at ff_hot_low and
+1.015 at ff_wcs on the schematic, lower than on the extraction but still above
+the limit of 1.
+
+Screen
+~~~~~~
+
+Each candidate was screened first by a scratch command bench under build/ that
+simulates the comparator alone, biased by the bias schematic, with 15 fF and a
+kit buffer on dout. inp is held at the idle level of op2 (0.781 V at
+ff_hot_low and 1.021 V at ff_wcs, read from the trip bench, 0.84 V at tt and
+0.67 V at ss_cold) and inn falls from that level. The ramp trip is read with
+inn falling at 0.064 mV/ns, the trip bench's rate at these crossings, and the
+static trip at 0.0032 mV/ns. The falling trip is read as inn rises back at
+0.0032 mV/ns from 120 mV below inp. The current is the comparator's own supply
+current at idle. For the comparator of commit b463fe1 the screen reads the trip
+bench's trip to within 0.1 mV at ff_hot_low and 1.4 mV low at ff_wcs, in about
+7 s of wall time for both corners.
+
+Cause
+~~~~~
+
+At idle at ff_hot_low, da rests 57 mV below vdd. xm4 works in triode and
+supplies the whole current of the inp side, and the diode xm3 carries under
+1 nA. Once the input passes the static trip, da is discharged only by the small
+excess of the inp-side current over what xm4 can supply. It must fall about
+0.2 V before xm3 and xm5 conduct and the loop regenerates. The delay therefore
+grows with the gate capacitance on da and db and shrinks with the current in
+the pair and its loads, while the ratio of the cross-coupled devices to the
+diodes moves it little. The screen at ff_hot_low bears this out.
+
+===================================================  ==========  ===========  =======
+Variant of the comparator of commit b463fe1          Ramp trip   Static trip  Current
+===================================================  ==========  ===========  =======
+unchanged                                            52.72 mV    36.22 mV     1.51 uA
+output devices at w=1u l=1u                          50.20 mV    35.80 mV     1.52 uA
+loads and output devices at w=1u l=1u                43.82 mV    34.29 mV     1.52 uA
+cross-coupled devices 1.05 times the diodes          49.47 mV    34.04 mV     1.51 uA
+cross-coupled devices 1.3 times the diodes           57.96 mV    41.56 mV     1.51 uA
+offset currents and tail doubled, resistors halved   50.49 mV    37.82 mV     3.34 uA
+2 pF between sa and sb                               49.47 mV    36.41 mV     1.51 uA
+===================================================  ==========  ===========  =======
+
+Smaller loads cost matching. With the loads and the output devices at a
+quarter of their gate area (w=2u l=0.5u) the sigma of the static trip over 30
+seeds at tt rose from 2.62 to 4.88 mV, above the 4 mV of the budget, so the
+load devices set most of the spread. The output devices do not move the trip,
+and with them alone at a quarter of their area the sigma stayed at 2.62 mV.
+
+Attempt 1, twice the current and smaller gates on da and db
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output devices xm7 to xm10 were made w=1u l=1u, a quarter of their gate
+area. The tail xmt (w=10u) and the tree share of the offset current xmx
+(w=5u) were doubled, and xrr was halved to l=77.5u, which doubles the
+gate-voltage share. The source resistors were shortened to l=20.75u, about
+half, so that the static trip stays where it was. The loads keep their gate
+area at twice the W/L (diodes w=2.8u l=1.4u), so that they stay in weak
+inversion at the doubled current, and the sigma of the static trip holds.
+
+A first sizing with the cross-coupled devices at 1.15 times the diodes and
+source resistors of l=21u (commit 06e9411) read trip_over_half_step 0.877 at
+ff_hot_low and 0.889 at ff_wcs, but the screen put its static hysteresis 1.1
+to 1.4 mV below that of the earlier comparator. The cross-coupled devices were
+then widened to 1.165 times the diodes (w=3.26u, commit 3b06a15), which holds
+both static trips within 0.4 mV of the earlier comparator at all four corners.
+The figures below are those of commit 3b06a15 against commit b463fe1, all on
+the schematic and on the nominal sample.
+
+=========================  =======  ==========  ========  ========  ========
+Figure                     Commit   ff_hot_low  ff_wcs    tt        ss_cold
+=========================  =======  ==========  ========  ========  ========
+trip.trip_over_half_step   b463fe1  1.015       1.015     0.833     0.814
+trip.trip_over_half_step   3b06a15  0.875       0.890     0.712     0.694
+trip.trip_mv               b463fe1  52.69       60.22     68.53     77.03
+trip.trip_mv               3b06a15  45.41       52.81     58.62     65.65
+trip.half_step_mv          3b06a15  51.89       59.35     82.28     94.60
+trip.trip_over_noise       b463fe1  16.36       17.13     22.17     25.05
+trip.trip_over_noise       3b06a15  14.11       15.03     18.98     21.36
+ramp trip, screen (mV)     b463fe1  52.72       58.78     62.30     68.62
+ramp trip, screen (mV)     3b06a15  46.27       52.49     55.96     61.78
+static trip, screen (mV)   b463fe1  36.22       41.33     45.83     52.06
+static trip, screen (mV)   3b06a15  35.92       41.59     45.83     51.81
+falling trip, screen (mV)  b463fe1  27.26       31.51     35.13     39.99
+falling trip, screen (mV)  3b06a15  27.24       31.78     34.98     39.57
+current, screen (uA)       b463fe1  1.51        1.58      1.56      1.44
+current, screen (uA)       3b06a15  2.82        2.97      2.93      2.70
+receive.pwd_pct            b463fe1                        11.54     12.95
+receive.pwd_pct            3b06a15                        8.63      8.85
+receive.first_edge_ns      b463fe1                        137.9     143.4
+receive.first_edge_ns      3b06a15                        102.1     107.1
+receive.power_uw           b463fe1                        28.75     22.23
+receive.power_uw           3b06a15                        30.30     23.52
+=========================  =======  ==========  ========  ========  ========
+
+The half step is the same within 0.01 mV for both comparators. On the screen
+the comparator now adds 10.4 and 10.9 mV to the static trip at ff_hot_low and
+ff_wcs, against 16.5 and 17.5 mV before. receive.chip_errors is 0 at both
+corners, and receive.step_over_noise is 47.98 at tt and 53.08 at ss_cold,
+against 47.96 and 53.05 before. Over 30 seeds the screen puts the sigma of the
+static trip at 2.73 mV at tt and 2.78 mV at ss_cold, against 2.62 and 2.67 mV
+before. The comparator draws about 1.4 uA more, which raises the receive power
+at tt from 28.75 to 30.30 uW on the schematic, under the 70 uW of the power row
+and the 35 uW of its stretch row.
+
+trip_over_half_step thus meets its limit of 1 at ff_hot_low and ff_wcs on the
+schematic, and no other attempt was made. The trip rows at tt and ss_cold were
+run on the nominal sample only, not over their 30 seeds, and the inject,
+testmode, startup and model benches were not run on the new comparator. The
+drawn comparator still has the earlier sizes, so the extracted core and every
+sign-off row keep the earlier comparator until the layout follows, and until
+then the drawn core does not match its schematic.
+
+Runs
+~~~~
+
+Every run below was made on 2026-12-25 by ``signoff sim`` with
+``--schematic``.
+
+=======  =========  ==============================================  ==================
+Commit   Start UTC  Command                                         Corners
+=======  =========  ==============================================  ==================
+b463fe1  19:43      ``runs/crossings.toml trip --samples 0 -j 2``   ff_hot_low, ff_wcs
+06e9411  20:07      ``runs/crossings.toml trip --samples 0 -j 2``   ff_hot_low, ff_wcs
+3b06a15  20:41      ``runs/crossings.toml trip --samples 0 -j 1``   ff_hot_low, ff_wcs
+3b06a15  20:43      ``signoff/trewur.toml trip --samples 0 -j 1``   tt, ss_cold
+3b06a15  20:46      ``signoff/trewur.toml receive -j 2``            ss_cold, tt
+=======  =========  ==============================================  ==================
+
+The figures of commit b463fe1 at tt and ss_cold come from the same trip and
+receive benches on a scratch configuration that includes runs/crossings.toml
+and gives the core a scratch schematic with the comparator of commit b463fe1.
+They were run at commit 06e9411, whose other cells are those of commit b463fe1,
+the trip bench at 20:20 and the receive bench at 20:10 (ss_cold) and 20:36
+(tt). The screen ran from 19:50 to 21:01 on scratch configurations that include
+runs/crossings.toml, with each candidate as a scratch copy of the comparator,
+and its mismatch runs used ``--samples 30 -j 2``.
