@@ -7,13 +7,13 @@ from kit import Drawing, activ_width, gate_x, pin_boxes, stripe_x  # noqa: E402
 
 # NMOS row from left to right: name, width, length, gate, drain, source
 NMOS_ROW = [
-    ("m9", 2.0, 2.0, "dc", "dc", "vss"),
+    ("m9", 1.0, 1.0, "dc", "dc", "vss"),
     ("mb", 1.0, 4.0, "vbn", "pbias", "vss"),
     ("ms", 1.0, 4.0, "r", "d", "vss"),
     ("mf", 2.0, 1.0, "d", "sb", "r"),
-    ("mt", 5.0, 4.0, "vbn", "cs", "vss"),
-    ("mx", 2.5, 4.0, "vbn", "sb", "vss"),
-    ("m10", 2.0, 2.0, "dc", "dout", "vss"),
+    ("mt", 10.0, 4.0, "vbn", "cs", "vss"),
+    ("mx", 5.0, 4.0, "vbn", "sb", "vss"),
+    ("m10", 1.0, 1.0, "dc", "dout", "vss"),
 ]
 
 # tracks above the NMOS row, from the row up
@@ -25,20 +25,20 @@ PAIR_ORDER = "DABBAD"
 
 # PMOS row from left to right: name, width, length, gate, drain; the last five sit in the pair's columns
 PMOS_ROW = [
-    ("m8", 2.0, 2.0, "db", "dc"),
+    ("m8", 1.0, 1.0, "db", "dc"),
     ("mpd", 1.0, 4.0, "pbias", "pbias"),
     ("mpm", 1.0, 4.0, "pbias", "d"),
-    ("m3", 2.0, 2.0, "da", "da"),
-    ("m4", 2.3, 2.0, "db", "da"),
-    ("m5", 2.3, 2.0, "da", "db"),
-    ("m6", 2.0, 2.0, "db", "db"),
-    ("m7", 2.0, 2.0, "da", "dout"),
+    ("m3", 2.8, 1.4, "da", "da"),
+    ("m4", 3.26, 1.4, "db", "da"),
+    ("m5", 3.26, 1.4, "da", "db"),
+    ("m6", 2.8, 1.4, "db", "db"),
+    ("m7", 1.0, 1.0, "da", "dout"),
 ]
 PAIR_COLUMNS = 5
 
 # rppd source resistors (sa and sb to cs) and the offset resistor (r to vss): width, length, bends
-SOURCE_RES = (1.0, 45.0, 4)
-OFFSET_RES = (0.5, 155.0, 4)
+SOURCE_RES = (1.0, 20.75, 4)
+OFFSET_RES = (0.5, 77.5, 4)
 
 RAIL = 2.5
 RING = 0.6
