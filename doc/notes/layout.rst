@@ -27,25 +27,75 @@ amplifier1      64.00 x 138.43 um    6 x 7 MIM array, Cin and Cf units in common
                                      centroid inside a ring of dummy units, the
                                      two OTAs mirrored about the cell's centre
 amplifier2      64.00 x 138.43 um    as amplifier1, with 3.5 um units
-comparator      46.06 x 164.07 um    input pair as two and two units in a
+comparator      45.06 x 86.57 um     input pair as two and two units in a
                                      common-centroid row (DABBAD)
-core            230.66 x 170.07 um   blocks on a 6 um row, gaps of 6, 3 and 6 um
+core            229.66 x 144.43 um   blocks on a 6 um row, gaps of 6, 3 and 6 um
 ==============  ===================  ==========================================
+
+The sizes are those that `make layout` printed at commit 6765b7f on
+2026-12-25.
 
 The ports sit on Metal2 at the bottom edge of the core, except outp, which
 leaves on Metal4 beside the detector. vss and vdd run on Metal3 rails along the
 bottom and the top of each block.
 
+Comparator
+----------
+
+The comparator stands in three rows inside a substrate ring, with its
+resistors beside and above it. The NMOS row along the bottom holds xm9, xmb,
+xms, xmf, xmt, xmx and xm10, with their gates and drains on five Metal2 tracks
+(vbn, d, r, sb and dc) above the row. At w=10u the tail xmt sets the height of
+this row. A tie strip separates it from the input pair, four 3 um units between
+two dummies (DABBAD), whose sa, sb, db and da tracks run across the pair. The
+PMOS row sits in its own well inside a ring of well ties, with xm8, xmpd and
+xmpm on the left and the loads xm3 to xm6 and xm7 in the columns of the pair.
+The two source resistors lie above the well, and the offset resistor xrr runs
+up the right-hand edge. Every device is one finger at the width and length of
+cells/comparator.spice.
+
+xrr sets the height of the cell, which is lower than the amplifiers, so
+layout/core.py carries the comparator's vdd rail up to the core's rail on two
+Metal3 straps.
+
+On the extracted core the receive bench at ss_cold reads first_edge_ns 134.82
+and pwd_pct 11.707, against 107.1 ns and 8.85% on the schematic (Crossings note,
+Attempts at the trip finding). chip_errors is 0, step_over_noise 54.72 and
+power_uw 23.51. Of the comparator's own wiring, that on da and db (10.9 and
+12.8 fF, 3.9 fF of it between the two) costs the most, because it adds to the
+charge that the off side must lose before the loop regenerates. The runs below
+leave the wiring capacitances of the named nets out of the extracted netlist.
+
+==============================  =============  =======
+Wiring left out                 first_edge_ns  pwd_pct
+==============================  =============  =======
+none                            134.82         11.707
+every internal comparator net   125.44         11.056
+da and db                       126.44         10.907
+dc                              133.91         11.586
+==============================  =============  =======
+
+The other 18 ns of first_edge_ns and 2.2 points of pwd_pct between the
+schematic and the extraction come from the rest of the extracted core, which
+these runs do not split further. Every run was
+`signoff sim ... receive --corner ss_cold` at commit 6765b7f on 2026-12-25, the
+first on signoff/trewur.toml at 21:05 UTC. The others ran on scratch
+configurations under build/ that differ from signoff/trewur.toml only in naming
+a copy of build/pex/core.spice without those capacitances, at 21:18 (every
+internal net) and at 21:28 (da and db, and dc, two at a time).
+
 Checks
 ------
 
 signoff judges the core clean in the kit's KLayout DRC deck and matched to
-cells/core.spice in LVS (136 devices, 11 ports). The project's own rule script,
-layout/rules.py, measures two rules that the deck does not report on this cell:
-LU.b (every part of an N+ area outside a well within 20 um of a substrate tie)
-and the wide-line spacing rules on Metal1 to Metal5 and TopMetal2. Both give no
-violation on the built core, and tests/test_rules.py draws its own shapes just
-inside and just outside each rule.
+cells/core.spice in LVS (136 devices, 11 ports), in
+`signoff run signoff/core.toml --only drc,lvs,pex` at commit 6765b7f on
+2026-12-25. The project's own rule script, layout/rules.py, measures two rules
+that the deck does not report on this cell: LU.b (every part of an N+ area
+outside a well within 20 um of a substrate tie) and the wide-line spacing rules
+on Metal1 to Metal5 and TopMetal2. Both give no violation on the built core,
+and tests/test_rules.py draws its own shapes just inside and just outside each
+rule.
 
 Extracted netlist
 -----------------
@@ -55,10 +105,10 @@ finger of a multi-finger transistor as a device of its own, and keeps the four
 shorted dummy transistors and the 44 dummy MIM units. scripts/reduce_extraction.py
 merges the fingers back into one device with ng set to their count and their
 widths, junction areas and perimeters summed, and drops the devices whose
-terminals all sit on one net. Every one of the 525 wiring capacitances (1354 fF
-in all) is kept. `make pex` writes the result to build/pex/core.spice, and both
-signoff configurations name it as the core's extracted netlist, so every bench
-runs on it.
+terminals all sit on one net. Every wiring capacitance is kept, 524 of them
+and 1277 fF in all from `make pex` at commit 6765b7f on 2026-12-25. `make pex`
+writes the result to build/pex/core.spice, and both signoff configurations name
+it as the core's extracted netlist, so every bench runs on it.
 
 The merge matters for two reasons. The kit's model counts gate capacitance
 differently for eight single-finger devices than for one eight-finger device:
