@@ -289,7 +289,7 @@ Layout
 ------
 
 The drawn core holds the detector, both amplifiers with their MIM capacitor
-arrays and the comparator, and measures 230.66 x 170.07 um. It is drawn by the
+arrays and the comparator, and measures 229.66 x 144.43 um. It is drawn by the
 klayout.db scripts in layout/, is clean in the kit's KLayout DRC deck and is
 LVS matched to cells/core.spice. The match, bias tree and injector stay on
 their schematics, and the spiral stays a model.

@@ -61,8 +61,8 @@ Comparator
 ----------
 
 An NMOS pair, two units on each side in a common-centroid row, drives diode
-loads with cross-coupled PMOS devices 1.15 times their size, which give the
-hysteresis. Each side has an rppd source resistor to the tail. An offset
+loads (w=2.8u l=1.4u) with cross-coupled PMOS devices 1.165 times their width,
+which give the hysteresis. Each side has an rppd source resistor to the tail. An offset
 current leaves the inn side through its source resistor only, so inp must sit
 that resistor's drop above inn before the pair balances. The offset current has
 two shares: one mirrored from the tree, and one set by a gate voltage across a
@@ -82,6 +82,18 @@ rising trip of 49.5 mV and a falling trip of 30.3 mV on 15 us ramps, against
 model's trip testbench, whose input moves at under 1 mV/us, reads 44.3 and
 37.2 mV at tt, 50.6 and 41.9 mV at ss_cold and 36.4 and 31.2 mV at ff_hot on
 the nominal (Model parameters note).
+
+At the fast, hot crossings the trip bench read the trip above half the step,
+because dout rose about 0.3 us after the input passed the static trip while the
+bench's ramp kept rising. At idle the off diode node sits about 57 mV below vdd,
+and a few mV of overdrive had to pull it down about 0.2 V before the loop
+regenerated. The tail and the tree share of the offset were doubled (tail
+w=10u l=4u, 2.9 uA for the whole comparator at tt), the gate-voltage share
+doubled with it (xrr l=77.5u), the source resistors shortened to l=20.75u to
+keep the static trips, the loads kept their area at twice the W/L, and the
+output devices shrunk to w=1u l=1u. The static trips moved by under 0.4 mV,
+and the trip bench now reads 0.905 and 0.930 of half the step at ff_hot_low and
+ff_wcs on the extracted core (Crossings note, Attempt 1).
 
 Bias
 ----

@@ -310,10 +310,15 @@ and the 35 uW of its stretch row.
 trip_over_half_step thus meets its limit of 1 at ff_hot_low and ff_wcs on the
 schematic, and no other attempt was made. The trip rows at tt and ss_cold were
 run on the nominal sample only, not over their 30 seeds, and the inject,
-testmode, startup and model benches were not run on the new comparator. The
-drawn comparator still has the earlier sizes, so the extracted core and every
-sign-off row keep the earlier comparator until the layout follows, and until
-then the drawn core does not match its schematic.
+testmode, startup and model benches were not run on the new comparator in
+these runs.
+
+The drawn comparator then followed the new sizes (Core layout note). On its
+extraction the trip bench read trip_over_half_step 0.905 at ff_hot_low (trip
+47.19 mV, half step 52.12 mV) and 0.930 at ff_wcs (54.44 mV against 58.55 mV),
+``signoff sim runs/crossings.toml trip --corner ff_hot_low,ff_wcs --samples 0
+-j 2`` at commit 6765b7f, 2026-12-25 21:16 UTC. The finding is closed, and the
+sign-off rows at tt and ss_cold come from the CI run in the README.
 
 Runs
 ~~~~

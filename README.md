@@ -41,7 +41,7 @@ clk rst_n test_en start ready delay[4:0] --> [controller] --> inject, done, sout
 ## Layout
 
 The core (detector, both amplifiers with their MIM arrays, and the comparator)
-measures 230.66 x 170.07 um. It is drawn by the scripts in layout/ and is DRC
+measures 229.66 x 144.43 um. It is drawn by the scripts in layout/ and is DRC
 clean in the kit's KLayout deck and LVS matched to cells/core.spice.
 
 ![Core layout](doc/core_layout.png)
