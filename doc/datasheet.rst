@@ -242,7 +242,7 @@ that the AC-coupled chain settles. It then sends 127 bits of PRBS-7 (x^7 + x^6
 Each chip of dout is sampled delay[4:0] clock cycles after the chip starts,
 through a two-flop synchroniser. A bit counts as an error when either of its
 chips reads wrong, and the 8-bit count saturates at 255. On the model at tt the
-delays from 6 to 18 cycles read no error, and delay 12 (750 ns) is the one that
+delays from 5 to 17 cycles read no error, and delay 12 (750 ns) is the one that
 the testbenches use.
 
 =============================  =====================================================

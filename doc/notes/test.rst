@@ -247,19 +247,23 @@ so the reset test takes the reduction XOR instead.
 Results
 ~~~~~~~
 
-The reset test passes on ``rtl/controller.sv`` at commit 44fed6b
-(``python3 scripts/logic.py --bench reset``, 2026-12-25), with 12153 clock
-cycles watched and 8 checks. The controller testbench has not run on
-``model/receiver.sv``, which is not in the project at that commit, and the logic
-bench fails there with a missing source. Its first cut was run at the same
-commit on a scratch stand-in outside the project, in which dout follows inject
-by 250 ns rising and 150 ns falling and ready rises 450 us after power_on. That
-run passed every check, with the window of delays 5 to 18, the first chip
-32.09 us after ready, 16.5 ms simulated and 1.4 s of CPU time for both benches.
-The CPU time on the model itself is not known yet. Scratch copies of
-``rtl/controller.sv`` with a deliberate slip were run the same way. With the
-second slip the controller reads a count of 0 on every clean run, and only the
-comparison with the bench's own reference and count finds it.
+The logic bench passes on ``rtl/controller.sv`` around ``model/receiver.sv``
+with ``model/parameters_tt.txt`` (``python3 scripts/logic.py``, 2026-12-25,
+commit c771293 with that parameter file, written by the model bench at tt in
+the same commit): every test passes, the reset test watches 12153 clock cycles,
+the first chip comes 32.10 us after ready with start applied 448.6 us before
+it, and the delays from 5 to 17 cycles read no error. Both benches took 28.8 s
+of CPU time, 5 ns model steps included. The counts by delay from 0 to 31 were
+127 127 127 32 2, thirteen zeros, 5 120, and 127 for the rest.
+
+The first cut was also run on a scratch stand-in of the model, in which dout
+follows inject by 250 ns rising and 150 ns falling, with the window of delays
+5 to 18. Scratch copies of ``rtl/controller.sv`` with a deliberate slip were run
+on that stand-in at commit 44fed6b. With the second slip the controller reads a
+count of 0 on every clean run, and only the comparison with the bench's own
+reference and count finds it. The planted logic fault of signoff/trewur.toml is
+that slip (tests/faults/controller_manchester_polarity.patch). Run around the
+model with a scratch parameter file of typical figures, it gave 91 failures.
 
 ==========================================================  ===========  ====================================
 Slip                                                        Failures     Tests that failed
