@@ -154,6 +154,16 @@ it and the bench or run that covers it.
      - As E3, with the trip bench's step at reltol 2e-4 and its ramp written
        as simulated.
      - the CI run below
+   * - S3
+     - At the crossings ff_hot_low and ff_wcs the trip bench read the trip at
+       1.054 and 1.066 of half the step, because the comparator took about
+       0.3 us to switch after its input passed the static trip.
+     - medium (outside the sign-off corners)
+     - The comparator runs at twice the current with smaller loads and output
+       devices, and shorter source resistors keep the static trips.
+     - the trip bench at both crossings on the extracted core, 0.905 and
+       0.930 (Crossings note, Attempt 1), and the trip rows at tt and
+       ss_cold in CI
 
 Note on R1
 ----------

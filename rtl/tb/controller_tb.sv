@@ -144,6 +144,14 @@ module controller_tb #(
   // one run: start, follow the chips on inject, sample dout as the controller does, read the count;
   // drop_chip drops test_en in the first high chip from that one and returns, drop_bit does the same
   // in the read-out, and every return is at a falling clock edge
+  // the first chip must come 32 chips and one to two cycles after ready is seen high
+  task automatic check_first_chip(input string what, input real since);
+    check("ready_late",
+          first_chip_time - since > SETTLE * PERIOD && first_chip_time - since <= (SETTLE + 2) * PERIOD,
+          what, $sformatf("%0.1f to %0.1f", SETTLE * PERIOD, (SETTLE + 2) * PERIOD),
+          $sformatf("%0.1f", first_chip_time - since));
+  endtask
+
   task automatic run(input string test, input int sample_delay, input int drop_chip = -1,
                      input int drop_bit = -1);
     longint start_edge, ready_edge, first_edge;
@@ -308,12 +316,7 @@ module controller_tb #(
     run("ready_late", TEST_DELAY);
     check("ready_late", ready_rise > start_time, "ready rise (ns)", $sformatf("after start at %0.1f", start_time),
           $sformatf("%0.1f", ready_rise));
-    check("ready_late",
-          first_chip_time - ready_rise > SETTLE * PERIOD &&
-          first_chip_time - ready_rise <= (SETTLE + 2) * PERIOD,
-          "first chip after ready (ns)",
-          $sformatf("%0.1f to %0.1f", SETTLE * PERIOD, (SETTLE + 2) * PERIOD),
-          $sformatf("%0.1f", first_chip_time - ready_rise));
+    check_first_chip("first chip after ready (ns)", ready_rise);
     check_value("ready_late", "count read out", 0, read_count);
     $display("info ready_late: first chip %0.4f us after ready, %0.4f us after start",
              (first_chip_time - ready_rise) / 1000.0, (first_chip_time - start_time) / 1000.0);
@@ -335,12 +338,7 @@ module controller_tb #(
         ready_return = $realtime;
       end
     join
-    check("ready_late",
-          first_chip_time - ready_return > SETTLE * PERIOD &&
-          first_chip_time - ready_return <= (SETTLE + 2) * PERIOD,
-          "first chip after ready returns (ns)",
-          $sformatf("%0.1f to %0.1f", SETTLE * PERIOD, (SETTLE + 2) * PERIOD),
-          $sformatf("%0.1f", first_chip_time - ready_return));
+    check_first_chip("first chip after ready returns (ns)", ready_return);
     check_value("ready_late", "count after ready returns", 0, read_count);
 
     // one wrong chip in each of two bits, and both chips of a third
