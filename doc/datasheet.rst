@@ -3,7 +3,7 @@ Trewur 2.45 GHz wake-up receiver
 
 Trewur is an always-on on-off-keyed wake-up receiver macro for the 2.4 GHz
 band on IHP SG13G2. It decodes a 500 kb/s Manchester burst (1 us chips) at
--40 dBm, draws 28.7 uW at 1.2 V and 27 C, and works from 1.08 to 1.32 V and
+-40 dBm, draws 30.3 uW at 1.2 V and 27 C, and works from 1.08 to 1.32 V and
 from 0 to 70 C. A test mode lets a production tester screen the baseband chain
 and the comparator with DC and low-speed digital pins only.
 
@@ -87,11 +87,9 @@ The source column names how each figure was made.
 Source        Run
 ============  ==========================================================================================
 E             extracted core (Magic, fingers merged) with the match, bias and injector on their
-              schematics, ``.ci/run`` on a clean clone, 2026-12-25, commit bb6de13
-B             block benches of the model bench (benches/blocks) on the same netlists,
-              ``signoff sim signoff/trewur.toml model --corner tt,ss_cold,ff_hot -j 3``, 2026-12-25,
-              commit fcaace2
-M             real-number model (model/receiver.sv) with the B parameters of its corner, same run as B
+              schematics, ``.ci/run`` on a clean clone, 2026-12-25, commit af018ed
+B             block benches of the model bench (benches/blocks) on the same netlists, same run
+M             real-number model (model/receiver.sv) with the B parameters of its corner, same run
 ============  ==========================================================================================
 
 RF front end
@@ -113,19 +111,19 @@ Parameter                                       Min            Typ            Ma
 ==============================================  =============  =============  =============  =======  ======
 Amplifier1 gain at 300 kHz                      3.82 (ff)      3.87           3.89 (ss)               B
 Amplifier1 high-pass corner                     2.50 (ff)      3.67           4.63 (ss)      kHz      B
-Amplifier1 low-pass corner                      4.19 (ss)      4.63           5.03 (ff)      MHz      B
+Amplifier1 low-pass corner                      4.19 (ss)      4.64           5.03 (ff)      MHz      B
 Amplifier2 gain at 300 kHz                      3.72 (ff)      3.80           3.85 (ss)               B
 Amplifier2 high-pass corner                     2.75 (ss)      2.95           2.96 (ff)      kHz      B
-Amplifier2 low-pass corner                      8.10 (ss)      8.65           9.02 (ff)      MHz      B
-Phase margin, amplifier1                        103.6 (tt)     103.6          104.0 (ff)     deg      E
-Phase margin, amplifier2                        97.9 (ss)      98.9           100.5 (ff)     deg      E
+Amplifier2 low-pass corner                      7.70 (ss)      8.14           8.37 (ff)      MHz      B
+Phase margin, amplifier1                        103.7 (ss)     103.7          104.1 (ff)     deg      E
+Phase margin, amplifier2                        98.4 (ss)      99.6           101.4 (ff)     deg      E
 Settled step at the comparator, -40 dBm         117.2 (ff)     163.1          186.0 (ss)     mV       B
-Rms noise at the comparator, 10 kHz to 2 MHz    2.97 (ss)      2.99           3.36 (ff)      mV       E
-Step over noise, 12-chip burst (estimate)       32.9 (ff)      49.5           54.7 (ss)               E
+Rms noise at the comparator, 10 kHz to 2 MHz    2.96 (ss)      2.99           3.36 (ff)      mV       E
+Step over noise, 12-chip burst (estimate)       33.0 (ff)      49.6           54.7 (ss)               E
 ==============================================  =============  =============  =============  =======  ======
 
 The step over noise row takes the step at the end of the longest high run of
-the receive bench's 12-chip pattern (148.1 mV at tt), which sits below the
+the receive bench's 12-chip pattern (148.2 mV at tt), which sits below the
 settled step of an isolated burst because the high-passes have moved the
 baseline by then. The noise is integrated from .noise, so the figure is an
 estimate.
@@ -135,19 +133,19 @@ Comparator
 ==============================================  =============  =============  =============  =======  ======
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
-Rising trip, static, nominal                    36.4 (ff)      44.3           50.6 (ss)      mV       B
-Falling trip, static, nominal                   31.2 (ff)      37.2           41.9 (ss)      mV       B
-Delay after the rising trip, -40 dBm step       116.8 (tt)     116.8          129.0 (ff)     ns       B
-Delay after the falling trip, -40 dBm step      179.7 (ff)     183.0          188.3 (ss)     ns       B
-Trip on the trip bench's ramp, 30 seeds, tt     66.4           71.4 (mean)    79.1           mV       E
-Trip on the trip bench's ramp, 30 seeds, ss     75.6           80.5 (mean)    87.7           mV       E
-Trip over rms noise, 30 seeds at tt and ss      21.8 (tt)      23.8 (tt)      29.3 (ss)               E
-Trip over half the -40 dBm step, 30 seeds       0.81 (ss)      0.88 (tt)      0.98 (tt)               E
+Rising trip, static, nominal                    37.0 (ff)      44.6           50.6 (ss)      mV       B
+Falling trip, static, nominal                   30.8 (ff)      36.4           41.0 (ss)      mV       B
+Delay after the rising trip, -40 dBm step       73.1 (tt)      73.1           79.6 (ff)      ns       B
+Delay after the falling trip, -40 dBm step      101.0 (ff)     104.0          105.3 (ss)     ns       B
+Trip on the trip bench's ramp, 30 seeds, tt     55.2           60.2 (mean)    64.7           mV       E
+Trip on the trip bench's ramp, 30 seeds, ss     62.9           67.5 (mean)    71.7           mV       E
+Trip over rms noise, 30 seeds at tt and ss      18.8 (tt)      20.0 (tt)      24.7 (ss)               E
+Trip over half the -40 dBm step, 30 seeds       0.68 (ss)      0.74 (tt)      0.80 (tt)               E
 ==============================================  =============  =============  =============  =======  ======
 
 The trip bench reads the trip on a power ramp that moves the comparator input
 at about 0.1 mV/ns, so its figure holds the comparator's delay as well as the
-static trip. The static trips come from a current ramp at 0.4 to 1.1 mV/us.
+static trip. The static trips come from a current ramp at 0.15 to 0.9 mV/us.
 
 Receiver
 
@@ -155,19 +153,21 @@ Receiver
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
 Chip errors, 12-chip burst at -40 dBm           0              0              0                       E
-First data edge after the RF edge               171 (tt)       171            183 (ff)       ns       E
-Pulse-width distortion                          10.6 (ff)      14.4           16.0 (ss)      % chip   E
-Receive power, supply and bench current         22.2 (ss)      28.7           37.4 (ff)      uW       E
+First data edge after the RF edge               129 (tt)       129            135 (ff)       ns       E
+Pulse-width distortion                          7.7 (ff)       11.0           11.7 (ss)      % chip   E
+Receive power, supply and bench current         23.5 (ss)      30.3           39.0 (ff)      uW       E
 Start-up, supply ramp to settled and idle       439.8 (tt)     439.8          627.0 (ss)     us       E
 ready after a 10 us supply ramp                 389 (ff)       437            623 (ss)       us       B
 Model step against the transistors, -40 dBm     -0.20 (ss)     -0.17          -0.13 (ff)     dB       M
-Long-burst margin, 254 chips at -40 dBm         35.6 (ff)      57.1           64.6 (ss)      mV       M
+Long-burst margin, 254 chips at -40 dBm         35.1 (ff)      56.8           64.4 (ss)      mV       M
+Long-burst margin, 254 chips in test mode       26.7 (ff)      37.2           62.9 (ss)      mV       M
 Bit error rate, 1000 chips at -50 dBm           1              1              1                       M
 ==============================================  =============  =============  =============  =======  ======
 
 The long-burst margin is the lowest comparator input over the high chips of a
 127-bit PRBS-7 burst at -40 dBm, from 0.5 us into each run of high chips, less
-the static rising trip, on the noise-free model. The bit error rate at -50 dBm
+the static rising trip, on the noise-free model, and the test-mode margin is the
+same for the burst sent through the injector. The bit error rate at -50 dBm
 misses the stretch goal of 1e-3. At -50 dBm the step at the comparator (11.7 to
 18.3 mV) stays below the rising trip, so dout never rises and every bit reads
 wrong. Meeting it takes a data slicer that follows the AC-coupled mean of the

@@ -309,28 +309,34 @@ Bench CPU time
 --------------
 
 The times below are the run times at tt in the run of `.ci/run` on a clean
-clone on 2026-12-25 at commit bb6de13, on the extracted core, read from the
-start and end of each run's files. Eight runs shared the eight cores and each
-ngspice run is single-threaded, so the times track CPU time. The whole run,
-build and tests included, took 17 min 54 s of wall time and 127 CPU minutes.
-The benches came to 125 CPU minutes over all corners and samples, against the
-180 that the plan budgets.
+clone on 2026-12-25 at commit af018ed, on the extracted core, read from the
+start and end of each run's files. signoff/trewur.toml ran on seven cores and
+signoff/core.toml on one beside it, and each ngspice run is single-threaded, so
+the times track CPU time. The whole run, build, tests and planted faults
+included, took 26 min 38 s of wall time. The benches of signoff/trewur.toml came
+to 129 CPU minutes over all corners and samples, against the 180 that the plan
+budgets, and its three planted faults to 6 min of wall time after them.
 
-=========  ==========================  ============  =================================
+=========  ==========================  ============  ========================================
 Bench      Run at tt                   Plan          Remark
-=========  ==========================  ============  =================================
+=========  ==========================  ============  ========================================
 match      3 s                         10 s
-receive    8.4 min                     10 min        13.3 us of RF, no maximum step
-trip       1.3 to 2.1 min a sample,    1.5 min       84 CPU min for the 60 samples
-           1.5 min on average
-inject     98 s                        2 min
-testmode   141 s                       3.5 min       controller in d_cosim, 300 us
+receive    8.2 min                     10 min        13.3 us of RF, no maximum step
+trip       1.3 min a sample on         1.5 min       80 CPU min for the 60 samples
+           average
+inject     93 s                        2 min
+testmode   137 s                       3.5 min       controller in d_cosim, 300 us
 loop       4 s                         10 s
-startup    23 s                        3 min         five power-ups in one deck
-core_step  40 s                        2 min         signoff/core.toml
-=========  ==========================  ============  =================================
+startup    31 s                        3 min         five power-ups in one deck
+model      180 s                       10 min        block benches 166 s, the model 14 s
+logic      29 s                        1 min         Icarus, model at 5 ns steps
+flow       97 s                        10 min        two threads of OpenROAD
+core_step  93 s                        2 min         signoff/core.toml, beside the rest
+=========  ==========================  ============  ========================================
 
-The earlier run of `.ci/run` at commit 59a2838 took 18 min 40 s, and the one at
-ad7b8ac, with three long-burst runs sharing the machine, 25 min 52 s. Both
+The run at commit bb6de13, before the model, logic and flow benches, took
+17 min 54 s and 127 CPU minutes. The earlier run at commit 59a2838 took
+18 min 40 s, and the one at ad7b8ac, with three long-burst runs sharing the
+machine, 25 min 52 s. Both
 lost trip samples whose operating point converged only by a transient that
 stalled, which the 100 ns steps of that transient repaired.

@@ -49,33 +49,37 @@ clean in the kit's KLayout deck and LVS matched to cells/core.spice.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on
-2026-12-25 at commit bb6de13, in which `signoff run signoff/trewur.toml` and
+2026-12-25 at commit af018ed, in which `signoff run signoff/trewur.toml` and
 `signoff run signoff/core.toml` simulated the extracted core (Magic's extraction
 of build/gds/core.gds with the fingers merged, see doc/notes, Core layout) with
 the match, bias and injector on their schematics. signoff labels such rows "met
 on the schematic", because those three cells have no layout. The trip rows give
 the range over 30 mismatch samples at each corner. A row is met when every
-corner and sample is inside its limit.
+corner and sample is inside its limit. The model rows come from the real-number
+model with the parameters that the block benches measured in the same run, and
+the controller rows from its testbench and its flow, which no analog corner
+bears on. doc/datasheet.rst gives the receiver's characteristics in full.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | S11 from 2.400 to 2.4835 GHz (dB) | at most -8 | -15.9 | -9.6 | -10.7 | met |
 | chip errors, 12-chip burst at -40 dBm | 0 | 0 | 0 | 0 | met |
-| first data edge after the RF edge (ns) | at most 400 | 171 | 178 | 183 | met |
-| pulse-width distortion (% of a chip) | at most 20 | 14.4 | 16.0 | 10.6 | met |
-| step at the comparator over rms noise (estimate) | at least 6 | 49.5 | 54.7 | 32.9 | met |
-| receive power (uW) | at most 70 (stretch 35) | 28.7 | | | met, stretch met |
-| comparator trip over rms noise | at least 3 | 21.8 to 26.2 | 25.5 to 29.3 | | met |
-| comparator trip over half the step | at most 1 | 0.82 to 0.98 | 0.81 to 0.95 | | met |
+| first data edge after the RF edge (ns) | at most 400 | 129 | 135 | 135 | met |
+| pulse-width distortion (% of a chip) | at most 20 | 11.0 | 11.7 | 7.7 | met |
+| step at the comparator over rms noise (estimate) | at least 6 | 49.6 | 54.7 | 33.0 | met |
+| receive power (uW) | at most 70 (stretch 35) | 30.3 | | | met, stretch met |
+| comparator trip over rms noise | at least 3 | 18.8 to 22.0 | 21.2 to 24.7 | | met |
+| comparator trip over half the step | at most 1 | 0.68 to 0.80 | 0.68 to 0.78 | | met |
 | test mode bit errors, 127 bits | 0 | 0 | 0 | 0 | met |
 | test mode bits compared | at least 127 | 127 | 127 | 127 | met |
 | injected step over the RF step (dB) | -3 to 3 | -1.73 | -0.36 | -0.80 | met |
-| phase margin, amplifier1 (deg) | at least 60 | 103.6 | 103.6 | 104.0 | met |
-| phase margin, amplifier2 (deg) | at least 60 | 98.9 | 97.9 | 100.5 | met |
+| phase margin, amplifier1 (deg) | at least 60 | 103.7 | 103.7 | 104.1 | met |
+| phase margin, amplifier2 (deg) | at least 60 | 99.6 | 98.4 | 101.4 | met |
 | start-up settling (us) | at most 1000 | 439.8 | 627.0 | 445.4 | met |
-| core step over noise, core alone (signoff/core.toml) | at least 6 | 54.4 | 62.5 | 34.8 | met on the extracted core, open in signoff/pending |
+| core step over noise, core alone (signoff/core.toml) | at least 6 | 53.6 | 62.5 | 34.8 | met on the extracted core, open in signoff/pending |
 | model step against the transistors (dB), model | -1.5 to 1.5 | -0.17 | -0.20 | -0.13 | met |
-| long-burst margin over the rising trip (mV), model | at least 0 (own row) | 57.1 | 64.6 | 35.6 | met |
+| long-burst margin over the rising trip, RF (mV), model | at least 0 (own row) | 56.8 | 64.4 | 35.1 | met |
+| long-burst margin over the rising trip, test mode (mV), model | at least 0 (own row) | 37.2 | 62.9 | 26.7 | met |
 | -50 dBm, 1000 chips, BER on the model | stretch 1e-3 | 1 | 1 | 1 | stretch missed |
 | controller testbench and reset test, failures | 0 | 0 | | | met |
 | controller routing and antenna violations | 0 | 0 | | | met |
@@ -129,6 +133,15 @@ fingers back into multi-finger devices (see doc/notes, Core layout). A second
 configuration, signoff/core.toml, judges the core's own DRC and LVS and the
 step over noise of the extracted core alone, driven through the match and
 biased by the bias schematic.
+
+The receiver's configuration also holds the model bench (block benches, the
+transistor step of the whole receiver and the real-number model at each
+corner), the controller's logic testbench and its OpenROAD flow, and four
+planted faults (three there and one in signoff/core.toml), each a patch in
+tests/faults. In the run of the results table signoff/trewur.toml ended SIGNOFF
+PASS and signoff/core.toml SIGNOFF OPEN, its one open item being the core's
+step over noise, which signoff holds to the schematic while the match and bias
+have no layout.
 
 | Corner | MOS | Passives | vdd | Temperature |
 |---|---|---|---|---|
