@@ -395,3 +395,29 @@ tau1 and tau2 at 39.8 and 53 us. The trip slopes above were read with the
 function of model/parameters.py. The ff_hot runs of the restore deck were copies of its completed deck from a
 scratch run at ff_hot with the decks as committed in e11730a. None of these
 copies is kept.
+
+Design notes
+------------
+
+- The rf_step deck first sent -40 dBm and then -50 dBm. The chain's slow fall
+  after the large step was still 2.6 mV above idle 0.4 us later, so the
+  -50 dBm step read 16.3 mV on the transistors against 12.4 mV on the model,
+  whose fall undershoots instead. The small step now comes first, from idle.
+- The -40 dBm burst first ran to the end of the record, so the comparator's
+  falling delay had no edge to time. With the burst ending at 0.55 us before
+  the end, dout had not yet fallen at ss_cold, and the record now runs 0.74 us
+  past the burst.
+- The stage law's exponential side has no bound. At -30 dBm amplifier1 swings
+  about 0.4 V, where one 2 ns step of the law moved the stored charge by more
+  than the output's deviation. The model now limits each step to that
+  deviation.
+- Icarus 13 binds a string parameter of an instance only to a literal or to an
+  untyped parameter, so the model's PARAMETERS and the model bench's file
+  names are untyped parameters.
+- A slow ramp through the chain cannot hold the comparator input above about
+  52 mV at ff_hot. Amplifier1's stack restores large excursions of op1 faster
+  than the ramp builds them, so the input sags back while the ramp current
+  still grows. A trip deck whose ramp went to three times the step read
+  52.5 mV at its peak, 133 us in, and less after. A comparator whose static
+  trip lies above that cannot be read by the trip deck, and the model bench
+  then stops with an error.
