@@ -404,9 +404,9 @@ Design notes
   -50 dBm step read 16.3 mV on the transistors against 12.4 mV on the model,
   whose fall undershoots instead. The small step now comes first, from idle.
 - The -40 dBm burst first ran to the end of the record, so the comparator's
-  falling delay had no edge to time. With the burst ending at 0.55 us before
-  the end, dout had not yet fallen at ss_cold, and the record now runs 0.74 us
-  past the burst.
+  falling delay had no edge to time. With the burst ending 0.34 us before the
+  end of the record, dout had not yet fallen at ss_cold, and the record now
+  runs 0.74 us past the burst.
 - The stage law's exponential side has no bound. At -30 dBm amplifier1 swings
   about 0.4 V, where one 2 ns step of the law moved the stored charge by more
   than the output's deviation. The model now limits each step to that
