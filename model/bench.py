@@ -12,13 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 
+from burst import lowest_high  # noqa: E402
 from parameters import idle_end, segment, window_mean  # noqa: E402
 from trip import settled_step  # noqa: E402
 from waveform import BenchError, column, read_table, report  # noqa: E402
 
 CHIP_NS = 1000.0
 SAMPLE_NS = 750.0
-SETTLING_NS = 500.0
 STEP_START_NS = 55.0
 STEP_END_NS = 550.0
 
@@ -75,30 +75,6 @@ def decode_errors(trace, chips, start_ns):
     samples = dout[np.searchsorted(time, moments)] > 0.5
     wrong = samples != np.array(chips, dtype=bool)
     return int(np.count_nonzero(wrong[0::2] | wrong[1::2]))
-
-
-def lowest_high(trace, chips, start_ns):
-    """Lowest comparator input over every run of high chips, from SETTLING_NS after the run starts to its end."""
-    time, level = trace["time"], trace["comparator_in"]
-    lows = []
-    index = 0
-    while index < len(chips):
-        if not chips[index]:
-            index += 1
-            continue
-        length = 1
-        while index + length < len(chips) and chips[index + length]:
-            length += 1
-        begin = start_ns + index * CHIP_NS + SETTLING_NS
-        end = start_ns + (index + length) * CHIP_NS
-        window = (time >= begin) & (time <= end)
-        if not window.any():
-            raise BenchError(f"the trace has no samples in the high run from {begin:.0f} ns")
-        lows.append(np.min(level[window]))
-        index += length
-    if not lows:
-        raise BenchError("the burst has no high chips")
-    return min(lows), len(lows)
 
 
 def read_parameters(path):
@@ -197,7 +173,7 @@ def measure(folder, parameters):
     chips = prbs7_chips(127)
     trips = read_parameters(parameters)
     trace = model(folder, "burst_40dbm", parameters, burst_events(chips, -40, IDLE_BEFORE_BURST_NS), noise=False)
-    lowest, runs = lowest_high(trace, chips, IDLE_BEFORE_BURST_NS)
+    _, lowest, _, _ = lowest_high(trace["time"] * 1e-9, trace["rf_on"], trace["comparator_in"], 1.0)
     figures["long_burst_lowest_high_mv"] = lowest * 1e3
     figures["long_burst_margin_mv"] = (lowest - trips["trip_rising_v"]) * 1e3
     trace = model(folder, "burst_40dbm_noise", parameters, burst_events(chips, -40, IDLE_BEFORE_BURST_NS),
@@ -207,7 +183,7 @@ def measure(folder, parameters):
     # the same burst through the injector, as a tester sends it
     trace = model(folder, "burst_test_mode", parameters,
                   burst_events(chips, -40, IDLE_BEFORE_BURST_NS, test_mode=True), noise=False)
-    lowest, runs = lowest_high(trace, chips, IDLE_BEFORE_BURST_NS)
+    _, lowest, _, _ = lowest_high(trace["time"] * 1e-9, trace["inject"], trace["comparator_in"], 1.0)
     figures["long_burst_test_lowest_high_mv"] = lowest * 1e3
     figures["long_burst_test_margin_mv"] = (lowest - trips["trip_rising_v"]) * 1e3
     return figures

@@ -141,8 +141,8 @@ module receiver_model #(
     real change;
     if (restore_v == 0.0 || restore_v > 10.0 || restore_v < -10.0) return rate * output_v;
     change = rate * restore_v * (1.0 - $exp(-output_v / restore_v));
-    if (change > 0.0 && change > output_v && output_v > 0.0) return output_v;
-    if (change < 0.0 && change < output_v && output_v < 0.0) return output_v;
+    if (output_v > 0.0 && change > output_v) return output_v;
+    if (output_v < 0.0 && change < output_v) return output_v;
     return change;
   endfunction
 

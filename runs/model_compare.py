@@ -9,10 +9,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "runs"))
 
 from bench import model  # noqa: E402
-from longburst import burst_mean, lowest_high  # noqa: E402
+from burst import burst_mean, lowest_high  # noqa: E402
 from waveform import BenchError, column, crossings, read_table, report  # noqa: E402
 
 LEAD_NS = 20000.0

@@ -152,6 +152,17 @@ module controller_tb #(
           $sformatf("%0.1f", first_chip_time - since));
   endtask
 
+  // outputs low a clock after test_en has fallen, idle with start high, then test_en back and a gap
+  task automatic check_dropped(input string where, input int cycles);
+    @(negedge clk);
+    check("test_en_drop", {inject, done, sout, strobe} === 4'b0,
+          {"inject, done, sout and strobe a clock after test_en falls in ", where}, "0000",
+          $sformatf("%b", {inject, done, sout, strobe}));
+    hold_idle("test_en_drop", cycles);
+    test_en = 1'b1;
+    repeat (GAP) @(negedge clk);
+  endtask
+
   task automatic run(input string test, input int sample_delay, input int drop_chip = -1,
                      input int drop_bit = -1);
     longint start_edge, ready_edge, first_edge;
@@ -369,25 +380,13 @@ module controller_tb #(
 
     // test_en falling in the burst, in the read-out, and a clean run after
     run("test_en_drop", TEST_DELAY, 100);
-    @(negedge clk);
-    check("test_en_drop", {inject, done, sout, strobe} === 4'b0,
-          "inject, done, sout and strobe a clock after test_en falls in the burst", "0000",
-          $sformatf("%b", {inject, done, sout, strobe}));
-    hold_idle("test_en_drop", 600);
-    test_en = 1'b1;
-    repeat (GAP) @(negedge clk);
+    check_dropped("the burst", 600);
 
     foreach (flip[k]) flip[k] = 1'b1;
     run("test_en_drop", TEST_DELAY, -1, 2);
     clear_flips();
     check("test_en_drop", read_bits == "011", "sout up to the drop", "011", read_bits);
-    @(negedge clk);
-    check("test_en_drop", {inject, done, sout, strobe} === 4'b0,
-          "inject, done, sout and strobe a clock after test_en falls in the read-out", "0000",
-          $sformatf("%b", {inject, done, sout, strobe}));
-    hold_idle("test_en_drop", 32);
-    test_en = 1'b1;
-    repeat (GAP) @(negedge clk);
+    check_dropped("the read-out", 32);
 
     run("test_en_drop", TEST_DELAY);
     check_value("test_en_drop", "count of the run after test_en returns", 0, read_count);
