@@ -1,6 +1,6 @@
 * continuous-time comparator with hysteresis and an offset that follows the step
 
-.subckt comparator inp inn dout vbn vdd vss
+.subckt comparator inp inn dout vbn hold vdd vss
 
 * tail and tree share of the offset current
 xmt cs vbn vss vss sg13_lv_nmos w=10u l=4u ng=1
@@ -36,8 +36,14 @@ xm5 db da vdd vdd sg13_lv_pmos w=3.26u l=1.4u ng=1
 xm6 db db vdd vdd sg13_lv_pmos w=2.8u l=1.4u ng=1
 
 * push-pull output
-xm7 dout da vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xm7 dout da pu vdd sg13_lv_pmos w=1u l=1u ng=1
 xm8 dc db vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xm9 dc dc vss vss sg13_lv_nmos w=1u l=1u ng=1
 xm10 dout dc vss vss sg13_lv_nmos w=1u l=1u ng=1
+
+* dout held low while the start-up hold is asserted, since the loads decide at random as the supply rises
+* a short series switch adds about a tenth to the pull-up's resistance when hold is low
+xmph pu hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* as wide as xm10, whose drain wire it shares
+xmpl dout hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends comparator

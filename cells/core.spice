@@ -9,5 +9,5 @@
 xdet rfg vbg outp outn vdd vss detector
 xa1 outp outn op1 on1 vbn1 vbr hold vdd vss amplifier1
 xa2 op1 on1 op2 on2 vbn2 vbr hold vdd vss amplifier2
-xcmp op2 on2 dout vbc vdd vss comparator
+xcmp op2 on2 dout vbc hold vdd vss comparator
 .ends core

@@ -16,25 +16,30 @@ NMOS_ROW = [
     ("m10", 1.0, 1.0, "dc", "dout", "vss"),
 ]
 
-# tracks above the NMOS row, from the row up
-NMOS_TRACKS = ["vbn", "d", "r", "sb", "dc"]
+# tracks above the NMOS row, from the row up; sb keeps static neighbours, away from the dc swing
+NMOS_TRACKS = ["vbn", "sb", "d", "r", "dc"]
 
 # input pair in unit devices: A on inp and sa, B on inn and sb, D a dummy
 PAIR_W, PAIR_L = 3.0, 2.0
 PAIR_ORDER = "DABBAD"
 
-# PMOS row from left to right: name, width, length, gate, drain; the last five sit in the pair's columns
+# PMOS row from left to right: name, width, length, gate, drain; the last six sit in the pair's columns,
+# with the two output devices at the ends, so that da and db reach over the same span
 PMOS_ROW = [
-    ("m8", 1.0, 1.0, "db", "dc"),
     ("mpd", 1.0, 4.0, "pbias", "pbias"),
     ("mpm", 1.0, 4.0, "pbias", "d"),
-    ("m3", 2.8, 1.4, "da", "da"),
-    ("m4", 3.26, 1.4, "db", "da"),
-    ("m5", 3.26, 1.4, "da", "db"),
+    ("m8", 1.0, 1.0, "db", "dc"),
     ("m6", 2.8, 1.4, "db", "db"),
+    ("m5", 3.26, 1.4, "da", "db"),
+    ("m4", 3.26, 1.4, "db", "da"),
+    ("m3", 2.8, 1.4, "da", "da"),
     ("m7", 1.0, 1.0, "da", "dout"),
 ]
-PAIR_COLUMNS = 5
+PAIR_COLUMNS = 6
+
+# hold devices right of the output devices: the nmos pulls dout low, the pmos cuts m7's source
+HOLD_NMOS = (1.0, 0.13)
+HOLD_PMOS = (1.0, 0.13)
 
 # rppd source resistors (sa and sb to cs) and the offset resistor (r to vss): width, length, bends
 SOURCE_RES = (1.0, 20.75, 4)
@@ -113,7 +118,8 @@ def main(path):
     column_x = [content_right - widest - (len(PAIR_ORDER) - 1 - index) * column for index in range(len(PAIR_ORDER))]
     pair_x = column_x
     load_x = extra_x + column_x[-PAIR_COLUMNS:]
-    ring_right = content_right + 1.0 + RING
+    hold_x = content_right + GAP
+    ring_right = hold_x + activ_width(HOLD_NMOS[1], 1) + 1.0 + RING
 
     # NMOS row, tops aligned under the tracks, sources down to the ring
     ring_bottom = 1.0
@@ -161,6 +167,12 @@ def main(path):
     offset_foot_x = offset_x + offset_foot.center().x
     pins["r"].append(offset_foot_x)
 
+    # dc and d rise straight from their tracks to the PMOS drains above
+    for name, _, length, _, drain in PMOS_ROW:
+        if drain in ("dc", "d"):
+            x = load_x[[row[0] for row in PMOS_ROW].index(name)]
+            pins[drain].append(stripe_x(x, length, 1) + 0.08)
+
     for net in NMOS_TRACKS:
         xs = pins[net]
         track(f"n {net}", min(xs) - 0.3, max(xs) + 0.3, n_level[net])
@@ -169,7 +181,7 @@ def main(path):
     strip = (n_level[NMOS_TRACKS[-1]] + TRACK + 0.5, n_level[NMOS_TRACKS[-1]] + TRACK + 0.5 + RING)
     drawing.tap(top, ring_left + RING, strip[0], ring_right - RING, strip[1])
     row_i = strip[1] + 0.8
-    i_level = {"sa": row_i + 0.2, "sb": row_i + 0.9, "db": row_i + 1.6, "da": row_i + 2.3}
+    i_level = {"sb": row_i + 0.2, "da": row_i + 0.9, "db": row_i + 1.6, "sa": row_i + 2.3}
     i_bar = (row_i + PAIR_W + 0.5, row_i + PAIR_W + 0.86)
     i_gate = {"B": i_bar[1] + 0.35, "A": i_bar[1] + 0.35 + PITCH}
     unit = drawing.pcell("nmos", w=PAIR_W * 1e-6, l=PAIR_L * 1e-6, ng=1)
@@ -206,7 +218,7 @@ def main(path):
     row_p = tie_bottom + RING + 3.2
     p_bar = (row_p - 0.86, row_p - 0.5)
     p_gate = {"db": p_bar[0] - 1.55, "da": p_bar[0] - 0.85}
-    p_drain = {"da": row_p + 0.3, "db": row_p + 1.0}
+    p_drain = {"db": row_p + 0.3, "da": row_p + 1.0}
     tie_top = row_p + max(row[1] for row in PMOS_ROW) + 1.2 + RING
     load_pins = {}
     pbias = []
@@ -216,7 +228,10 @@ def main(path):
         finger = gate_x(x, length, 0)
         box(top, "GatPoly", finger, p_bar[0], finger + length, row_p)
         source, drain_x = stripe_x(x, length, 0), stripe_x(x, length, 1)
-        box(top, "Metal1", source, row_p + w, source + 0.16, tie_top - RING)
+        if name == "m7":
+            pull_up = (source, row_p + w)
+        else:
+            box(top, "Metal1", source, row_p + w, source + 0.16, tie_top - RING)
         if gate in p_gate:
             centre = gate_pad(x, length, p_bar)
             box(top, "Metal1", centre - 0.145, p_gate[gate], centre + 0.145, p_bar[1] - 0.02)
@@ -274,12 +289,43 @@ def main(path):
     for net, start, end in (("dc", n_level["dc"], "p dc"), ("dout", None, "p dout"),
                             ("pbias", None, "p pbias"), ("d", n_level["d"], "p d")):
         x_top, y_top = direct[end]
-        x_bottom = direct[net][0] if net in direct else pins_x(pins, net, x_top)
+        x_bottom = direct[net][0] if net in direct else x_top
         y_bottom = start if start is not None else direct[net][1]
         box(top, "Metal3", x_bottom - 0.35, y_bottom - 0.35, x_bottom + 0.35, y_top + 0.35)
         box(top, "Metal3", min(x_bottom, x_top) - 0.35, y_top - 0.35, max(x_bottom, x_top) + 0.35, y_top + 0.35)
         if start is not None:
             via2(x_bottom, f"n {net}")
+
+    # hold devices beside the output devices, their gates on one metal4 riser from the hold pin
+    gate = gate_x(hold_x, HOLD_NMOS[1], 0) + HOLD_NMOS[1] / 2
+    hold_n = drawing.pcell("nmos", w=HOLD_NMOS[0] * 1e-6, l=HOLD_NMOS[1] * 1e-6, ng=1)
+    hold_bottom = n_top - HOLD_NMOS[0]
+    drawing.place(top, hold_n, hold_x, hold_bottom)
+    box(top, "GatPoly", gate - HOLD_NMOS[1] / 2, n_top, gate + HOLD_NMOS[1] / 2, n_bar[1])
+    drawing.poly_contact(top, gate - 0.25, n_bar[0], gate + 0.25, n_bar[1])
+    source, drain = stripe_x(hold_x, HOLD_NMOS[1], 0), stripe_x(hold_x, HOLD_NMOS[1], 1)
+    box(top, "Metal1", source, ring_bottom + RING, source + 0.16, hold_bottom)
+    dout_y = direct["dout"][1]
+    via(top, "Via1", drain + 0.08 - 0.095, dout_y - 0.095, drain + 0.08 + 0.095, dout_y + 0.095)
+
+    hold_p = drawing.pcell("pmos", w=HOLD_PMOS[0] * 1e-6, l=HOLD_PMOS[1] * 1e-6, ng=1)
+    drawing.place(top, hold_p, hold_x, row_p)
+    box(top, "GatPoly", gate - HOLD_PMOS[1] / 2, p_bar[0], gate + HOLD_PMOS[1] / 2, row_p)
+    drawing.poly_contact(top, gate - 0.25, p_bar[0], gate + 0.25, p_bar[1])
+    source, drain = stripe_x(hold_x, HOLD_PMOS[1], 0), stripe_x(hold_x, HOLD_PMOS[1], 1)
+    box(top, "Metal1", source, row_p + HOLD_PMOS[0], source + 0.16, tie_top - RING)
+    jumper = row_p + max(HOLD_PMOS[0], 1.0) + 0.8
+    for x in (pull_up[0], drain):
+        box(top, "Metal1", x, row_p + 0.5, x + 0.16, jumper + 0.2)
+        via1(x + 0.08, jumper - TRACK / 2)
+    box(top, "Metal2", pull_up[0] - 0.07, jumper - TRACK / 2, drain + 0.23, jumper + TRACK / 2)
+
+    hold_port_y = RAIL + 1.0
+    box(top, "Metal2", gate - 0.2, 0, gate + 0.2, hold_port_y)
+    landing(top, "Metal2", "Metal4", gate, hold_port_y)
+    for level in (n_bar, p_bar):
+        landing(top, "Metal1", "Metal4", gate, (level[0] + level[1]) / 2)
+    box(top, "Metal4", gate - 0.3, hold_port_y, gate + 0.3, (p_bar[0] + p_bar[1]) / 2)
 
     # source resistors above the well, feet on sa and sb, heads joined on cs
     res_w, res_l, res_b = SOURCE_RES
@@ -331,8 +377,8 @@ def main(path):
     box(top, "Metal3", 0, 0, width, RAIL)
     box(top, "Metal3", 0, height - RAIL, width, height)
     vbn_x = min(pins["vbn"])
-    for x in (ring_left + 1.2, (ring_left + ring_right) / 2, ring_right - 1.2):
-        assert abs(x - vbn_x) > 1.2
+    for x in (ring_left + 1.2, (ring_left + ring_right) / 2, ring_right - 0.95):
+        assert abs(x - vbn_x) > 1.2 and abs(x - gate) > 0.95
         drawing.stack(top, "Metal1", "Metal3", x - 0.5, ring_bottom + 0.1, x + 0.5, ring_bottom + RING - 0.1)
     drawing.stack(top, "Metal1", "Metal3", ring_left + 0.1, tie_bottom + RING, ring_left + RING - 0.1,
                   tie_top - RING)
@@ -349,14 +395,10 @@ def main(path):
     port(top, "Metal2", "inn", 0, i_gate["B"], 1.0, i_gate["B"] + TRACK)
     port(top, "Metal2", "vbn", vbn_x - 0.2, 0, vbn_x + 0.2, 1.0)
     port(top, "Metal2", "dout", width - 1.0, dout_y - 0.2, width, dout_y + 0.2)
+    port(top, "Metal2", "hold", gate - 0.2, 0, gate + 0.2, 1.0)
 
     drawing.write(top, path)
     print(f"comparator {width:.2f} x {height:.2f} um")
-
-
-def pins_x(pins, net, target):
-    """The pin of a net nearest a target x."""
-    return min(pins[net], key=lambda x: abs(x - target))
 
 
 if __name__ == "__main__":

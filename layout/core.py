@@ -34,7 +34,7 @@ BIAS = {
     "vbn1": [("amplifier1", "vbn")],
     "vbn2": [("amplifier2", "vbn")],
     "vbc": [("comparator", "vbn")],
-    "hold": [("amplifier1", "hold"), ("amplifier2", "hold")],
+    "hold": [("amplifier1", "hold"), ("amplifier2", "hold"), ("comparator", "hold")],
     "vbr": [("amplifier1", "vbr"), ("amplifier2", "vbr")],
 }
 BIAS_TRACKS = {"hold": 3.5, "vbr": 2.0}

@@ -63,13 +63,13 @@ vdiff diff 0 pwl(0 -30m 10u -30m 150u 110m 290u -30m)
 * the operating point stopped the dc solution for 2 of 30 seeds at ff_hot
 bcommon inp_probe 0 v = vdd - 0.3 + (v(xrx.xcore.op2) - vdd + 0.3) * min(time / 2e-6, 1)
 edrive inn_probe inp_probe diff 0 -1
-xcmp_probe inp_probe inn_probe dout_probe vbc_probe vdd 0 comparator
+xcmp_probe inp_probe inn_probe dout_probe vbc_probe hold_probe vdd 0 comparator
 xw_probe dout_probe 0 cparasitic c=15f
 xload_probe out_probe dout_probe vdd 0 sg13g2_buf_1
 
 * operating point started from the state after power-up, timer charged and hold released;
 * without it the operating point of some seeds converged only by ngspice's transient fallback
-.nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
+.nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0 v(xbias_probe.timer)=1 v(hold_probe)=0
 
 .control
 save v(inject) v(xrx.xcore.op1) v(xrx.xcore.on1) v(xrx.xcore.op2) v(xrx.xcore.on2) v(dout) v(diff) v(dout_probe)

@@ -50,9 +50,32 @@ def test_slower_output_wins_in_either_order():
     assert two == pytest.approx(one, abs=0.5)
 
 
-def test_dout_high_and_ready_low_count():
-    assert startup.measure(*record(10e-6, 10e-6, dout_high_until=400e-6)) == pytest.approx(400 - 9, abs=0.5)
+def test_ready_low_counts():
     assert startup.measure(*record(10e-6, 10e-6, ready_at=600e-6)) == pytest.approx(600 - 9, abs=0.5)
+
+
+@pytest.mark.parametrize("window", [(2e-6, 6e-6), (400e-6, 420e-6), (1.49e-3, 1.5e-3)])
+def test_dout_high_anywhere_fails(window):
+    # before the supply is up, after the start, and at the end of the record
+    signals = list(record(10e-6, 10e-6))
+    time = signals[0]
+    signals[3] = np.where((time >= window[0]) & (time <= window[1]), 0.5, 0.0)
+    with pytest.raises(BenchError, match="dout rises at"):
+        startup.measure(*signals)
+
+
+def test_dout_just_under_the_low_input_level_passes():
+    signals = list(record(10e-6, 10e-6))
+    signals[3] = np.full_like(signals[0], 0.99 * startup.LOW_INPUT * 1.2)
+    assert startup.measure(*signals) == pytest.approx(settle(10e-6), abs=0.5)
+
+
+def test_script_names_the_case_where_dout_rises(tmp_path):
+    for case in startup.CASES:
+        write_case(tmp_path, case, record(20e-6, 20e-6, dout_high_until=50e-6 if case == "ramp1ms" else 0.0))
+    done = run_script(tmp_path)
+    assert done.returncode == 1
+    assert "ramp1ms: dout rises at 0.0 us" in done.stderr
 
 
 def test_unsettled_record_has_no_value():
