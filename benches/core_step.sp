@@ -19,6 +19,7 @@ xcpad pad 0 cparasitic c=50f
 * the receiver without its injector, test mode off
 vten test_en 0 0
 xmatch pad rfg vbg 0 match
+xl rfg vbg 0 spiral
 xcore rfg vbg outp vbn1 vbn2 vbr vbc hold dout vdd 0 core
 xbias iref test_en vbg vbn1 vbn2 vbr vbc vbi hold ready vdd 0 bias
 xload dout_load dout vdd 0 sg13g2_buf_1

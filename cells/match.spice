@@ -1,12 +1,9 @@
-* l-match into the detector gate
+* drawn part of the l-match into the detector gate, with the spiral instanced beside it
 
 .subckt match rfin rfg vbg vss
 
 * series capacitor
 xcs rfin rfg cap_cmim w=15u l=15u
-
-* shunt spiral, returned to the bypassed bias node
-xl rfg vbg vss spiral
 
 * shunt trim at rfg, about 140 fF
 * a pmos held in accumulation, because a mim here would move with the series capacitor

@@ -4,8 +4,9 @@
 
 .subckt receiver rfin iref test_en inject dout ready vdd vss
 
-* rf front end and drawn core
+* rf front end, the spiral beside the drawn match, and the drawn core
 xmatch rfin rfg vbg vss match
+xl rfg vbg vss spiral
 xcore rfg vbg outp vbn1 vbn2 vbr vbc hold dout vdd vss core
 
 * bias tree and test injector

@@ -19,6 +19,7 @@ xbinj inject inj_drive vdd 0 sg13g2_buf_1
 
 * the receiver's blocks as cells/receiver.spice joins them
 xmatch pad rfg vbg 0 match
+xl rfg vbg 0 spiral
 xcore rfg vbg outp vbn1 vbn2 vbr vbc hold dout vdd 0 core
 xbias iref test_en vbg vbn1 vbn2 vbr vbc vbi hold ready vdd 0 bias
 xinj test_en inject outp vbi vdd 0 injector
