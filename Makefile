@@ -29,13 +29,16 @@ layout:
 	$(PYTHON_EXE) layout/comparator.py $(BUILD)/gds/comparator.gds
 	$(PYTHON_EXE) layout/amplifier.py
 	$(PYTHON_EXE) layout/core.py $(BUILD)/gds $(BUILD)/gds/core.gds
+	$(PYTHON_EXE) layout/match.py $(BUILD)/gds/match.gds
 	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
+	$(PYTHON) layout/rules.py $(BUILD)/gds/match.gds
 
 # magic writes each finger as a device of its own, which the kit's models count differently from one
 # multi-finger device, and which costs the benches about 30% of their time
 pex: layout
-	signoff extract layout/magic.toml core --to $(BUILD)/extracted
+	signoff extract layout/magic.toml core match --to $(BUILD)/extracted
 	$(PYTHON) scripts/reduce_extraction.py $(BUILD)/extracted/core.spice $(BUILD)/pex/core.spice
+	$(PYTHON) scripts/reduce_extraction.py --cell match $(BUILD)/extracted/match.spice $(BUILD)/pex/match.spice
 
 # the controller's testbenches around the model, and its flow, as signoff runs them
 .PHONY: logic flow
