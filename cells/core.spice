@@ -10,4 +10,8 @@ xdet rfg vbg outp outn vdd vss detector
 xa1 outp outn op1 on1 vbn1 vbr hold vdd vss amplifier1
 xa2 op1 on1 op2 on2 vbn2 vbr hold vdd vss amplifier2
 xcmp op2 on2 dout vbc vdd vss comparator
+
+* supply decoupling in the room above the detector and the comparator, top plates on vss
+xcd1 vss vdd cap_cmim w=39u l=39u
+xcd2 vss vdd cap_cmim w=42u l=40u
 .ends core
