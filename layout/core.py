@@ -203,7 +203,7 @@ def main(folder, path):
     for (low, high), pieces in ((vss_band, vss_pieces), (vdd_band, [(0, width)])):
         for left, right in pieces:
             box(top, "Metal5", left, low, right, high)
-            via(top, "TopVia1", left + 0.2, low + 0.42, right - 0.2, high - 0.42)
+            via(top, "TopVia1", left + 0.5, low + 0.42, right - 0.5, high - 0.42)
         for x in free_spots(blocked, 2.0, width - 2.0, low, high, STACK_PITCH):
             if any(left + 0.8 <= x <= right - 0.8 for left, right in pieces):
                 drawing.stack(top, "Metal3", "Metal5", x - 0.6, low + 0.3, x + 0.6, high - 0.3)
