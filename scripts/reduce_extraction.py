@@ -68,12 +68,10 @@ def reduce(text, cell):
         if words[0][0].lower() == "x" and len(words) > 5 and words[5] in MOS:
             drain, gate, source, body = words[1:5]
             values = parameters(words[6:])
-            if drain == source:
-                # a shorted dummy goes, a gate capacitor stays as written
-                if gate == drain:
-                    dropped += 1
-                else:
-                    kept.append(line)
+            # a shorted dummy goes; the fingers of a gate capacitor merge like any others
+            shorted = drain == source
+            if shorted and gate == drain:
+                dropped += 1
                 continue
             for name in ("w", "l", "ad", "as", "pd", "ps"):
                 if name not in values:
@@ -84,9 +82,13 @@ def reduce(text, cell):
             fingers = int(round(number(values.get("ng", "1"))))
             group["width"] += number(values["w"])
             group["fingers"] += fingers
-            for net, area, perimeter in ((drain, values["ad"], values["pd"]), (source, values["as"], values["ps"])):
-                group["area"][net] = group["area"].get(net, 0.0) + number(area)
-                group["perimeter"][net] = group["perimeter"].get(net, 0.0) + number(perimeter)
+            # junctions are summed by net, since magic turns every other finger round; a gate capacitor's
+            # two junctions share one net, so there they are summed by side
+            for side, net, area, perimeter in ((False, drain, values["ad"], values["pd"]),
+                                               (True, source, values["as"], values["ps"])):
+                slot = (net, side) if shorted else net
+                group["area"][slot] = group["area"].get(slot, 0.0) + number(area)
+                group["perimeter"][slot] = group["perimeter"].get(slot, 0.0) + number(perimeter)
             kept.append(key)
             continue
         if words[0][0].lower() == "x" and len(words) > 3 and words[3] == "cap_cmim" and words[1] == words[2]:
@@ -106,7 +108,10 @@ def reduce(text, cell):
         group = groups[item]
         kind, _, gate, bulk, _ = item
         drain, source = group["drain"], group["source"]
-        body.append(f"{group['name']} {drain} {gate} {source} {bulk} {kind} w={group['width'] * 1e6:.6g}u "
+        if drain == source:
+            drain, source = (drain, False), (source, True)
+        names = group["drain"], group["source"]
+        body.append(f"{group['name']} {names[0]} {gate} {names[1]} {bulk} {kind} w={group['width'] * 1e6:.6g}u "
                     f"l={group['length']} ng={group['fingers']} ad={group['area'][drain] * 1e12:.6g}p "
                     f"as={group['area'][source] * 1e12:.6g}p pd={group['perimeter'][drain] * 1e6:.6g}u "
                     f"ps={group['perimeter'][source] * 1e6:.6g}u pre_layout=0")

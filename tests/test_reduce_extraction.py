@@ -54,6 +54,18 @@ def test_shorted_dummies_go_and_gate_capacitors_stay():
     assert dropped == 2
 
 
+def test_gate_capacitor_fingers_merge_with_each_side_summed():
+    extracted = EXTRACTED.replace("C0 a out 1.5f", "X7 b out b vss sg13_lv_nmos ad=0.3p pd=3u as=0.1p ps=1u w=2u l=2u\nC0 a out 1.5f")
+    text, merged, _ = reduce_extraction.reduce(extracted, "core")
+    nets, values = mos(text, "X3")
+    assert nets == ["b", "out", "b", "vss"]
+    assert (values["w"], values["ng"]) == ("4u", "2")
+    assert (values["ad"], values["as"]) == ("0.5p", "0.3p")
+    assert (values["pd"], values["ps"]) == ("4u", "2u")
+    assert "X7 " not in text
+    assert merged == 2
+
+
 def test_wiring_and_other_elements_are_kept():
     text, _, _ = reduce_extraction.reduce(EXTRACTED, "core")
     assert "C0 a out 1.5f" in text
