@@ -89,9 +89,19 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png --width 900 --height 660
 
 # the summary runs after failed samples too, to list them, and the target still fails
+# 30 seeds at ff_hot, the binding corner, and 10 at tt and ss_cold
+LONG_BURST_JOBS ?= 3
 long-burst: all
-	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j 3 --out $(BUILD)/longburst/ff_hot; \
-	status=$$?; $(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst && exit $$status
+	status=0; \
+	signoff sim runs/longburst.toml longburst --corner ff_hot --samples 30 -j $(LONG_BURST_JOBS) \
+		--out $(BUILD)/longburst/ff_hot || status=1; \
+	signoff sim runs/longburst.toml longburst --corner tt,ss_cold --samples 10 -j $(LONG_BURST_JOBS) \
+		--out $(BUILD)/longburst/tt_ss_cold || status=1; \
+	$(PYTHON) runs/longburst.py summary $(BUILD)/longburst/ff_hot/spec/longburst ff_hot || status=1; \
+	for corner in tt ss_cold; do \
+		$(PYTHON) runs/longburst.py summary $(BUILD)/longburst/tt_ss_cold/spec/longburst $$corner || status=1; \
+	done; \
+	exit $$status
 
 # the model's comparator input over the testmode burst against the extracted core's, nominal at ff_hot
 model-compare: all
