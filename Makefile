@@ -30,6 +30,10 @@ layout:
 	$(PYTHON_EXE) layout/amplifier.py
 	$(PYTHON_EXE) layout/core.py $(BUILD)/gds $(BUILD)/gds/core.gds
 	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
+	$(PYTHON_EXE) layout/bias.py $(BUILD)/gds/bias.gds
+	$(PYTHON) layout/rules.py $(BUILD)/gds/bias.gds
+	$(PYTHON_EXE) layout/injector.py $(BUILD)/gds/injector.gds
+	$(PYTHON) layout/rules.py $(BUILD)/gds/injector.gds
 
 # magic writes each finger as a device of its own, which the kit's models count differently from one
 # multi-finger device, and which costs the benches about 30% of their time

@@ -53,8 +53,8 @@ class Row:
         self.placed = []
         self.pins = {}
         for item in items:
-            x = self._place(item, x) + gap
-        self.right = x - gap
+            self.right = self._place(item, x)
+            x = self.right + item.get("after", gap)
         self.left = min(entry["left"] for entry in self.placed)
         self.depth = max(entry["depth"] for entry in self.placed)
 
@@ -159,7 +159,7 @@ class Row:
         """Height on the track side, from the aligned edge to the outer track."""
         return 0.86 + 0.35 + self.levels * PITCH
 
-    def draw(self, top, edge):
+    def draw(self, top, edge, strip_span=None):
         """Places the row with its aligned Activ edge at edge; returns the supply strip box."""
         drawing = self.drawing
         box, via = drawing.box, drawing.via
@@ -218,7 +218,8 @@ class Row:
                 centre = shift + (pad_left + pad_right) / 2
                 riser(centre - 0.145, centre + 0.145, (bar[0] + bar[1]) / 2, net)
 
-        drawing.tap(top, self.left, strip[0], self.right, strip[1], well=self.well)
+        low, high = strip_span or (self.left, self.right)
+        drawing.tap(top, low, strip[0], high, strip[1], well=self.well)
         return strip
 
     def extent(self, edge):
