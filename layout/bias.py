@@ -22,11 +22,14 @@ def snap(value, grid=0.01):
     return round(round(value / grid) * grid, 3)
 
 
-def mos(kind, w, length, gates, stripes, parts=None):
-    """A MOS group: one PCell, or single-finger PCells abutted on shared stripes (a stack)."""
+def mos(kind, w, length, gates, stripes, parts=None, after=None):
+    """A MOS group: one PCell, or single-finger PCells abutted on shared stripes (a stack). w is the width of
+    one finger, gates and stripes name the nets from left to right, after is a wider gap to the next item."""
     assert len(stripes) == len(gates) + 1
-    return {"kind": kind, "w": w, "l": length, "gates": gates, "stripes": stripes,
-            "parts": parts or [len(gates)]}
+    item = {"kind": kind, "w": w, "l": length, "gates": gates, "stripes": stripes, "parts": parts or [len(gates)]}
+    if after is not None:
+        item["after"] = after
+    return item
 
 
 def resistor(w, length, bends, nets):
@@ -292,7 +295,7 @@ def supply_stacks(drawing, top, columns, strip, high, low_x, high_x, count):
     return places
 
 
-# long devices in one well, ties below and tracks above: name, w, l, gate, stripes
+# long devices in one well, ties below and tracks above
 LONG_ROW = [
     mos("pmos", 0.3, 120.0, ["y"], ["gt", "good"]),
     mos("pmos", 0.3, 45.0, ["pb"], ["vdd", "timer"]),

@@ -8,10 +8,8 @@ from bias import (COLUMN, MARGIN, RAIL, WELL_TIE, Columns, Row, join, mos, snap,
 from kit import Drawing  # noqa: E402
 
 # current source alone at the left, then the gate drive and the steering pair on their shared tail
-SOURCE = mos("nmos", 5.0, 8.0, ["vbi"], ["vss", "tail"])
-SOURCE["after"] = 2.0
 NMOS_ROW = [
-    SOURCE,
+    mos("nmos", 5.0, 8.0, ["vbi"], ["vss", "tail"], after=2.0),
     mos("nmos", 0.5, 0.13, ["test_en", "inject"], ["vss", "mid", "nand_out"], parts=[1, 1]),
     mos("nmos", 0.5, 0.13, ["nand_out"], ["vss", "steer"]),
     mos("nmos", 0.5, 0.13, ["steer", "nand_out"], ["outp", "tail", "vdd"], parts=[1, 1]),
@@ -57,6 +55,7 @@ def main(path):
 
     for net, x in columns.x.items():
         ends = [height] if net in PORTS else []
+        # the dummy switch drains to vdd, which comes down from the strap on a column of its own
         if net == "vdd":
             ends.append(height - RAIL / 2)
             stack(top, "Metal3", "Metal5", x - 0.4, height - RAIL + 0.4, x + 0.4, height - 0.4)
