@@ -24,21 +24,27 @@ $(BUILD)/spiral/spiral.spice: spiral/generate.py spiral/spiral.toml setup
 
 include rtl/rtl.mk
 
+DRAWN := core match bias injector
+
 layout:
 	$(PYTHON_EXE) layout/detector.py $(BUILD)/gds/detector.gds
 	$(PYTHON_EXE) layout/comparator.py $(BUILD)/gds/comparator.gds
 	$(PYTHON_EXE) layout/amplifier.py
 	$(PYTHON_EXE) layout/core.py $(BUILD)/gds $(BUILD)/gds/core.gds
 	$(PYTHON_EXE) layout/match.py $(BUILD)/gds/match.gds
-	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
-	$(PYTHON) layout/rules.py $(BUILD)/gds/match.gds
+	$(PYTHON_EXE) layout/bias.py $(BUILD)/gds/bias.gds
+	$(PYTHON_EXE) layout/injector.py $(BUILD)/gds/injector.gds
+	for cell in $(DRAWN); do echo "$$cell:"; $(PYTHON) layout/rules.py $(BUILD)/gds/$$cell.gds || exit 1; done
 
 # magic writes each finger as a device of its own, which the kit's models count differently from one
 # multi-finger device, and which costs the benches about 30% of their time
 pex: layout
-	signoff extract layout/magic.toml core match --to $(BUILD)/extracted
-	$(PYTHON) scripts/reduce_extraction.py $(BUILD)/extracted/core.spice $(BUILD)/pex/core.spice
-	$(PYTHON) scripts/reduce_extraction.py --cell match $(BUILD)/extracted/match.spice $(BUILD)/pex/match.spice
+	signoff extract layout/magic.toml $(DRAWN) --to $(BUILD)/extracted
+	for cell in $(DRAWN); do \
+		$(PYTHON) scripts/reduce_extraction.py --cell $$cell $(BUILD)/extracted/$$cell.spice $(BUILD)/pex/$$cell.spice \
+			|| exit 1; \
+	done
+	$(PYTHON) scripts/pair_table.py $(BUILD)/pex/core.spice
 
 # the controller's testbenches around the model, and its flow, as signoff runs them
 .PHONY: logic flow
