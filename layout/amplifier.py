@@ -33,7 +33,17 @@ ARRAY_ROWS = 7
 CHANNEL = 4.0
 # unit group at each active place, columns 1 to 4 and rows 1 to 5 of the array; row 3 holds the cf
 # a and c are the nmos gates, b and d the pmos gates; a and b belong to the left ota
-PATTERN = ["bacd", "abdc", "bacd", "cdba", "dcab"]
+# the cin rows are mirror images with the otas exchanged, and each ota's cf pair straddles the centre,
+# so a gradient moves both gains alike
+PATTERN = ["bacd", "abdc", "cabd", "cdba", "dcab"]
+
+PARTNERS = {"gn_p": "gn_n", "gp_p": "gp_n", "outp": "outn", "inp": "inn"}
+PARTNERS.update({value: key for key, value in PARTNERS.items()})
+
+
+def partner(net):
+    """The net in the other ota's place; a shared net is its own partner."""
+    return PARTNERS.get(net, net)
 
 
 def snap(value):
@@ -41,9 +51,11 @@ def snap(value):
 
 
 class Device:
-    """A placed MOS PCell with its shapes in the parent's coordinates, strips and fingers in drawing order."""
+    """A placed MOS PCell with its shapes in the parent's coordinates, strips and fingers in drawing order,
+    which runs from right to left on a mirrored device."""
 
     def __init__(self, drawing, cell, kind, w, l, ng, x, y, rotation=0, mirror=False):
+        self.mirror = mirror
         child = drawing.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=ng)
         trans = db.Trans(rotation, mirror, um(x), um(y))
         if cell is not None:
@@ -117,8 +129,9 @@ class Stage:
             self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def clear(self, net, x, y1, y2):
-        return all(other == net or abs(ox - x) >= WIRE + 0.22 or y1 >= oy2 + 0.5 or oy1 >= y2 + 0.5
-                   for other, ox, oy1, oy2 in self.metal2)
+        # wires of one net either overlap or keep the spacing, because a narrower gap is a notch
+        return all((other == net and abs(ox - x) < WIRE) or round(abs(ox - x), 4) >= WIRE + 0.22 or y1 >= oy2 + 0.5
+                   or oy1 >= y2 + 0.5 for other, ox, oy1, oy2 in self.metal2)
 
     def free_x(self, net, y1, y2, around):
         """The nearest x to around where a Metal2 wire of net from y1 to y2 meets no other net."""
@@ -147,39 +160,102 @@ class Stage:
 
     # routing
 
-    def band(self, name, y, nets, pitch=PITCH):
-        for index, net in enumerate(nets):
-            self.tracks[(name, net)] = {"y": snap(y + index * pitch), "x": []}
-        return snap(y + len(nets) * pitch)
+    def band(self, name, y, rows, pitch=PITCH):
+        """Horizontal tracks from the bottom up; a pair of partner nets in one row shares its height."""
+        for index, row in enumerate(rows):
+            for net in row if isinstance(row, tuple) else (row,):
+                self.tracks[(name, net)] = {"y": snap(y + index * pitch), "x": []}
+        return snap(y + len(rows) * pitch)
 
-    def drop(self, net, x, y, band):
-        """Via from Metal1 at a point, then Metal2 to the net's track in the band."""
+    def drop(self, net, x, y, band, along=None):
+        """Via from Metal1 at a point, then Metal2 to the net's track in the band. A drop in the way of
+        another net's bus slides along its Metal1 bar, between the ends given, to the nearest free place;
+        the bus never moves."""
         track = self.tracks[(band, net)]
+        low, high = min(y, track["y"]), max(y, track["y"])
+        blocked = self.blocking(net, x, low, high)
+        if blocked and along:
+            places = [snap(x + sign * step * GRID) for step in range(1, 400) for sign in (1, -1)]
+            free = [place for place in places if along[0] <= place <= along[1]
+                    and not self.blocking(net, place, low, high) and self.clear(net, place, low, high)]
+            if free:
+                self.box("Metal1", min(x, free[0]) - 0.18, y - 0.18, max(x, free[0]) + 0.18, y + 0.18)
+                x, blocked = free[0], None
+        if blocked:
+            raise ValueError(f"{self.name}: the drop of {net} at x={snap(x)} lies in the way of bus {blocked}")
         self.cut("Via1", x, y)
         self.wire2(net, x, y, track["y"])
         self.cut("Via2", x, track["y"])
         track["x"].append(snap(x))
 
-    def bus(self, net, x):
-        self.busses[net] = {"x": snap(x), "y": []}
+    def bus(self, net, side, x):
+        self.busses[(net, side)] = {"x": snap(x), "y": []}
+
+    def span(self, net):
+        """Heights between which the busses of a net and its partner will run, from the tracks declared."""
+        nets = (net, partner(net))
+        ys = [track["y"] for (_, other), track in self.tracks.items() if other in nets]
+        ys += [y for (other, _), bus in self.busses.items() if other in nets for y in bus["y"]]
+        return (min(ys), max(ys)) if ys else None
+
+    def blocking(self, net, x, y1, y2):
+        """The net of a bus whose column a Metal2 wire of net at x from y1 to y2 would cross, if any."""
+        for (other, _), bus in self.busses.items():
+            span = self.span(other)
+            if other != net and span and round(abs(bus["x"] - x), 4) < WIRE + 0.22 and y1 < span[1] + 0.5 and span[0] < y2 + 0.5:
+                return other
+        return None
+
+    def reach(self, net):
+        """Heights that the busses of a net must reach: its used tracks and any extra points."""
+        ys = [track["y"] for (_, other), track in self.tracks.items() if other == net and track["x"]]
+        return ys + [y for (other, _), bus in self.busses.items() if other == net for y in bus["y"]]
 
     def settle(self):
-        """Draw each bus over the tracks it serves, moved aside where a drop is in the way."""
-        for net, bus in self.busses.items():
-            ys = bus["y"] + [track["y"] for (_, other), track in self.tracks.items() if other == net and track["x"]]
-            if ys:
-                bus["x"] = self.free_x(net, min(ys), max(ys), bus["x"])
-                self.wire2(net, bus["x"], min(ys), max(ys))
+        """Draw every bus at its own place over the heights of its net and its partner's."""
+        for (net, side), bus in self.busses.items():
+            mirror = snap(2 * self.middle - bus["x"])
+            other = self.busses.get((partner(net), "right" if side == "left" else "left"))
+            if other is None or abs(other["x"] - mirror) > GRID / 2:
+                found = "none" if other is None else f"x={other['x']}"
+                raise ValueError(f"{self.name}: bus {net} at x={bus['x']} needs {partner(net)} at x={mirror}, found {found}")
+        for (net, side), bus in self.busses.items():
+            ys = self.reach(net) + self.reach(partner(net))
+            low, high = snap(min(ys)), snap(max(ys))
+            if not self.clear(net, bus["x"], low, high):
+                raise ValueError(f"{self.name}: a drop lies in the way of bus {net} at x={bus['x']}")
+            self.wire2(net, bus["x"], low, high)
+            bus["span"] = (low, high)
+
+    def mirrored(self, extents, key):
+        """The extent of a track widened to cover its partner's mirror image."""
+        band, net = key
+        left, right = extents[key]
+        other = extents.get((band, partner(net)))
+        if other is not None:
+            left, right = min(left, 2 * self.middle - other[1]), max(right, 2 * self.middle - other[0])
+        return left, right
 
     def finish_routing(self):
+        extents = {}
         for (band, net), track in self.tracks.items():
             xs = list(track["x"])
             if not xs:
                 continue
-            if net in self.busses:
-                xs.append(self.busses[net]["x"])
-                self.cut("Via2", self.busses[net]["x"], track["y"])
-            self.box("Metal3", min(xs) - 0.25, track["y"] - WIRE / 2, max(xs) + 0.25, track["y"] + WIRE / 2)
+            for (other, _), bus in self.busses.items():
+                if other == net and bus["span"][0] <= track["y"] <= bus["span"][1]:
+                    xs.append(bus["x"])
+                    self.cut("Via2", bus["x"], track["y"])
+            extents[(band, net)] = (min(xs), max(xs))
+        drawn = {}
+        for key in extents:
+            left, right = self.mirrored(extents, key)
+            y = self.tracks[key]["y"]
+            for (band, other), (other_left, other_right) in drawn.items():
+                if band == key[0] and self.tracks[(band, other)]["y"] == y and left < other_right + 0.71 and other_left < right + 0.71:
+                    raise ValueError(f"{self.name}: tracks of {key[1]} and {other} meet in band {band}")
+            drawn[key] = (left, right)
+            self.box("Metal3", left - 0.25, y - WIRE / 2, right + 0.25, y + WIRE / 2)
 
     # devices
 
@@ -241,17 +317,27 @@ class Stage:
         odd = self.bar(device, device.odd, odd_side, gate_side == odd_side)
         return device, point, even, odd
 
-    def row(self, kind, specs, left, right, level, gate_side, even_side):
-        """Devices spread evenly between left and right; each spec is key, w, l, ng, bottom, top and gate net."""
+    def row(self, kind, specs, left, right, level, gate_side, even_side, band, mirrors=None):
+        """Devices spread evenly between left and right; each spec is key, w, l, ng, bottom, top and gate net.
+        A key in mirrors is drawn as the mirror image of the device it names, about the row's centre. The
+        gate contact goes to the right where a bus is in the way on the left."""
+        mirrors = mirrors or {}
         widths = [Device(self.drawing, None, kind, w, l, ng, 0, 0).activ[2] for _, w, l, ng, *_ in specs]
-        gap = (right - left - sum(widths)) / len(specs)
+        gap = (right - left - sum(widths)) / (len(specs) + 1)
         if gap < 1.6:
             raise ValueError(f"{self.name}: {kind} row short by {1.6 - gap:.2f} um a device")
         placed, gaps, x = {}, [], left + gap
         for (key, w, l, ng, bottom, top, gate), size in zip(specs, widths):
             gaps.append((x - gap, x))
-            device, point, even, odd = self.wired(kind, w, l, ng, snap(x), level, gate_side, "left", even_side)
-            placed[key] = (device, point, even, odd, bottom, top, gate)
+            if key in mirrors:
+                original, pad = placed[mirrors[key]][0], placed[mirrors[key]][-1]
+                start = snap(left + right - original.activ[2])
+                device, point, even, odd = self.wired(kind, w, l, ng, start, level, gate_side, pad, even_side, True)
+            else:
+                track = self.tracks[(band, gate)]["y"]
+                pad = "right" if self.blocking(gate, snap(x) - 0.55, min(level, track), max(level, track)) else "left"
+                device, point, even, odd = self.wired(kind, w, l, ng, snap(x), level, gate_side, pad, even_side)
+            placed[key] = (device, point, even, odd, bottom, top, gate, pad)
             x += size + gap
         return placed, gaps
 
@@ -272,6 +358,15 @@ class Stage:
             self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
 
+def outward(device, bar):
+    """A via point 0.2 um inside the left end of a bar, or the right end on a mirrored device."""
+    return bar[2] - 0.2 if device.mirror else bar[0] + 0.2
+
+
+def inward(device, bar):
+    return bar[0] + 0.2 if device.mirror else bar[2] - 0.2
+
+
 def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, least_height=0.0):
     stage = Stage(name)
     box, drop, cut, climb = stage.box, stage.drop, stage.cut, stage.climb
@@ -288,16 +383,19 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     stack_width = 3 * stack_pitch + 1.0
     row_half = 1.0 + 1.0 + stack_width + 2.2 + stack_width + 1.2 + 0.4
     inner = max(array_width / 2, row_half - 1.5) + 0.9
-    width = snap(max(2 * (inner + 6 * 0.8 + 2.2), 64.0))
+    # busses from the array outwards, the right half the mirror image of the left; every output bus
+    # lies between two static lines and hold stays two lines away from it, because a one-sided coupling
+    # from the hold edge reached the chain as a differential step
+    left_busses = ["gn_p", "gp_p", left_input, "vcas", "outp", "vrp", "hold", "holdb"]
+    width = snap(max(2 * (inner + len(left_busses) * 0.8 + 2.2), 64.0))
     middle = width / 2
-    # each gate bus and track has the same kind of neighbour on both sides, and none beside hold or
-    # holdb, because a one-sided coupling from the hold edge kicked op1 27 mV apart at release
-    left_busses = ["gn_p", "gp_p", left_input, "outp", "hold", "holdb"]
-    right_busses = ["gn_n", "gp_n", right_input, "outn", "vcas", "vrp"]
+    stage.middle = middle
+    home = {}
     for index, net in enumerate(left_busses):
-        stage.bus(net, middle - inner - index * 0.8)
-    for index, net in enumerate(right_busses):
-        stage.bus(net, middle + inner + index * 0.8)
+        offset = inner + index * 0.8
+        stage.bus(net, "left", middle - offset)
+        stage.bus(partner(net), "right", middle + offset)
+        home[net], home[partner(net)] = "left", "right"
 
     # nmos row
     row_n = RAIL + 1.6
@@ -313,10 +411,11 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
         box("Metal1", min(even_c[0], odd_n[0]), odd_n[1], max(even_c[2], odd_n[2]), even_c[3])
         otas[side] = (dev_n, gate_n, even_n, odd_n, gate_c, odd_c)
     band_1 = row_n + 13.4
-    nets_1 = ["gn_p", "outp", "vcas", "vbn", "hold", "holdb", "vcb", "vbr", "vrp", "outn", "gn_n"]
-    top_1 = stage.band("b1", band_1, nets_1)
-    nets_2 = ["outp", "vrp", "gp_p", "gn_p", "vbr", "gn_n", "gp_n", "vbn", "outn"]
-    top_2 = stage.band("b2", top_1 + 0.3, nets_2)
+    # the outputs lie below vrp, whose busses rise from this band over the output drops
+    rows_1 = [("gn_p", "gn_n"), "vbn", ("outp", "outn"), "vcas", "hold", "holdb", "vcb", "vbr", "vrp"]
+    top_1 = stage.band("b1", band_1, rows_1)
+    rows_2 = [("outp", "outn"), "vrp", ("gp_p", "gp_n"), "vbr", ("gn_p", "gn_n"), "vbn"]
+    top_2 = stage.band("b2", top_1 + 0.3, rows_2)
     for side in ("p", "n"):
         dev_n, gate_n, even_n, odd_n, gate_c, odd_c = otas[side]
         drop("gn_" + side, gate_n[0], gate_n[1], "b1")
@@ -332,14 +431,15 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
              ("xmct", 1, 4, 1, "vcb", "vcas", "vcas"),
              ("xmcb", 1, 4, 1, "vss", "vcb", "vcb"),
              ("xksn_n", *HOLD_SWITCH_NMOS, 1, "vbn", "gn_n", "hold")]
-    placed, gaps = stage.row("nmos", specs, ota_x + 5.82 + 1.2, 2 * middle - ota_x - 5.82 - 1.2, row_n + 6.6, "top", "bottom")
-    for key, (device, point, even, odd, bottom, top, gate) in placed.items():
+    placed, gaps = stage.row("nmos", specs, ota_x + 5.82 + 1.2, 2 * middle - ota_x - 5.82 - 1.2, row_n + 6.6, "top", "bottom",
+                             "b1", {"xksn_n": "xksn_p"})
+    for key, (device, point, even, odd, bottom, top, gate, _) in placed.items():
         drop(gate, point[0], point[1], "b1")
-        drop(top, odd[2] - 0.2, (odd[1] + odd[3]) / 2, "b1")
+        drop(top, inward(device, odd), (odd[1] + odd[3]) / 2, "b1", (odd[0] + 0.2, odd[2] - 0.2))
         if bottom == "vss":
-            vss_points.append((even[0] + 0.2, (even[1] + even[3]) / 2))
+            vss_points.append((outward(device, even), (even[1] + even[3]) / 2))
         else:
-            drop(bottom, even[0] + 0.2, (even[1] + even[3]) / 2, "b1")
+            drop(bottom, outward(device, even), (even[1] + even[3]) / 2, "b1", (even[0] + 0.2, even[2] - 0.2))
     for x, y in vss_points:
         cut("Via1", x, y)
         stage.wire2("vss", x, y, RAIL / 2)
@@ -382,9 +482,11 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
             gx = (devices[index].activ[2] + devices[index + 1].activ[0]) / 2
             box("Cont", gx - 0.08, mid - 0.08, gx + 0.08, mid + 0.08)
         box("Metal1", devices[0].activ[0], mid - 0.15, devices[-1].activ[2], mid + 0.15)
-        gx = (devices[0].activ[2] + devices[1].activ[0]) / 2
+        # the chain runs from the right on the n side, so that its drops mirror those of the p side
+        chain = devices if key.endswith("_p") else devices[::-1]
+        gx = (min(chain[0].activ[2], chain[1].activ[2]) + max(chain[0].activ[0], chain[1].activ[0])) / 2
         drop(gate, gx, mid, "b2")
-        first, last = devices[0].strips[1], devices[-1].strips[1]
+        first, last = chain[0].strips[1], chain[-1].strips[1]
         drop(start, (first[0] + first[2]) / 2, (first[1] + first[3]) / 2, "b2")
         drop(end, (last[0] + last[2]) / 2, (last[1] + last[3]) / 2, "b2")
         if kind == "pmos":
@@ -415,8 +517,11 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
         bottoms = [] if row + 1 == 3 else [left_input, right_input]
         stage.band("c%d" % row, array_y + row * pitch_y + plate + 0.5, ["gn_p", "gp_p"] + bottoms + ["gp_n", "gn_n"], 0.6)
     # the cf bottom plates are joined on Metal5 along the channel below them, away from the gate tracks,
-    # because track coupling from a gate to its output adds straight to cf
-    feedback_strip = snap(array_y + 2 * pitch_y + plate + 3.2)
+    # because track coupling from a gate to its output adds straight to cf; the outn plates pass under
+    # the outp strip on Metal4 to a strip of their own
+    channel = array_y + 2 * pitch_y + plate
+    feedback_strips = {"outp": snap(channel + 3.2), "outn": snap(channel + 2.2)}
+    underpass = snap(channel + 3.8)
     strips = {}
     for column in range(ARRAY_COLUMNS):
         for row in range(ARRAY_ROWS):
@@ -443,8 +548,15 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
             bottom = cy - size / 2 - 0.3
             low = cx - 1.2
             if row == 3:
-                box("Metal5", low - 0.3, feedback_strip - 0.2, low + 0.3, bottom)
-                strips.setdefault(outputs[group], []).append(low)
+                net = outputs[group]
+                strips.setdefault(net, []).append(low)
+                if net == "outp":
+                    box("Metal5", low - 0.3, feedback_strips[net] - 0.2, low + 0.3, bottom)
+                    continue
+                box("Metal5", low - 0.3, underpass - 0.145, low + 0.3, bottom)
+                cut("Via4", low, underpass)
+                box("Metal4", low - 0.15, feedback_strips[net] - 0.2, low + 0.15, underpass + 0.2)
+                cut("Via4", low, feedback_strips[net])
                 continue
             net = inputs[group]
             cut("Via4", low, bottom)
@@ -475,19 +587,21 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     for x in column_x:
         box("TopMetal1", x - 1.0, ring_bottom, x + 1.0, row_y[0])
         box("TopMetal1", x + 0.8 - 0.82, row_y[-1], x + 0.8 + 0.82, ring_top)
-    drop_x, drop_y = ring_left + ring / 2, ring_bottom + ring / 2
-    climb("Metal4", "TopMetal1", drop_x, drop_y)
-    box("Metal4", drop_x - 0.25, RAIL / 2 - 0.25, drop_x + 0.25, drop_y + 0.25)
-    cut("Via3", drop_x, RAIL / 2)
+    for drop_x in (ring_left + ring / 2, ring_right - ring / 2):
+        drop_y = ring_bottom + ring / 2
+        climb("Metal4", "TopMetal1", drop_x, drop_y)
+        box("Metal4", drop_x - 0.25, RAIL / 2 - 0.25, drop_x + 0.25, drop_y + 0.25)
+        cut("Via3", drop_x, RAIL / 2)
 
     for net, xs in strips.items():
-        stage.busses[net]["y"].append(feedback_strip)
+        stage.busses[(net, home[net])]["y"].append(feedback_strips[net])
         stage.feedback[net] = xs
 
     # pmos row
     band_3 = top_array + 1.8
-    nets_3 = ["gp_p", "outp", "vx", "hold", "holdb", "vcas", "vrp", "outn", "gp_n"]
-    top_3 = stage.band("b3", band_3, nets_3)
+    # the output and holdb drops come down over the vrp and gate busses, so they land above them
+    rows_3 = ["hold", "vcas", "vrp", ("gp_p", "gp_n"), "holdb", "vx", ("outp", "outn")]
+    top_3 = stage.band("b3", band_3, rows_3)
     row_p = max(top_3 + 1.6, least_height - (5.6 + 1.0 + 1.0 + RAIL))
     vdd_points = []
     pmos_width, pmos_fingers = pmos
@@ -509,14 +623,14 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
              ("xmr", 40, 1, 8, "vx", "vrp", "vrp"),
              ("xksp_n", *HOLD_SWITCH_PMOS, 1, "gp_n", "outn", "holdb")]
     start = otas["p"].activ[2] + 0.8
-    placed, _ = stage.row("pmos", specs, start, 2 * middle - start, row_p + 2.0, "bottom", "top")
-    for key, (device, point, odd, even, bottom, top, gate) in placed.items():
+    placed, _ = stage.row("pmos", specs, start, 2 * middle - start, row_p + 2.0, "bottom", "top", "b3", {"xksp_n": "xksp_p"})
+    for key, (device, point, odd, even, bottom, top, gate, _) in placed.items():
         drop(gate, point[0], point[1], "b3")
-        drop(bottom, even[0] + 0.2, (even[1] + even[3]) / 2, "b3")
+        drop(bottom, outward(device, even), (even[1] + even[3]) / 2, "b3", (even[0] + 0.2, even[2] - 0.2))
         if top == "vdd":
-            vdd_points.append((odd[2] - 0.2, (odd[1] + odd[3]) / 2))
+            vdd_points.append((inward(device, odd), (odd[1] + odd[3]) / 2))
         else:
-            drop(top, odd[2] - 0.2, (odd[1] + odd[3]) / 2, "b3")
+            drop(top, inward(device, odd), (odd[1] + odd[3]) / 2, "b3", (odd[0] + 0.2, odd[2] - 0.2))
     height = snap(row_p + 5.6 + 1.0 + 1.0 + RAIL)
     box("NWell", 0.6, row_p - 1.9, width - 0.6, height - 0.5)
     stage.tap("ntap", 1.0, height - 1.9, width - 1.0, height - 0.9)
@@ -551,16 +665,22 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
                   "outp": (width, snap(row_r + 1.0)), "outn": (width, snap(row_r + 2.3))}
     jogs = {"inp": 2.4, "inn": 1.6, "outp": width - 2.4, "outn": width - 1.6}
     for net, y in heights.items():
-        stage.busses[net]["y"].append(y)
+        stage.busses[(net, home[net])]["y"].append(y)
     stage.settle()
-    for net, xs in stage.feedback.items():
-        bus = stage.busses[net]["x"]
-        box("Metal5", min(xs + [bus]) - 0.3, feedback_strip - 0.2, max(xs + [bus]) + 0.3, feedback_strip + 0.2)
-        climb("Metal2", "Metal5", bus, feedback_strip)
+    extents = {("cf", net): (min(xs + [stage.busses[(net, home[net])]["x"]]), max(xs + [stage.busses[(net, home[net])]["x"]]))
+               for net, xs in stage.feedback.items()}
+    for (_, net) in extents:
+        left, right = stage.mirrored(extents, ("cf", net))
+        y = feedback_strips[net]
+        box("Metal5", left - 0.3, y - 0.2, right + 0.3, y + 0.2)
+        climb("Metal2", "Metal5", stage.busses[(net, home[net])]["x"], y)
+    # one wire of each pair crosses the cell to reach its bus, so the other runs on to its partner's
+    # bus as well, and both load their nets alike
     for net, jog in jogs.items():
         y, (edge, pin) = heights[net], stage.pins[net]
-        bus = stage.busses[net]["x"]
-        box("Metal3", min(bus, jog) - 0.2, y - 0.15, max(bus, jog) + 0.2, y + 0.15)
+        bus = stage.busses[(net, home[net])]["x"]
+        far = stage.busses[(partner(net), "right" if home[net] == "left" else "left")]["x"]
+        box("Metal3", min(bus, far, jog) - 0.2, y - 0.15, max(bus, far, jog) + 0.2, y + 0.15)
         cut("Via2", bus, y)
         cut("Via2", jog, y)
         stage.wire2(net, jog, pin, y)
