@@ -46,6 +46,11 @@ def partner(net):
     return PARTNERS.get(net, net)
 
 
+def mate(net):
+    """The net of the bus drawn as the mirror image of a net's bus; hold and holdb straddle the centre line."""
+    return {"hold": "holdb", "holdb": "hold"}.get(net, partner(net))
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
@@ -134,10 +139,11 @@ class Stage:
                    or oy1 >= y2 + 0.5 for other, ox, oy1, oy2 in self.metal2)
 
     def free_x(self, net, y1, y2, around):
-        """The nearest x to around where a Metal2 wire of net from y1 to y2 meets no other net."""
+        """The nearest x to around where a Metal2 wire of net from y1 to y2 meets no other net or bus."""
         for step in range(400):
             for x in (around + step * 0.05, around - step * 0.05):
-                if self.clear(net, snap(x), min(y1, y2), max(y1, y2)):
+                low, high = min(y1, y2), max(y1, y2)
+                if self.clear(net, snap(x), low, high) and not self.blocking(net, snap(x), low, high):
                     return snap(x)
         raise ValueError(f"{self.name}: no room for {net} near x={around}")
 
@@ -167,20 +173,11 @@ class Stage:
                 self.tracks[(name, net)] = {"y": snap(y + index * pitch), "x": []}
         return snap(y + len(rows) * pitch)
 
-    def drop(self, net, x, y, band, along=None):
+    def drop(self, net, x, y, band):
         """Via from Metal1 at a point, then Metal2 to the net's track in the band. A drop in the way of
-        another net's bus slides along its Metal1 bar, between the ends given, to the nearest free place;
-        the bus never moves."""
+        another net's bus is refused, since the busses keep their places and the drop has to move."""
         track = self.tracks[(band, net)]
-        low, high = min(y, track["y"]), max(y, track["y"])
-        blocked = self.blocking(net, x, low, high)
-        if blocked and along:
-            places = [snap(x + sign * step * GRID) for step in range(1, 400) for sign in (1, -1)]
-            free = [place for place in places if along[0] <= place <= along[1]
-                    and not self.blocking(net, place, low, high) and self.clear(net, place, low, high)]
-            if free:
-                self.box("Metal1", min(x, free[0]) - 0.18, y - 0.18, max(x, free[0]) + 0.18, y + 0.18)
-                x, blocked = free[0], None
+        blocked = self.blocking(net, x, min(y, track["y"]), max(y, track["y"]))
         if blocked:
             raise ValueError(f"{self.name}: the drop of {net} at x={snap(x)} lies in the way of bus {blocked}")
         self.cut("Via1", x, y)
@@ -193,7 +190,7 @@ class Stage:
 
     def span(self, net):
         """Heights between which the busses of a net and its partner will run, from the tracks declared."""
-        nets = (net, partner(net))
+        nets = (net, mate(net))
         ys = [track["y"] for (_, other), track in self.tracks.items() if other in nets]
         ys += [y for (other, _), bus in self.busses.items() if other in nets for y in bus["y"]]
         return (min(ys), max(ys)) if ys else None
@@ -215,12 +212,12 @@ class Stage:
         """Draw every bus at its own place over the heights of its net and its partner's."""
         for (net, side), bus in self.busses.items():
             mirror = snap(2 * self.middle - bus["x"])
-            other = self.busses.get((partner(net), "right" if side == "left" else "left"))
+            other = self.busses.get((mate(net), "right" if side == "left" else "left"))
             if other is None or abs(other["x"] - mirror) > GRID / 2:
                 found = "none" if other is None else f"x={other['x']}"
-                raise ValueError(f"{self.name}: bus {net} at x={bus['x']} needs {partner(net)} at x={mirror}, found {found}")
+                raise ValueError(f"{self.name}: bus {net} at x={bus['x']} needs {mate(net)} at x={mirror}, found {found}")
         for (net, side), bus in self.busses.items():
-            ys = self.reach(net) + self.reach(partner(net))
+            ys = self.reach(net) + self.reach(mate(net))
             low, high = snap(min(ys)), snap(max(ys))
             if not self.clear(net, bus["x"], low, high):
                 raise ValueError(f"{self.name}: a drop lies in the way of bus {net} at x={bus['x']}")
@@ -252,7 +249,8 @@ class Stage:
             left, right = self.mirrored(extents, key)
             y = self.tracks[key]["y"]
             for (band, other), (other_left, other_right) in drawn.items():
-                if band == key[0] and self.tracks[(band, other)]["y"] == y and left < other_right + 0.71 and other_left < right + 0.71:
+                # 0.25 um of end on each track and the 0.21 um Metal3 space
+                if band == key[0] and self.tracks[(band, other)]["y"] == y and left - 0.71 < other_right and other_left < right + 0.71:
                     raise ValueError(f"{self.name}: tracks of {key[1]} and {other} meet in band {band}")
             drawn[key] = (left, right)
             self.box("Metal3", left - 0.25, y - WIRE / 2, right + 0.25, y + WIRE / 2)
@@ -384,9 +382,9 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     row_half = 1.0 + 1.0 + stack_width + 2.2 + stack_width + 1.2 + 0.4
     inner = max(array_width / 2, row_half - 1.5) + 0.9
     # busses from the array outwards, the right half the mirror image of the left; every output bus
-    # lies between two static lines and hold stays two lines away from it, because a one-sided coupling
-    # from the hold edge reached the chain as a differential step
-    left_busses = ["gn_p", "gp_p", left_input, "vcas", "outp", "vrp", "hold", "holdb"]
+    # lies between two static lines, because a one-sided coupling from the hold edge reached the chain
+    # as a differential step
+    left_busses = ["gn_p", "gp_p", left_input, "vcas", "outp", "vrp"]
     width = snap(max(2 * (inner + len(left_busses) * 0.8 + 2.2), 64.0))
     middle = width / 2
     stage.middle = middle
@@ -396,6 +394,10 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
         stage.bus(net, "left", middle - offset)
         stage.bus(partner(net), "right", middle + offset)
         home[net], home[partner(net)] = "left", "right"
+    # hold and holdb run under the gap between the middle columns, away from the outputs and from the
+    # gate bias of the resistors, whose kick at release reached the 1 Gohm gates
+    stage.bus("hold", "left", middle - 0.4)
+    stage.bus("holdb", "right", middle + 0.4)
 
     # nmos row
     row_n = RAIL + 1.6
@@ -412,7 +414,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
         otas[side] = (dev_n, gate_n, even_n, odd_n, gate_c, odd_c)
     band_1 = row_n + 13.4
     # the outputs lie below vrp, whose busses rise from this band over the output drops
-    rows_1 = [("gn_p", "gn_n"), "vbn", ("outp", "outn"), "vcas", "hold", "holdb", "vcb", "vbr", "vrp"]
+    rows_1 = [("gn_p", "gn_n"), "vbn", ("outp", "outn"), "vcas", "hold", "vcb", "holdb", "vbr", "vrp"]
     top_1 = stage.band("b1", band_1, rows_1)
     rows_2 = [("outp", "outn"), "vrp", ("gp_p", "gp_n"), "vbr", ("gn_p", "gn_n"), "vbn"]
     top_2 = stage.band("b2", top_1 + 0.3, rows_2)
@@ -435,11 +437,11 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
                              "b1", {"xksn_n": "xksn_p"})
     for key, (device, point, even, odd, bottom, top, gate, _) in placed.items():
         drop(gate, point[0], point[1], "b1")
-        drop(top, inward(device, odd), (odd[1] + odd[3]) / 2, "b1", (odd[0] + 0.2, odd[2] - 0.2))
+        drop(top, inward(device, odd), (odd[1] + odd[3]) / 2, "b1")
         if bottom == "vss":
             vss_points.append((outward(device, even), (even[1] + even[3]) / 2))
         else:
-            drop(bottom, outward(device, even), (even[1] + even[3]) / 2, "b1", (even[0] + 0.2, even[2] - 0.2))
+            drop(bottom, outward(device, even), (even[1] + even[3]) / 2, "b1")
     for x, y in vss_points:
         cut("Via1", x, y)
         stage.wire2("vss", x, y, RAIL / 2)
@@ -448,8 +450,9 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     # bias pins
     stage.pin_x = {}
     free = [snap((a + b - 0.75) / 2) for a, b in gaps[1:4]]
-    for net, x in zip(["hold", "vbn", "vbr"], free):
+    for net, around in zip(["hold", "vbn", "vbr"], free):
         track = stage.tracks[("b1", net)]
+        x = stage.free_x(net, 0.145, track["y"], around)
         stage.wire2(net, x, 0.145, track["y"])
         cut("Via2", x, track["y"])
         track["x"].append(snap(x))
@@ -600,7 +603,7 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     # pmos row
     band_3 = top_array + 1.8
     # the output and holdb drops come down over the vrp and gate busses, so they land above them
-    rows_3 = ["hold", "vcas", "vrp", ("gp_p", "gp_n"), "holdb", "vx", ("outp", "outn")]
+    rows_3 = ["vcas", ("gp_p", "gp_n"), "hold", "holdb", "vx", "vrp", ("outp", "outn")]
     top_3 = stage.band("b3", band_3, rows_3)
     row_p = max(top_3 + 1.6, least_height - (5.6 + 1.0 + 1.0 + RAIL))
     vdd_points = []
@@ -626,11 +629,11 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     placed, _ = stage.row("pmos", specs, start, 2 * middle - start, row_p + 2.0, "bottom", "top", "b3", {"xksp_n": "xksp_p"})
     for key, (device, point, odd, even, bottom, top, gate, _) in placed.items():
         drop(gate, point[0], point[1], "b3")
-        drop(bottom, outward(device, even), (even[1] + even[3]) / 2, "b3", (even[0] + 0.2, even[2] - 0.2))
+        drop(bottom, outward(device, even), (even[1] + even[3]) / 2, "b3")
         if top == "vdd":
             vdd_points.append((inward(device, odd), (odd[1] + odd[3]) / 2))
         else:
-            drop(top, inward(device, odd), (odd[1] + odd[3]) / 2, "b3", (odd[0] + 0.2, odd[2] - 0.2))
+            drop(top, inward(device, odd), (odd[1] + odd[3]) / 2, "b3")
     height = snap(row_p + 5.6 + 1.0 + 1.0 + RAIL)
     box("NWell", 0.6, row_p - 1.9, width - 0.6, height - 0.5)
     stage.tap("ntap", 1.0, height - 1.9, width - 1.0, height - 0.9)
@@ -667,13 +670,13 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
     for net, y in heights.items():
         stage.busses[(net, home[net])]["y"].append(y)
     stage.settle()
-    extents = {("cf", net): (min(xs + [stage.busses[(net, home[net])]["x"]]), max(xs + [stage.busses[(net, home[net])]["x"]]))
-               for net, xs in stage.feedback.items()}
-    for (_, net) in extents:
+    ends = {net: stage.busses[(net, home[net])]["x"] for net in stage.feedback}
+    extents = {("cf", net): (min(xs + [ends[net]]), max(xs + [ends[net]])) for net, xs in stage.feedback.items()}
+    for net, bus in ends.items():
         left, right = stage.mirrored(extents, ("cf", net))
         y = feedback_strips[net]
         box("Metal5", left - 0.3, y - 0.2, right + 0.3, y + 0.2)
-        climb("Metal2", "Metal5", stage.busses[(net, home[net])]["x"], y)
+        climb("Metal2", "Metal5", bus, y)
     # one wire of each pair crosses the cell to reach its bus, so the other runs on to its partner's
     # bus as well, and both load their nets alike
     for net, jog in jogs.items():
