@@ -394,8 +394,8 @@ def draw(name, unit, feedback, pmos, resistor, sink, left_input, right_input, le
         stage.bus(net, "left", middle - offset)
         stage.bus(partner(net), "right", middle + offset)
         home[net], home[partner(net)] = "left", "right"
-    # hold and holdb run under the gap between the middle columns, away from the outputs and from the
-    # gate bias of the resistors, whose kick at release reached the 1 Gohm gates
+    # hold and holdb run as a mirror pair under the gap between the middle columns, away from the
+    # outputs and from the gate bias lines of the resistors
     stage.bus("hold", "left", middle - 0.4)
     stage.bus("holdb", "right", middle + 0.4)
 
