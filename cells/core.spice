@@ -12,6 +12,6 @@ xa2 op1 on1 op2 on2 vbn2 vbr hold vdd vss amplifier2
 xcmp op2 on2 dout vbc hold vdd vss comparator
 
 * supply decoupling in the room above the detector and the comparator, top plates on vss
-xcd1 vss vdd cap_cmim w=39u l=39u
-xcd2 vss vdd cap_cmim w=42u l=40u
+xcd1 vss vdd cap_cmim w=39u l=35u
+xcd2 vss vdd cap_cmim w=42u l=39u
 .ends core

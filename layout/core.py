@@ -40,7 +40,7 @@ BIAS = {
 BIAS_TRACKS = {"hold": 3.5, "vbr": 2.0}
 
 # supply decoupling above the blocks that are lower than the amplifiers: mim w and l, as in cells/core.spice
-DECOUPLING = {"detector": (39.0, 39.0), "comparator": (42.0, 40.0)}
+DECOUPLING = {"detector": (39.0, 35.0), "comparator": (42.0, 39.0)}
 MIM = 36
 # room left below each decoupling mim for its topvia2 tabs, and above it to the vdd strap
 TAB = 3.0
