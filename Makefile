@@ -67,7 +67,7 @@ clean:
 	rm -rf $(BUILD)
 
 # runs kept outside CI, whose results are recorded in doc/
-.PHONY: loop-break crossings long-burst early-start static-trip layout-plot model-compare
+.PHONY: loop-break crossings long-burst early-start static-trip layout-plot ports model-compare
 
 CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 
@@ -92,7 +92,12 @@ static-trip: all
 	signoff sim runs/static_trip.toml static_trip --corner tt --out $(BUILD)/static_trip
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png --width 900 --height 660
+	$(PYTHON_EXE) layout/plot.py $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds) doc/layout.png --width 1000 --height 260
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png --width 900 --height 560
+
+# port tables of the drawn cells, for the layout note
+ports: layout
+	$(PYTHON_EXE) layout/ports.py $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds)
 
 # the summary runs after failed samples too, to list them, and the target still fails
 # 30 seeds at ff_hot, the binding corner, and 10 at tt and ss_cold
