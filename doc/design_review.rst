@@ -3,6 +3,7 @@ Design review
 
 The findings below were found in the plan of the receiver before design work,
 by reading and hand calculation, and case R1 by a second reading of the plan.
+Cases L1 to L7 were found in the drawn core and its extraction.
 Each is kept with the case that showed it, its severity, what was done about
 it and the bench or run that covers it.
 
@@ -119,7 +120,7 @@ it and the bench or run that covers it.
        on 8 cores, and extraction slows every run.
      - medium
      - The benches simulate Magic's extraction with the fingers merged back
-       (Core layout note), the receive burst starts at 0.3 us with no
+       (Layout note), the receive burst starts at 0.3 us with no
        maximum step, and the trip ramp stops at the trip.
      - the CPU time of every bench at tt on the extracted core and the wall
        time of the whole CI run, below
@@ -164,6 +165,71 @@ it and the bench or run that covers it.
      - the trip bench at both crossings on the extracted core, 0.905 and
        0.930 (Crossings note, Attempt 1), and the trip rows at tt and
        ss_cold in CI
+   * - L1
+     - The amplifier busses were placed as mirrors and then slid aside where
+       a drop was in the way, so outp and outn extracted 69.4 and 85.8 fF and
+       op2 and on2 51.3 and 40.6 fF.
+     - high
+     - Busses at fixed mirror places, the drops moved instead, and
+       layout/amplifier.py refuses a bus whose partner is off its mirror
+       place.
+     - `make pex`, which prints the pair table and fails on a pair more than
+       5% apart (Layout note, Matched pairs), and
+       tests/test_amplifier_busses.py
+   * - L2
+     - hold ran beside the outp busses only, coupling 9.4 fF to op1 and
+       9.1 fF to op2 against nothing on their partners, so its release edge
+       reached the chain as a differential step.
+     - medium
+     - Every output bus between vcas and vrp, hold and holdb as a pair on
+       the centre line, and the hold switches as exact mirrors.
+     - hold's coupling to each output in the pair table of `make pex`, and
+       the startup bench at every corner in CI
+   * - L3
+     - Both Cf units of each OTA lay on one side of the array, up to 10.8 um
+       from the centre of their Cin units.
+     - medium
+     - Row 3 of each array reads "cabd", so each OTA's Cf pair is centred on
+       its Cin units.
+     - the array table of the Layout note, and the loop and receive benches
+       on the extraction in CI
+   * - L4
+     - The 1 Gohm MIM top plates had nothing above them, and the supplies
+       were Metal3 rails inside the edge, with nothing for a chip grid.
+     - medium
+     - A slotted TopMetal2 plate on vss over both amplifiers, vdd and vss on
+       TopMetal1 straps at the core's edges and on Metal5 at the other cells'
+       edges, and a port table for every drawn cell.
+     - DRC and LVS of every drawn cell in its configuration, and the port
+       tables of the Layout note (`make ports`)
+   * - L5
+     - About 11% of the core was empty, and the core had no supply
+       decoupling.
+     - low
+     - 4.5 pF of vdd to vss MIM above the detector and the comparator.
+     - LVS of the core, whose schematic holds the two units
+   * - L6
+     - The comparator's db output device sat far from its partner (da 10.9 fF,
+       db 12.8 fF), the sb track lay beside dc, and the layout note said that
+       every wiring capacitance is kept while the rppd bodies float.
+     - low
+     - The loads and output devices mirrored over the pair with the pair
+       tracks reordered (da and db 10.50 and 10.79 fF), sb between static
+       tracks, and the note corrected, because the kit's rppd model already
+       holds the body capacitance (43.6 fF for a detector load against
+       37.7 fF extracted).
+     - the pair table of `make pex`, and the AC run of the rppd model in the
+       Layout note (Extracted netlist)
+   * - L7
+     - In the startup bench at ss_cold dout rose and fell during the slow
+       ramps, before ready, which a host watching dout takes as a wake-up.
+     - medium
+     - The comparator holds dout low while hold is asserted, with a series
+       PMOS in its pull-up and an NMOS to vss, both gated by hold.
+     - the startup bench at every corner in CI, which fails when dout passes
+       0.3 of the supply anywhere in any case; run on the earlier comparator
+       (commit fc0a454) at ss_cold it failed, dout rising 40.4 us into the
+       100 us ramp
 
 Note on R1
 ----------
@@ -227,7 +293,7 @@ core: the supply and the bench current ramp in 10 us, reset is released at
 15 us and start is pulsed at 30 us, 20 us after the ramp. In the run of
 2026-12-25 at commit ce15e0d ready rose at 443.5 us, the first chip was sampled
 at 476.5 us, 33 us later, and all 127 bits were decoded without error. The
-same run before the amplifier layout was reordered (Core layout note, kick at
+same run before the amplifier layout was reordered (Layout note, kick at
 the release of the hold) counted 4 errors, because the kick at the release was
 still decaying when the chips began.
 

@@ -83,7 +83,7 @@ Rerun on the merged extraction
 ------------------------------
 
 The benches now simulate Magic's extraction with the fingers merged back into
-multi-finger devices (Core layout note), and the amplifier layout was changed
+multi-finger devices (Layout note), and the amplifier layout was changed
 after the run above. ``make crossings`` was run again on 2026-12-25 at commit
 ce15e0d, started at 15:40 UTC, with the same commands.
 
@@ -313,7 +313,7 @@ run on the nominal sample only, not over their 30 seeds, and the inject,
 testmode, startup and model benches were not run on the new comparator in
 these runs.
 
-The drawn comparator then followed the new sizes (Core layout note). On its
+The drawn comparator then followed the new sizes (Layout note). On its
 extraction the trip bench read trip_over_half_step 0.905 at ff_hot_low (trip
 47.19 mV, half step 52.12 mV) and 0.930 at ff_wcs (54.44 mV against 58.55 mV),
 ``signoff sim runs/crossings.toml trip --corner ff_hot_low,ff_wcs --samples 0

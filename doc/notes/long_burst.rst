@@ -247,5 +247,5 @@ hold that never released at ss_cold (samples 8 and 9) came from the level
 detector's spread (Baseband chain and bias, start-up level above the lowest
 supply). The failed operating points are met by an operating point hint in
 every bench and by a transient fallback long enough for the hold to release
-(Core layout, operating point of the extracted receiver). The long-burst run was
+(Layout note, operating point of the extracted receiver). The long-burst run was
 not repeated after these changes.
