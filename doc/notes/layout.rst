@@ -366,7 +366,17 @@ Kick at the release of the hold
    sides, and the kick fell to 6 mV at op2. A first cut of the mirrored busses
    placed hold and holdb beside vrp, where hold coupled 16.9 fF to vrp and
    12.6 fF to vcas, and settle_us at tt rose to 586.8 us; hold and holdb were
-   moved to the centre line (487.8 us).
+   moved to the centre line (487.8 us). Settling at tt is still slower than
+   the 439.8 us of the earlier layout, and the hold wiring is the cause: with
+   all 77 wiring capacitors on hold and the two holdb nets taken out of a copy
+   of the extraction, the startup bench read 442.6 us, against 496.2 us on the
+   extraction itself (scratch configuration beside signoff/bias.toml, both at
+   commit 8e5c36b on 2026-12-26, with every cell drawn). hold's largest
+   couplings are to the bias nodes (6.8 fF to vcas, 3.8 fF to vcb, 3.5 fF to
+   vbr, 2.5 to 2.8 fF to vbn1 and vbn2), which the release edge kicks, and
+   0.5 to 0.6 fF to gn_p against 0.3 fF to gn_n, because hold runs on the left
+   of the centre line and holdb on the right. This is not repaired; the figure
+   stays well inside its 1000 us limit.
 
 Operating point of the extracted receiver
    In the first 30-sample trip run on the extracted core, the operating point
