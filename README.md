@@ -51,7 +51,7 @@ clean in the kit's KLayout deck and LVS matched to cells/core.spice.
 Every figure below comes from one run of `.ci/run` on a clean clone on
 2026-12-25 at commit af018ed, in which `signoff run signoff/trewur.toml` and
 `signoff run signoff/core.toml` simulated the extracted core (Magic's extraction
-of build/gds/core.gds with the fingers merged, see doc/notes, Core layout) with
+of build/gds/core.gds with the fingers merged, see doc/notes, Layout) with
 the match, bias and injector on their schematics. signoff labels such rows "met
 on the schematic", because those three cells have no layout. The trip rows give
 the range over 30 mismatch samples at each corner. A row is met when every
@@ -129,7 +129,7 @@ rows and parts that are not met or not built yet.
 The core is drawn, so every bench simulates its extracted netlist with the
 match, bias and injector on their schematics. `make layout` draws
 build/gds/core.gds, and `make pex` extracts it with Magic and merges the
-fingers back into multi-finger devices (see doc/notes, Core layout). A second
+fingers back into multi-finger devices (see doc/notes, Layout). A second
 configuration, signoff/core.toml, judges the core's own DRC and LVS and the
 step over noise of the extracted core alone, driven through the match and
 biased by the bias schematic.
