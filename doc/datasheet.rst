@@ -37,7 +37,8 @@ rfin        in         RF input, 50 ohm, through the bond pad
 iref        in         bench current, 1 uA into the pin
 test_en     in         test mode, active high, logic level
 inject      in         injector control in test mode, from the controller
-dout        out        recovered chips, rail to rail, one sg13g2_buf_1 input as load
+dout        out        recovered chips, rail to rail, one sg13g2_buf_1 input as load;
+                       held low while ready is low
 ready       out        high once the start-up hold has released the amplifiers
 vdd, vss    supply     1.08 to 1.32 V
 ==========  =========  ===================================================================
@@ -281,18 +282,38 @@ Supply ramp
    0.62 ms after both are present. Ramps from 10 us to 1 ms, a bench current
    that arrives 1 ms after the supply, and a dip to 0.8 V and back all settle
    within 0.63 ms at every corner. A dip below the hold level restarts the
-   hold, and ready falls during it. A tester that applies start before ready
+   hold, and ready falls during it. While the hold is asserted the comparator
+   holds dout low, so a host that watches dout sees no edge before ready
+   rises; the startup bench fails if dout passes 0.3 of the supply anywhere in
+   any of its power-up cases. A tester that applies start before ready
    rises loses no bits, because the controller's settling wait begins only once
    ready is high.
 
 Layout
 ------
 
-The drawn core holds the detector, both amplifiers with their MIM capacitor
-arrays and the comparator, and measures 229.66 x 144.43 um. It is drawn by the
-klayout.db scripts in layout/, is clean in the kit's KLayout DRC deck and is
-LVS matched to cells/core.spice. The match, bias tree and injector stay on
-their schematics, and the spiral stays a model.
+Every block but the spiral is drawn by the klayout.db scripts in layout/. Each
+cell is clean in the kit's KLayout DRC deck and LVS matched to its schematic in
+cells/. The spiral stays a model and is placed beside the match's rfg pin.
+
+==========  ====================  ==========================================================
+Cell        Size                  Content
+==========  ====================  ==========================================================
+core        232.47 x 139.88 um    detector, both amplifiers with their MIM arrays under a
+                                  grounded TopMetal2 plate, comparator, 4.5 pF of supply
+                                  decoupling
+match       144.80 x 124.20 um    Cs, the trim and the vbg bypass
+bias        205.10 x 49.30 um     mirror tree, start-up hold and ready
+injector    22.00 x 18.30 um      current source, steering pair and drive
+==========  ====================  ==========================================================
+
+vdd and vss reach the core on TopMetal1 straps at its edges and the other cells
+on Metal5 at their edges. The port tables of every cell are in the Layout note.
+
+.. figure:: layout.png
+
+   The four drawn cells, from left to right the core, the match, the bias
+   tree and the injector, drawn by ``make layout-plot`` from the built GDS.
 
 .. figure:: core_layout.png
 

@@ -269,10 +269,27 @@ ss_cold    7 of 10   96.0 mV          62.1 mV           33.9 mV
 The runs were made on 2026-12-25 at branch commits b868c5c and d2ece6c, before
 the extraction's fingers were merged and before the start-up level and the
 operating point were repaired, which is what the five unmeasured seeds met
-(Long bursts note). The run was not repeated after those changes. The mean of a
-long burst settles about 30 mV above idle at ff_hot because the PMOS feedback
-resistor stack of amplifier2 rectifies the one-sided swing of on2, in the Long
-bursts note.
+(Long bursts note). The mean of a long burst settles about 30 mV above idle at
+ff_hot because the PMOS feedback resistor stack of amplifier2 rectifies the
+one-sided swing of on2, in the Long bursts note.
+
+The run was repeated on 2026-12-26 at commit e0e6b38, with every block but the
+spiral drawn and extracted (`make long-burst`, 38 min 34 s of wall time with
+five runs at once):
+
+=========  ========  ===============  ================  ======
+Corner     Measured  Lowest high      Trip, mean + 3    Margin
+                     level, worst     sigma
+=========  ========  ===============  ================  ======
+ff_hot     30 of 30  56.3 mV          44.9 mV           11.4 mV
+tt         9 of 10   74.2 mV          53.2 mV           21.0 mV
+ss_cold    10 of 10  100.0 mV         59.0 mV           41.0 mV
+=========  ========  ===============  ================  ======
+
+Every measured seed decoded all 127 bits. tt sample 10 found no operating
+point, by gmin, source stepping or ngspice's transient operating point, and
+was not measured. The lowest high levels rose with the step at the comparator,
+which is 12.5 to 15% larger on the drawn receiver (Long bursts note, Results).
 
 Note on S1
 ----------
@@ -285,6 +302,19 @@ step of 81.3 mV. The static rising trip is therefore about 22 mV below what the
 trip bench reads, 0.61 of half the step, because the comparator switches slowly
 near its trip (Baseband chain and bias, open items).
 
+The run was repeated on 2026-12-26 at commit e0e6b38, with the comparator
+resized (Crossings note, Attempts at the trip finding) and every block but the
+spiral drawn and extracted. The rising trip read 62.34 mV on the bench's ramp,
+47.96 mV on the 15 us ramp and the falling trip 32.22 mV, against a half step
+of 92.37 mV, so the static rising trip is 0.52 of half the step and 14.4 mV
+below what the trip bench reads. Against the first run the ramp's reading fell
+by 9.0 mV and the static trip by 1.5 mV, so the gap between them fell from
+21.8 to 14.4 mV, which is what the resized comparator, switching sooner after
+its trip, was made for; this run does not separate it from the other changes.
+The half step rose by 13.6% with the gate bus coupling of the drawn
+amplifiers (Layout note, Gate bus beside the stage input). The run took
+48 min 36 s of wall time beside the long-burst runs.
+
 Note on E5
 ----------
 
@@ -296,6 +326,14 @@ at 476.5 us, 33 us later, and all 127 bits were decoded without error. The
 same run before the amplifier layout was reordered (Layout note, kick at
 the release of the hold) counted 4 errors, because the kick at the release was
 still decaying when the chips began.
+
+The run was repeated on 2026-12-26 at commit e0e6b38, with every block but the
+spiral drawn and extracted: ready rose at 452.23 us, the first chip was sampled
+at 485.19 us, 32.96 us later, and all 127 bits were decoded without error
+(197 s of wall time). Ready rose 8.7 us (2.0%) later than at ce15e0d. Between
+the two commits the bias tree was drawn (it ran on its schematic before) and
+the core's hold wiring was redrawn (Layout note); which of them makes the
+8.7 us was not looked into.
 
 Design failures
 ---------------

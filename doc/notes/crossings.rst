@@ -107,6 +107,82 @@ core_step.step_mv                                         185.30       209.64   
 Every judged row holds at every crossing. trip_over_half_step still exceeds 1
 at ff_hot_low and ff_wcs, and stays in signoff/pending as crossing_trip.
 
+Rerun on the drawn receiver
+---------------------------
+
+The match, bias tree and injector are now drawn, the core's layout was repaired
+(Layout note) and the comparator was resized after the run above (Attempts at
+the trip finding, below). ``make crossings`` was run again on 2026-12-26 at
+commit e0e6b38, started at 01:33 UTC, with the same commands. Every block but
+the spiral is its Magic extraction with the fingers merged.
+
+=========================  ================  ===========  ===========  ============  ==========  ======  ======
+Figure                     Row               Limit        ss_cold_low  ss_cold_high  ff_hot_low  ss_bcs  ff_wcs
+=========================  ================  ===========  ===========  ============  ==========  ======  ======
+match.s11_worst_db         s11_band          at most -8   -9.64        -9.63         -10.61      -8.80   -9.90
+match.match_gain_db                                       12.55        12.55         11.75       12.52   11.72
+loop.pm_first_deg          stability_first   at least 60  101.31       101.21        101.74      101.05  101.55
+loop.pm_second_deg         stability_second  at least 60  96.81        96.91         99.80       98.23   97.92
+inject.step_ratio_db       inject_step       -3 to 3      -0.36        -0.09         -1.04       -1.36   -0.06
+inject.inject_sign                                        1            1             1           1       1
+inject.rf_step_mv                                         216.25       244.40        118.68      211.62  136.40
+trip.trip_over_noise       trip_noise        at least 3   21.10        20.17         13.71       20.58   14.68
+trip.trip_over_half_step   trip_step         at most 1    0.668        0.629         0.806       0.626   0.839
+trip.trip_mv                                              69.69        74.22         48.33       67.32   55.50
+trip.half_step_mv                                         104.30       117.95        59.93       107.54  66.14
+trip.noise_uv                                             3302         3679          3525        3272    3781
+core_step.step_over_noise  core_snr          at least 6   63.16        64.11         34.00       65.72   34.98
+core_step.step_mv                                         208.58       235.87        119.86      215.07  132.27
+=========================  ================  ===========  ===========  ============  ==========  ======  ======
+
+Every judged row holds at every crossing, and trip_over_half_step now holds
+its limit of 1 at all five, 0.81 and 0.84 at the fast, hot ones. The figures
+moved for two reasons:
+
+* The comparator's resizing lowered the trip on the bench's ramp, by 6.6 mV at
+  ff_hot_low and 6.9 mV at ff_wcs against the run above (Attempts at the trip
+  finding).
+* Every step at the comparator rose by 12.5 to 15% against the run above, and
+  the noise there by 11 to 13% against the first run, so the trip over noise
+  fell while the step over noise rose by 1 to 2%. The cause
+  is in the repaired amplifier layout: each gate bus gp of the PMOS halves now
+  runs beside its stage's input bus, 0.8 um away over the height of the
+  array, and extracts 19.1 and 19.2 fF (amplifier1) and 16.4 and 16.5 fF
+  (amplifier2) to it, in parallel with the 150 and 73.5 fF of Cin. The NMOS
+  gate busses take 3 to 5 fF. A scratch extraction with those four couplings
+  deleted read core_step.step_mv 113.56 at ff_hot, against 134.34 on the full
+  extraction and 116.54 on the schematic (below). The couplings are mirrored,
+  so the pair table holds, and they are wiring, not MIM, so they move with the
+  metal corners rather than with Cin. A static line between gp and the input
+  bus would remove them; the amplifier layout was not changed in this run.
+
+The S11 figures are within 0.15 dB of the run above. The phase margins fell
+by 0.5 to 2.8 degrees and stay above 96 degrees; the cause was not looked
+into.
+
+The scratch runs were ``signoff sim`` of core_step at ff_hot on 2026-12-26 at
+commit e0e6b38: on signoff/core.toml (134.34 mV, extracted), the same with
+``--schematic`` (116.54 mV), and on a copy of signoff/core.toml whose extracted
+core had the four couplings deleted (113.56 mV) or every coupling between a
+gate bus and a stage input or output deleted (123.11 mV). The copies lay in
+build/scratch and are not kept.
+
+Each bench's wall time at the crossings in this run, from the netlist that
+signoff wrote to the end of ngspice's log, with two runs at a time and up to
+seven on the machine:
+
+=========  ===========  ============  ==========  ======  ======  ===================
+Bench      ss_cold_low  ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Budget
+=========  ===========  ============  ==========  ======  ======  ===================
+match      2 s          2 s           2 s         2 s     2 s     10 s a corner
+loop       2 s          3 s           3 s         3 s     3 s     10 s a corner
+inject     78 s         79 s          82 s        83 s    81 s    2 min a corner
+trip       65 s         66 s          68 s        61 s    72 s    1.5 min a sample
+core_step  32 s         33 s          35 s        36 s    33 s    2 min a corner
+=========  ===========  ============  ==========  ======  ======  ===================
+
+The whole target took 9 min 52 s of wall time, build included.
+
 Findings
 --------
 

@@ -378,6 +378,17 @@ Kick at the release of the hold
    of the centre line and holdb on the right. This is not repaired; the figure
    stays well inside its 1000 us limit.
 
+Gate bus beside the stage input
+   The mirrored busses put each gate bus gp of the PMOS halves 0.8 um from its
+   stage's input bus over the height of the array. It extracts 19.1 and
+   19.2 fF (amplifier1) and 16.4 and 16.5 fF (amplifier2) to that bus, in
+   parallel with the 150 and 73.5 fF of Cin, so the step at the comparator
+   is 12.5 to 15% above the schematic's at every corner (Crossings note,
+   Rerun on the drawn receiver). The couplings are mirrored, so the pair
+   table holds, but they are wiring and follow the metal corners rather than
+   the MIM's. A static line between gp and the input bus would remove them;
+   it is not drawn yet.
+
 Operating point of the extracted receiver
    In the first 30-sample trip run on the extracted core, the operating point
    of 6 of the 30 samples at tt failed to converge by gmin and source stepping,

@@ -14,12 +14,13 @@ core.
 Testbench
 ---------
 
-``runs/longburst.toml`` includes the receiver configuration, so the core is the
-Magic extraction of ``build/gds/core.gds`` and the match, bias and injector are
-simulated as schematics. The deck, ``runs/longburst.sp``, is the testmode
-testbench: the controller runs in d_cosim from a 16 MHz tester clock, waits 32
-chips and sends 127 PRBS-7 bits (254 chips) through the injector, sampling at
-delay 12. The run lasts 300 us. The comparator input,
+``runs/longburst.toml`` includes the receiver configuration, so the core, the
+match, the bias tree and the injector are Magic's extractions of their GDS with
+the fingers merged, and only the spiral is a model. (In the first runs, under
+First results below, only the core was drawn.) The deck, ``runs/longburst.sp``,
+is the testmode testbench: the controller runs in d_cosim from a 16 MHz tester
+clock, waits 32 chips and sends 127 PRBS-7 bits (254 chips) through the
+injector, sampling at delay 12. The run lasts 300 us. The comparator input,
 v(xrx.xcore.op2) - v(xrx.xcore.on2), is written every 10 ns together with op1,
 on1, inject and dout.
 
@@ -27,9 +28,9 @@ The comparator inside the extracted core is part of a flat netlist and cannot be
 driven on its own. A comparator sample therefore sits beside the receiver on its
 own bias block, and it draws its own mismatch from the same distribution. It is
 the schematic subcircuit of ``cells/comparator.spice``, which the deck reaches
-through ``cells/receiver.spice`` and ``cells/core.spice`` (the extraction
-replaces only the core subcircuit). Its inp follows op2, which moves by less
-than 1 mV during the burst, and its inn sits a triangle below inp, from -30 mV
+through ``cells/receiver.spice`` and ``cells/core.spice`` (the extractions
+replace only the subcircuits of the drawn cells). Its inp follows op2, which
+moves by less than 1 mV during the burst, and its inn sits a triangle below inp, from -30 mV
 at 10 us up to 110 mV at 150 us and back to -30 mV at 290 us. The sample thus
 works at the common mode of the comparator in the chain (1.02 V at ff_hot,
 0.84 V at tt and 0.67 V at ss_cold), and the triangle moves at 1 mV/us, so the
@@ -73,6 +74,98 @@ failed.
 
 Results
 -------
+
+``make long-burst`` was run on 2026-12-26 at commit e0e6b38, with every block
+but the spiral drawn and extracted, from 01:55 to 02:34 UTC (38 min 34 s of
+wall time, five runs at once):
+
+===================================  ==========  ==========  ==========
+Figure                               ff_hot      tt          ss_cold
+===================================  ==========  ==========  ==========
+samples run                          30          10          10
+samples measured                     30          9           10
+lowest high level, worst (mV)        56.3        74.2        100.0
+lowest high level, best (mV)         80.3        102.8       137.0
+rising trip, mean (mV)               37.1        45.1        51.2
+rising trip, sigma (mV)              2.60        2.72        2.61
+rising trip, mean plus 3 sigma (mV)  44.9        53.2        59.0
+margin (mV)                          11.4        21.0        41.0
+bit errors, measured samples         0           0           0
+settled shift of the mean (mV)       26.8 to     37.2 to     60.6 to
+                                     40.8        54.3        85.6
+wall time a sample (min)             3.8         3.7         3.7
+===================================  ==========  ==========  ==========
+
+The margin holds at every corner over the measured samples, and the trip sigma
+stays under 3 mV. ff_hot remains the binding corner. The lowest high level
+comes 17.5 to 58.0 us after the first injected chip (at 33.07 us), in the
+undershoot of the two high-passes. Every measured sample decoded its 127 bits
+without error. tt sample 10 was not measured: its operating point failed by
+gmin and by source stepping, and ngspice's transient operating point then
+stopped on a time step too small at the supply source, so the run ended
+without a record and ``runs/longburst.py summary`` exits with an error for tt,
+which is why the make target failed. Its cause was not looked into further.
+
+The wall time a sample runs from the deck that signoff wrote to the end of
+ngspice's log, with five runs at once and one static-trip run beside them on 8
+cores, so it tracks CPU time. The failed tt sample ended after 8 s and is left
+out of its mean.
+
+Against the first results below, the lowest high levels rose by 5.7 mV
+(ff_hot), 4.5 mV (tt) and 4.0 mV (ss_cold) at the worst sample, and by 9.3 to
+28.7 mV at the best, while the mean rising trips moved by less than 0.4 mV and
+their sigma fell by 0.1 to 1.0 mV. The step at the comparator is 12.5 to 15%
+larger on the drawn receiver, because each amplifier's PMOS gate bus couples to
+its stage's input bus (Layout note, Gate bus beside the stage input, and
+Crossings note, Rerun on the drawn receiver). The settled shift of the mean,
+which grows faster than the step (Settled mean of a long burst), rose at its
+upper end by 6.9 mV at ff_hot, 9.2 mV at tt and 15.3 mV at ss_cold. Between
+the two runs the extraction's fingers were merged, the start-up level and the
+operating point were repaired, the comparator was resized and the match, bias
+tree and injector were drawn; the moves were not split among these changes
+beyond the step.
+
+Each sample's lowest high level and rising trip in this run (mV):
+
+======  ===========  ===========  =======  =======  ============  ============
+Sample  ff_hot high  ff_hot trip  tt high  tt trip  ss_cold high  ss_cold trip
+======  ===========  ===========  =======  =======  ============  ============
+1       72.3         37.7         94.3     45.1     126.0         51.1
+2       65.0         34.0         87.7     41.2     118.1         47.2
+3       65.0         42.7         85.7     50.2     115.0         56.0
+4       72.4         37.6         98.0     44.9     130.7         50.9
+5       75.0         37.6         96.0     45.1     126.4         51.1
+6       70.7         37.0         89.9     44.5     118.7         50.6
+7       79.5         40.1         102.8    47.8     137.0         53.8
+8       56.3         37.5         74.2     44.9     100.0         50.9
+9       63.3         34.7         86.0     41.8     115.4         47.6
+10      70.6         38.3         op failed         129.7         52.3
+11      63.3         29.4
+12      75.2         35.5
+13      77.7         36.2
+14      69.6         34.7
+15      80.3         37.8
+16      75.9         39.3
+17      70.6         34.1
+18      70.8         38.1
+19      76.9         36.3
+20      69.0         33.9
+21      71.9         36.2
+22      70.6         39.6
+23      68.3         38.8
+24      70.3         41.2
+25      70.8         38.8
+26      72.2         40.1
+27      72.7         37.3
+28      77.8         35.9
+29      74.6         36.6
+30      75.2         35.7
+======  ===========  ===========  =======  =======  ============  ============
+
+First results
+-------------
+
+The first runs were made on 2026-12-25 with only the core drawn (Runs, below).
 
 ===================================  ==========  ==========  ==========
 Figure                               ff_hot      tt          ss_cold
@@ -195,8 +288,8 @@ earlier, 18 to 58 us into the burst, while the mean is still settling.
 Failed samples
 --------------
 
-Two kinds of failure left samples out. In ff_hot samples 11 and 28 and ss_cold
-sample 3 the DC operating point failed, and ngspice started the transient from a
+Two kinds of failure left samples out of the first runs. In ff_hot samples 11
+and 28 and ss_cold sample 3 the DC operating point failed, and ngspice started the transient from a
 transient operating point, which left the amplifiers off rest (in ff_hot sample
 11 op2 started at 0.75 V and was still rising at the burst). In ss_cold samples
 8 and 9 the operating point converged, but the start-up hold was still asserted
@@ -213,11 +306,14 @@ way, and the fade-in was added. Both samples converged in the run above.
 Runs
 ----
 
-Every run was made on 2026-12-25 from the project's root.
+Every run was made from the project's root (the first on 2026-12-26 in a
+worktree at that commit, the others on 2026-12-25).
 
 ===============================================  ========  ==============================================================
 Run                                              Commit    Command
 ===============================================  ========  ==============================================================
+drawn receiver, 30 samples at ff_hot, 10 at tt   e0e6b38   ``make long-burst LONG_BURST_JOBS=5``, which also prints the
+and ss_cold (Results)                                      summaries
 ff_hot, 30 samples                               b868c5c   ``make long-burst``
 ff_hot figures above                             f23ef59   ``build/venv/bin/python runs/longburst.py summary
                                                            build/longburst/ff_hot/spec/longburst``
@@ -237,15 +333,17 @@ written. They are not kept in the repository. The settled-shift table comes from
 ``build/longburst/scratch/analyse.py``, a scratch script that takes each level
 less its mean over the 20 us before the burst.
 
-Since these runs
-----------------
+After the first runs
+--------------------
 
-The runs above were made on branch commits that still had Magic's unmerged
+The first runs were made on branch commits that still had Magic's unmerged
 extraction, the first start-up level detector and ngspice's default transient
 operating point. Two of the failures they met have been repaired since. The
 hold that never released at ss_cold (samples 8 and 9) came from the level
 detector's spread (Baseband chain and bias, start-up level above the lowest
-supply). The failed operating points are met by an operating point hint in
-every bench and by a transient fallback long enough for the hold to release
-(Layout note, operating point of the extracted receiver). The long-burst run was
-not repeated after these changes.
+supply), and every ss_cold sample of the run on the drawn receiver released it.
+The failed operating points are met by an operating point hint in every bench
+and by a transient fallback long enough for the hold to release (Layout note,
+operating point of the extracted receiver); in the run on the drawn receiver
+49 of 50 samples converged, and tt sample 10 failed with the fallback as well
+(Results).

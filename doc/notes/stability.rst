@@ -81,6 +81,39 @@ At tt the explicit return ratio of a1p is 19.7 dB at low frequency and falls
 crosses unity near 9 MHz, and passes -90 degrees only at 50 MHz. For a2n the
 figures are 16.5 dB, 0.94 MHz, -43 to -68 degrees and 14 MHz.
 
+Rerun on the drawn receiver
+---------------------------
+
+``make loop-break`` was run again on 2026-12-26 at commit e0e6b38, after the
+comparator was resized and given its hold devices on dout (L7 of the design
+review) and the core's decoupling was added; it still runs on
+the schematics, so the drawn layout does not enter it. It took 129 s of wall
+time.
+
+=======  ========  ===========  ===========  ==========  ===========
+Corner   OTA       PM explicit  PM closed    Difference  GM explicit
+=======  ========  ===========  ===========  ==========  ===========
+tt       a1p       113.41       105.71       7.70        32.67
+tt       a1n       113.48       105.61       7.87        32.59
+tt       a2n       109.02       99.43        9.59        30.67
+tt       a2p       110.20       100.64       9.56        30.08
+ss_cold  a1p       113.41       105.66       7.75        33.23
+ss_cold  a1n       113.46       105.54       7.92        33.14
+ss_cold  a2n       108.47       98.00        10.47       31.60
+ss_cold  a2p       109.58       99.10        10.48       31.03
+ff_hot   a1p       113.30       106.17       7.13        32.24
+ff_hot   a1n       113.34       106.08       7.26        32.16
+ff_hot   a2n       110.30       101.65       8.65        31.07
+ff_hot   a2p       112.00       103.30       8.70        30.55
+=======  ========  ===========  ===========  ==========  ===========
+
+Every margin meets the 60-degree rows both ways, and the difference, 7.1 to
+10.5 degrees, is where it was. The phase margins moved by at most 1.7 degrees
+(a2p at ff_hot) against the run above; which change moved them was
+not looked into. The loop bench printed stage gain margins of 47.80 to 48.56 dB
+(amplifier1) and 45.59 to 46.91 dB (amplifier2); the closed-loop gain margins
+of single OTAs were not computed for this run.
+
 Scratch runs
 ------------
 

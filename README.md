@@ -34,17 +34,31 @@ clk rst_n test_en start ready delay[4:0] --> [controller] --> inject, done, sout
 | iref | in | bias current, 1 uA into the pin |
 | test_en | in | test mode, active high (logic level) |
 | inject | in | injector control in test mode, from the controller |
-| dout | out | recovered chips, rail to rail |
+| dout | out | recovered chips, rail to rail; held low while ready is low |
 | ready | out | high once the start-up hold has released the amplifiers (logic level) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Layout
 
-The core (detector, both amplifiers with their MIM arrays, and the comparator)
-measures 229.66 x 144.43 um. It is drawn by the scripts in layout/ and is DRC
-clean in the kit's KLayout deck and LVS matched to cells/core.spice.
+Every block but the spiral is drawn by the klayout.db scripts in layout/, from
+the kit's PCells placed one at a time with every wire drawn. `make layout` builds
+the four cells into build/gds and runs the project's rule script on each, and
+`make layout-plot` draws the picture below from those GDS files. Each cell is
+DRC clean in the kit's KLayout deck and LVS matched to its schematic in its own
+signoff configuration.
 
-![Core layout](doc/core_layout.png)
+| Cell | Size (um) | Content |
+|---|---|---|
+| core | 232.47 x 139.88 | detector, amplifier1, amplifier2, comparator, supply decoupling |
+| match | 144.80 x 124.20 | Cs, the trim and the vbg bypass |
+| bias | 205.10 x 49.30 | mirror tree, start-up hold and ready |
+| injector | 22.00 x 18.30 | source, steering pair and drive |
+
+![The four drawn cells](doc/layout.png)
+
+The spiral stays a model (spiral/), placed beside the match's rfg pin. The
+Layout note in doc/notes gives the floorplans, the matching as drawn, the port
+tables and the matched-pair capacitances of the extracted core.
 
 ## Results
 
@@ -126,22 +140,26 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, the one list of
 rows and parts that are not met or not built yet.
 
-The core is drawn, so every bench simulates its extracted netlist with the
-match, bias and injector on their schematics. `make layout` draws
-build/gds/core.gds, and `make pex` extracts it with Magic and merges the
-fingers back into multi-finger devices (see doc/notes, Layout). A second
-configuration, signoff/core.toml, judges the core's own DRC and LVS and the
-step over noise of the extracted core alone, driven through the match and
-biased by the bias schematic.
+Every analog bench simulates the extractions of the drawn cells, and only the
+spiral stays a model. `make pex` extracts the four cells with Magic, merges the
+fingers back into multi-finger devices (see doc/notes, Layout) and prints the
+matched-pair table of the core. Five configurations are signed off:
 
-The receiver's configuration also holds the model bench (block benches, the
-transistor step of the whole receiver and the real-number model at each
-corner), the controller's logic testbench and its OpenROAD flow, and four
-planted faults (three there and one in signoff/core.toml), each a patch in
-tests/faults. In the run of the results table signoff/trewur.toml ended SIGNOFF
-PASS and signoff/core.toml SIGNOFF OPEN, its one open item being the core's
-step over noise, which signoff holds to the schematic while the match and bias
-have no layout.
+| Configuration | What it judges |
+|---|---|
+| signoff/trewur.toml | every bench of the receiver at the three corners with the mismatch samples, the model bench, the controller's logic testbench and flow, and three planted faults |
+| signoff/core.toml | the core's DRC and LVS, and the step over noise of the extracted core alone, driven through the extracted match and biased by the extracted bias tree, with one planted layout fault |
+| signoff/match.toml | the match's DRC and LVS, and the match bench's S11 with every drawn cell extracted |
+| signoff/bias.toml | the bias tree's DRC and LVS, and the startup bench with every drawn cell extracted |
+| signoff/injector.toml | the injector's DRC and LVS, and the inject bench's step with every drawn cell extracted, with one planted layout fault |
+
+Each includes its locked limits file. The five planted faults are patches in
+tests/faults that signoff applies to a copy of the project: an undersized series
+capacitor in the match and a halved injector source, drawn so that LVS still
+matches (caught by the match bench's S11 and by the model's test-mode long
+burst in signoff/trewur.toml), a swapped Manchester polarity in the controller (its logic
+testbench), and the core's crossed inputs and the injector's swapped steering
+pair (LVS in signoff/core.toml and signoff/injector.toml).
 
 | Corner | MOS | Passives | vdd | Temperature |
 |---|---|---|---|---|
@@ -154,7 +172,7 @@ have no layout.
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, the drawn core and the top level receiver |
-| layout | the klayout.db scripts that draw the core, the rule script, the plot script and the extraction configuration |
+| layout | the klayout.db scripts that draw the core, match, bias tree and injector, the rule script, the port and plot scripts and the extraction configuration |
 | spiral | the spiral model generator, its input and its generated model |
 | benches | ngspice testbenches, one a figure group, and the model's block testbenches (benches/blocks) |
 | scripts | measurement scripts that the benches run after ngspice, the extraction's finger merge, the logic testbench's runner and the datasheet's plots |
