@@ -1,13 +1,22 @@
 """SG13G2 layers, PCells and wiring shapes for the core's layout scripts. Sizes are in um."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 _PCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [_PCELLS, os.path.join(_PCELLS, "pycell4klayout-api", "source", "python")]
 sys.modules.setdefault("pya", db)
+
+# the kit's library writes each pcell's preprocessed source to a fixed name in the temp folder and
+# deletes it after loading, so two layout scripts started at once remove each other's files; each
+# script therefore loads the library from a temp folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 DBU = 0.001

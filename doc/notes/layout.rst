@@ -389,6 +389,17 @@ Gate bus beside the stage input
    the MIM's. A static line between gp and the input bus would remove them;
    it is not drawn yet.
 
+Layout scripts started at once
+   In the run of `.ci/run` on a clean clone on 2026-12-26 at commit 103d032
+   the build of the planted fault injector_source_width failed: the kit's
+   PCell library writes each PCell's preprocessed source to a fixed name in
+   the temp folder and deletes it after loading, and two layout scripts
+   started together by the fault builds removed each other's files
+   (FileNotFoundError on ptap1_code_pre.py). layout/kit.py now gives each
+   script a temp folder of its own. Six copies of layout/injector.py started
+   together, three times over, failed 5 of 18 times before the change and
+   0 of 18 after it.
+
 Operating point of the extracted receiver
    In the first 30-sample trip run on the extracted core, the operating point
    of 6 of the 30 samples at tt failed to converge by gmin and source stepping,
