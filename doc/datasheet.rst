@@ -10,7 +10,7 @@ and the comparator with DC and low-speed digital pins only.
 An L-match takes about 12 dB of passive voltage gain from a modelled spiral
 inductor ahead of a subthreshold square-law envelope detector with a replica
 branch. Two AC-coupled capacitive-feedback stages amplify the detector step by
-about 14.7, and a continuous-time comparator with hysteresis turns it into
+about 16.8, and a continuous-time comparator with hysteresis turns it into
 chips on dout. One 1 uA bench current biases every block. In test mode a
 SystemVerilog test controller sends PRBS-7 chips to a MOS-switch injector,
 which sinks a current from the detector output, samples dout and reads out the
@@ -87,8 +87,8 @@ The source column names how each figure was made.
 ============  ==========================================================================================
 Source        Run
 ============  ==========================================================================================
-E             extracted core (Magic, fingers merged) with the match, bias and injector on their
-              schematics, ``.ci/run`` on a clean clone, 2026-12-25, commit af018ed
+E             Magic's extractions of the core, match, bias tree and injector (fingers merged) with
+              the spiral model, ``.ci/run`` on a clean clone, 2026-12-26, commit e126739
 B             block benches of the model bench (benches/blocks) on the same netlists, same run
 M             real-number model (model/receiver.sv) with the B parameters of its corner, same run
 ============  ==========================================================================================
@@ -98,11 +98,11 @@ RF front end
 ==============================================  =============  =============  =============  =======  ======
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
-S11, worst from 2.400 to 2.4835 GHz             -15.9 (tt)     -15.9          -9.6 (ss)      dB       E
+S11, worst from 2.400 to 2.4835 GHz             -16.1 (tt)     -16.1          -9.6 (ss)      dB       E
 Match voltage gain, port to rfg, 2.45 GHz       3.89 (ff)      4.18           4.23 (ss)      V/V      B
-Detector step outp - outn at -40 dBm            8.21 (ff)      11.06          12.41 (ss)     mV       B
-Detector step outp - outn at -50 dBm            0.832 (ff)     1.121          1.255 (ss)     mV       B
-Detector output pole                            3.13 (ss)      3.60           4.19 (ff)      MHz      B
+Detector step outp - outn at -40 dBm            8.21 (ff)      11.08          12.42 (ss)     mV       B
+Detector step outp - outn at -50 dBm            0.833 (ff)     1.122          1.256 (ss)     mV       B
+Detector output pole                            3.17 (ss)      3.64           4.24 (ff)      MHz      B
 ==============================================  =============  =============  =============  =======  ======
 
 Baseband chain
@@ -110,21 +110,21 @@ Baseband chain
 ==============================================  =============  =============  =============  =======  ======
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
-Amplifier1 gain at 300 kHz                      3.82 (ff)      3.87           3.89 (ss)               B
-Amplifier1 high-pass corner                     2.50 (ff)      3.67           4.63 (ss)      kHz      B
-Amplifier1 low-pass corner                      4.19 (ss)      4.64           5.03 (ff)      MHz      B
-Amplifier2 gain at 300 kHz                      3.72 (ff)      3.80           3.85 (ss)               B
-Amplifier2 high-pass corner                     2.75 (ss)      2.95           2.96 (ff)      kHz      B
-Amplifier2 low-pass corner                      7.70 (ss)      8.14           8.37 (ff)      MHz      B
-Phase margin, amplifier1                        103.7 (ss)     103.7          104.1 (ff)     deg      E
-Phase margin, amplifier2                        98.4 (ss)      99.6           101.4 (ff)     deg      E
-Settled step at the comparator, -40 dBm         117.2 (ff)     163.1          186.0 (ss)     mV       B
-Rms noise at the comparator, 10 kHz to 2 MHz    2.96 (ss)      2.99           3.36 (ff)      mV       E
-Step over noise, 12-chip burst (estimate)       33.0 (ff)      49.6           54.7 (ss)               E
+Amplifier1 gain at 300 kHz                      3.98 (ff)      4.01           4.02 (ss)               B
+Amplifier1 high-pass corner                     2.54 (ff)      3.78           4.75 (ss)      kHz      B
+Amplifier1 low-pass corner                      4.25 (ss)      4.69           5.08 (ff)      MHz      B
+Amplifier2 gain at 300 kHz                      4.10 (ff)      4.16           4.18 (ss)               B
+Amplifier2 high-pass corner                     2.90 (ss)      3.12           3.12 (tt)      kHz      B
+Amplifier2 low-pass corner                      6.04 (ss)      6.33           6.47 (ff)      MHz      B
+Phase margin, amplifier1                        101.1 (tt)     101.1          101.4 (ff)     deg      E
+Phase margin, amplifier2                        96.8 (ss)      97.8           99.5 (ff)      deg      E
+Settled step at the comparator, -40 dBm         134.9 (ff)     185.6          209.4 (ss)     mV       B
+Rms noise at the comparator, 10 kHz to 2 MHz    3.30 (ss)      3.36           3.81 (ff)      mV       E
+Step over noise, 12-chip burst (estimate)       33.5 (ff)      50.0           55.0 (ss)               E
 ==============================================  =============  =============  =============  =======  ======
 
 The step over noise row takes the step at the end of the longest high run of
-the receive bench's 12-chip pattern (148.2 mV at tt), which sits below the
+the receive bench's 12-chip pattern (168.0 mV at tt), which sits below the
 settled step of an isolated burst because the high-passes have moved the
 baseline by then. The noise is integrated from .noise, so the figure is an
 estimate.
@@ -134,14 +134,14 @@ Comparator
 ==============================================  =============  =============  =============  =======  ======
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
-Rising trip, static, nominal                    37.0 (ff)      44.6           50.6 (ss)      mV       B
+Rising trip, static, nominal                    37.0 (ff)      44.6           50.5 (ss)      mV       B
 Falling trip, static, nominal                   30.8 (ff)      36.4           41.0 (ss)      mV       B
-Delay after the rising trip, -40 dBm step       73.1 (tt)      73.1           79.6 (ff)      ns       B
-Delay after the falling trip, -40 dBm step      101.0 (ff)     104.0          105.3 (ss)     ns       B
-Trip on the trip bench's ramp, 30 seeds, tt     55.2           60.2 (mean)    64.7           mV       E
-Trip on the trip bench's ramp, 30 seeds, ss     62.9           67.5 (mean)    71.7           mV       E
-Trip over rms noise, 30 seeds at tt and ss      18.8 (tt)      20.0 (tt)      24.7 (ss)               E
-Trip over half the -40 dBm step, 30 seeds       0.68 (ss)      0.74 (tt)      0.80 (tt)               E
+Delay after the rising trip, -40 dBm step       71.7 (tt)      71.7           76.9 (ff)      ns       B
+Delay after the falling trip, -40 dBm step      101.5 (ff)     104.2          105.1 (ss)     ns       B
+Trip on the trip bench's ramp, 30 seeds, tt     54.4           61.8 (mean)    69.1           mV       E
+Trip on the trip bench's ramp, 30 seeds, ss     61.7           69.2 (mean)    76.2           mV       E
+Trip over rms noise, 30 seeds at tt and ss      16.1 (tt)      18.4 (tt)      23.0 (ss)               E
+Trip over half the -40 dBm step, 30 seeds       0.59 (tt)      0.67 (tt)      0.75 (tt)               E
 ==============================================  =============  =============  =============  =======  ======
 
 The trip bench reads the trip on a power ramp that moves the comparator input
@@ -154,14 +154,14 @@ Receiver
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
 Chip errors, 12-chip burst at -40 dBm           0              0              0                       E
-First data edge after the RF edge               129 (tt)       129            135 (ff)       ns       E
-Pulse-width distortion                          7.7 (ff)       11.0           11.7 (ss)      % chip   E
+First data edge after the RF edge               128 (tt)       128            134 (ss)       ns       E
+Pulse-width distortion                          9.6 (ff)       12.6           13.1 (ss)      % chip   E
 Receive power, supply and bench current         23.5 (ss)      30.3           39.0 (ff)      uW       E
-Start-up, supply ramp to settled and idle       439.8 (tt)     439.8          627.0 (ss)     us       E
-ready after a 10 us supply ramp                 389 (ff)       437            623 (ss)       us       B
-Model step against the transistors, -40 dBm     -0.20 (ss)     -0.17          -0.13 (ff)     dB       M
-Long-burst margin, 254 chips at -40 dBm         35.1 (ff)      56.8           64.4 (ss)      mV       M
-Long-burst margin, 254 chips in test mode       26.7 (ff)      37.2           62.9 (ss)      mV       M
+Start-up, supply ramp to settled and idle       433.4 (ff)     496.2          697.4 (ss)     us       E
+ready after a 10 us supply ramp                 396 (ff)       443            632 (ss)       us       B
+Model step against the transistors, -40 dBm     -0.21 (ss)     -0.19          -0.15 (ff)     dB       M
+Long-burst margin, 254 chips at -40 dBm         45.4 (ff)      69.4           76.9 (ss)      mV       M
+Long-burst margin, 254 chips in test mode       35.7 (ff)      47.2           74.8 (ss)      mV       M
 Bit error rate, 1000 chips at -50 dBm           1              1              1                       M
 ==============================================  =============  =============  =============  =======  ======
 
@@ -169,8 +169,8 @@ The long-burst margin is the lowest comparator input over the high chips of a
 127-bit PRBS-7 burst at -40 dBm, from 0.5 us into each run of high chips, less
 the static rising trip, on the noise-free model, and the test-mode margin is the
 same for the burst sent through the injector. The bit error rate at -50 dBm
-misses the stretch goal of 1e-3. At -50 dBm the step at the comparator (11.7 to
-18.3 mV) stays below the rising trip, so dout never rises and every bit reads
+misses the stretch goal of 1e-3. At -50 dBm the step at the comparator (13.5 to
+20.8 mV) stays below the rising trip, so dout never rises and every bit reads
 wrong. Meeting it takes a data slicer that follows the AC-coupled mean of the
 burst and about two to three times the detector current, because even a slicer
 at the mean needs a -40 dBm step of about 60 to 80 times the rms noise, against
@@ -183,7 +183,7 @@ Parameter                                       Min            Typ            Ma
 ==============================================  =============  =============  =============  =======  ======
 Bit errors, 127 PRBS-7 bits through the         0              0              0                       E
 injector, delay 12
-Injected step over the -40 dBm RF step          -1.73 (tt)     -1.73          -0.36 (ss)     dB       E
+Injected step over the -40 dBm RF step          -1.74 (tt)     -1.74          -0.36 (ss)     dB       E
 Injected detector step outp - outn              7.38 (ff)      9.14           12.25 (ss)     mV       B
 ==============================================  =============  =============  =============  =======  ======
 
@@ -231,7 +231,7 @@ Plots
 .. figure:: datasheet/startup.png
 
    Start-up from a 1 ms supply ramp at tt (E): the hold releases ready about
-   0.14 ms after the ramp ends, and op2 and on2 are then at rest.
+   0.15 ms after the ramp ends, and op2 and on2 are then at rest.
 
 Test mode
 ---------
@@ -278,10 +278,10 @@ RF pad
 
 Supply ramp
    The start-up hold keeps both amplifiers at rest while the supply is below
-   0.87 to 1.02 V or the bench current is absent, and releases them 0.39 to
-   0.62 ms after both are present. Ramps from 10 us to 1 ms, a bench current
+   0.87 to 1.02 V or the bench current is absent, and releases them 0.40 to
+   0.63 ms after both are present. Ramps from 10 us to 1 ms, a bench current
    that arrives 1 ms after the supply, and a dip to 0.8 V and back all settle
-   within 0.63 ms at every corner. A dip below the hold level restarts the
+   within 0.70 ms at every corner. A dip below the hold level restarts the
    hold, and ready falls during it. While the hold is asserted the comparator
    holds dout low, so a host that watches dout sees no edge before ready
    rises; the startup bench fails if dout passes 0.3 of the supply anywhere in

@@ -413,30 +413,44 @@ Bench CPU time
 --------------
 
 The times below are the run times at tt in the run of `.ci/run` on a clean
-clone on 2026-12-25 at commit af018ed, on the extracted core, read from the
-start and end of each run's files. signoff/trewur.toml ran on seven cores and
-signoff/core.toml on one beside it, and each ngspice run is single-threaded, so
-the times track CPU time. The whole run, build, tests and planted faults
-included, took 26 min 38 s of wall time. The benches of signoff/trewur.toml came
-to 129 CPU minutes over all corners and samples, against the 180 that the plan
-budgets, and its three planted faults to 6 min of wall time after them.
+clone on 2026-12-26 at commit e126739, with every drawn cell extracted, read
+from the birth of each run's ngspice log to its last write (for the command
+benches, of the command's log). signoff/trewur.toml ran on seven cores and
+the four configurations of the drawn cells one after another on one core
+beside it, and each ngspice run is single-threaded, so the times track CPU
+time. Other builds shared the machine for part of the run, so the times are
+up to 9% above those of the run at commit 103d032 half an hour before (receive
+537 s at tt there). The whole run, build, tests and planted faults included,
+took 29 min 13 s of wall time, of which signoff/trewur.toml took 22 min 1 s
+for its benches and 6 min 16 s for its three planted faults. The benches of
+signoff/trewur.toml came to 145 CPU minutes over all corners and samples,
+against the 180 that the plan budgets, and those of the four other
+configurations to 9 CPU minutes.
 
-=========  ==========================  ============  ========================================
-Bench      Run at tt                   Plan          Remark
-=========  ==========================  ============  ========================================
-match      3 s                         10 s
-receive    8.2 min                     10 min        13.3 us of RF, no maximum step
-trip       1.3 min a sample on         1.5 min       80 CPU min for the 60 samples
-           average
-inject     93 s                        2 min
-testmode   137 s                       3.5 min       controller in d_cosim, 300 us
-loop       4 s                         10 s
-startup    31 s                        3 min         five power-ups in one deck
-model      180 s                       10 min        block benches 166 s, the model 14 s
-logic      29 s                        1 min         Icarus, model at 5 ns steps
-flow       97 s                        10 min        two threads of OpenROAD
-core_step  93 s                        2 min         signoff/core.toml, beside the rest
-=========  ==========================  ============  ========================================
+=============  ==========================  ============  ========================================
+Bench          Run at tt                   Plan          Remark
+=============  ==========================  ============  ========================================
+match          3 s                         10 s
+receive        9.8 min                     10 min        13.3 us of RF, no maximum step
+trip           1.6 min a sample on         1.5 min       90 CPU min for the 60 samples
+               average
+inject         100 s                       2 min
+testmode       155 s                       3.5 min       controller in d_cosim, 300 us
+loop           5 s                         10 s
+startup        33 s                        3 min         five power-ups in one deck
+model          184 s                       10 min        block benches, the rf step and the model
+logic          30 s                        1 min         Icarus, model at 5 ns steps
+flow           101 s                       10 min        two threads of OpenROAD
+core_step      43 s                        2 min         signoff/core.toml, beside the rest
+match          4 s                         10 s          signoff/match.toml
+startup        38 s                        3 min         signoff/bias.toml
+inject         103 s                       2 min         signoff/injector.toml
+=============  ==========================  ============  ========================================
+
+The trip samples at tt took 79 to 130 s, 97 s on average, which is above the
+plan's 1.5 min (91 s on average in the run at 103d032), and the receive run is
+the longest single run. The run at commit af018ed, with only the core drawn, took 26 min
+38 s and its trewur benches 129 CPU minutes.
 
 The run at commit bb6de13, before the model, logic and flow benches, took
 17 min 54 s and 127 CPU minutes. The earlier run at commit 59a2838 took

@@ -63,41 +63,49 @@ tables and the matched-pair capacitances of the extracted core.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on
-2026-12-25 at commit af018ed, in which `signoff run signoff/trewur.toml` and
-`signoff run signoff/core.toml` simulated the extracted core (Magic's extraction
-of build/gds/core.gds with the fingers merged, see doc/notes, Layout) with
-the match, bias and injector on their schematics. signoff labels such rows "met
-on the schematic", because those three cells have no layout. The trip rows give
-the range over 30 mismatch samples at each corner. A row is met when every
-corner and sample is inside its limit. The model rows come from the real-number
-model with the parameters that the block benches measured in the same run, and
-the controller rows from its testbench and its flow, which no analog corner
-bears on. doc/datasheet.rst gives the receiver's characteristics in full.
+2026-12-26 at commit e126739, which ended green in 29 min 13 s. Its benches
+simulated Magic's extractions of the core, the match, the bias tree and the
+injector with the fingers merged (doc/notes, Layout), and the spiral model.
+signoff labels the rows of signoff/trewur.toml "met on the schematic" because
+that configuration lists the spiral, which has no layout, as a cell; the rows of
+the four drawn cells' own configurations are judged on the layout. The
+trip rows give the range over 30 mismatch samples at each corner. A row is met
+when every corner and sample is inside its limit. The source column gives E for
+a bench on the extractions, M for the real-number model with the parameters that
+the block benches (on the same extractions) measured in the same run, and L for
+the controller's own testbench and flow, which no analog corner bears on.
+doc/datasheet.rst gives the receiver's characteristics in full.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| S11 from 2.400 to 2.4835 GHz (dB) | at most -8 | -15.9 | -9.6 | -10.7 | met |
-| chip errors, 12-chip burst at -40 dBm | 0 | 0 | 0 | 0 | met |
-| first data edge after the RF edge (ns) | at most 400 | 129 | 135 | 135 | met |
-| pulse-width distortion (% of a chip) | at most 20 | 11.0 | 11.7 | 7.7 | met |
-| step at the comparator over rms noise (estimate) | at least 6 | 49.6 | 54.7 | 33.0 | met |
-| receive power (uW) | at most 70 (stretch 35) | 30.3 | | | met, stretch met |
-| comparator trip over rms noise | at least 3 | 18.8 to 22.0 | 21.2 to 24.7 | | met |
-| comparator trip over half the step | at most 1 | 0.68 to 0.80 | 0.68 to 0.78 | | met |
-| test mode bit errors, 127 bits | 0 | 0 | 0 | 0 | met |
-| test mode bits compared | at least 127 | 127 | 127 | 127 | met |
-| injected step over the RF step (dB) | -3 to 3 | -1.73 | -0.36 | -0.80 | met |
-| phase margin, amplifier1 (deg) | at least 60 | 103.7 | 103.7 | 104.1 | met |
-| phase margin, amplifier2 (deg) | at least 60 | 99.6 | 98.4 | 101.4 | met |
-| start-up settling (us) | at most 1000 | 439.8 | 627.0 | 445.4 | met |
-| core step over noise, core alone (signoff/core.toml) | at least 6 | 53.6 | 62.5 | 34.8 | met on the extracted core, open in signoff/pending |
-| model step against the transistors (dB), model | -1.5 to 1.5 | -0.17 | -0.20 | -0.13 | met |
-| long-burst margin over the rising trip, RF (mV), model | at least 0 (own row) | 56.8 | 64.4 | 35.1 | met |
-| long-burst margin over the rising trip, test mode (mV), model | at least 0 (own row) | 37.2 | 62.9 | 26.7 | met |
-| -50 dBm, 1000 chips, BER on the model | stretch 1e-3 | 1 | 1 | 1 | stretch missed |
-| controller testbench and reset test, failures | 0 | 0 | | | met |
-| controller routing and antenna violations | 0 | 0 | | | met |
-| controller slack, slow and fast, 5% derate (ns) | at least 0 | setup 9.71 and 9.88, hold 0.286 and 0.118 | | | met |
+In that run all five configurations ended SIGNOFF PASS, and signoff/pending
+held no row.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| S11 from 2.400 to 2.4835 GHz (dB) | at most -8 | -16.1 | -9.6 | -10.6 | E | met |
+| chip errors, 12-chip burst at -40 dBm | 0 | 0 | 0 | 0 | E | met |
+| first data edge after the RF edge (ns) | at most 400 | 128 | 134 | 133 | E | met |
+| pulse-width distortion (% of a chip) | at most 20 | 12.6 | 13.1 | 9.6 | E | met |
+| step at the comparator over rms noise (estimate) | at least 6 | 50.0 | 55.0 | 33.5 | E | met |
+| receive power (uW) | at most 70 (stretch 35) | 30.3 | | | E | met, stretch met |
+| comparator trip over rms noise | at least 3 | 16.1 to 20.2 | 18.9 to 23.0 | | E | met |
+| comparator trip over half the step | at most 1 | 0.59 to 0.75 | 0.59 to 0.74 | | E | met |
+| test mode bit errors, 127 bits | 0 | 0 | 0 | 0 | E | met |
+| test mode bits compared | at least 127 | 127 | 127 | 127 | E | met |
+| injected step over the RF step (dB) | -3 to 3 | -1.74 | -0.36 | -0.81 | E | met |
+| phase margin, amplifier1 (deg) | at least 60 | 101.1 | 101.3 | 101.4 | E | met |
+| phase margin, amplifier2 (deg) | at least 60 | 97.8 | 96.8 | 99.5 | E | met |
+| start-up settling (us) | at most 1000 | 496.2 | 697.4 | 433.4 | E | met |
+| core step over noise, signoff/core.toml | at least 6 | 55.0 | 63.2 | 35.3 | E | met |
+| S11, signoff/match.toml (dB) | at most -8 | -16.1 | -9.6 | -10.6 | E | met |
+| start-up settling, signoff/bias.toml (us) | at most 1000 | 496.2 | 697.4 | 433.4 | E | met |
+| injected step over the RF step, signoff/injector.toml (dB) | -3 to 3 | -1.74 | -0.36 | -0.81 | E | met |
+| model step against the transistors (dB) | -1.5 to 1.5 | -0.19 | -0.21 | -0.15 | M | met |
+| long-burst margin over the rising trip, RF (mV) | at least 0 (own row) | 69.4 | 76.9 | 45.4 | M | met |
+| long-burst margin over the rising trip, test mode (mV) | at least 0 (own row) | 47.2 | 74.8 | 35.7 | M | met |
+| -50 dBm, 1000 chips, bit error rate | stretch 1e-3 | 1 | 1 | 1 | M | stretch missed |
+| controller testbench and reset test, failures | 0 | 0 | | | L | met |
+| controller routing and antenna violations | 0 | 0 | | | L | met |
+| controller slack, slow and fast, 5% derate (ns) | at least 0 | setup 9.71 and 9.88, hold 0.286 and 0.118 | | | L | met |
 
 The noise is integrated from .noise over 10 kHz to 2 MHz at the comparator
 input, so step over noise is an estimate. The stability rows come from the
