@@ -16,7 +16,7 @@ venv env 0 pwl(0 0 0.2u 0 0.21u {rf_on})
 bgen gen 0 v = 6.325m * v(env) * sin(6.283185307e0 * 2.45e9 * time)
 rport gen pad 50
 xpad pad bondpad
-xcpad pad 0 cparasitic c=80f
+xcpad pad 0 cparasitic c=50f
 
 * logic pins through kit buffers
 vten ten_drive 0 dc {test_on * vdd}

@@ -11,6 +11,7 @@ riref vdd iref 100meg
 rport port 0 50
 rpad port pad 1m
 xpad pad bondpad
+xcpad pad 0 cparasitic c=50f
 
 * logic pins low through kit buffers
 vten ten_drive 0 0

@@ -10,7 +10,7 @@ riref vdd iref 100meg
 * rf port idle
 rport pad 0 50
 xpad pad bondpad
-xcpad pad 0 cparasitic c=80f
+xcpad pad 0 cparasitic c=50f
 
 * tester pins: reset, start and test_en
 vrst rst_pin 0 pwl(0 0 0.5u 0 0.502u {vdd})

@@ -12,8 +12,8 @@ riref vdd iref 100meg
 * rf generator, 50 ohm port and pad
 * 6.32 mV open circuit is 3.16 mV peak, -40 dBm into 50 ohm. The power rises linearly from 50 ns
 * over {rise}: a fast edge for the step, then 1.5 us for the trip, so the step at the comparator
-* moves at about 0.1 mV/ns. The trip read on it holds the comparator's delay as well, about 11 mV
-* at the fast, hot crossings
+* moves at about 0.1 mV/ns. scripts/trip.py takes the comparator's rising delay, read on the step,
+* off the trip read on the ramp
 venv env 0 pwl(0 0 50n 0 {50n + rise} 1)
 bgen gen 0 v = 6.325m * sqrt(v(env) + 1e-9) * sin(6.283185307 * 2.45e9 * time)
 vnoise gen port dc 0 ac 1

@@ -10,7 +10,7 @@ riref vdd iref 100meg
 * rf port idle
 rport pad 0 50
 xpad pad bondpad
-xcpad pad 0 cparasitic c=80f
+xcpad pad 0 cparasitic c=50f
 
 * tester pins: reset, start and test_en
 * reset follows the supply, start comes 20 us after the ramp, long before ready

@@ -126,11 +126,39 @@ def run(name, bench, controller, model, parameters, folder):
     return judge(simulated.stdout, bench["tests"])
 
 
+def block_parameters(folder):
+    """Parameters that the block benches write at the bench's corner, in this run."""
+    output = folder / "parameters.txt"
+    with open(folder / "blocks.log", "w") as log:
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "parameters.py"), str(output)], cwd=ROOT,
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not output.is_file():
+        raise BenchError(f"the block benches failed, see {folder / 'blocks.log'}")
+    return output
+
+
+def parameters_for(given, folder, names):
+    """The model's parameter file. Inside a signoff command bench the block benches write it in the same
+    run; the stored model/parameters_tt.txt serves only a run by hand."""
+    if given is not None:
+        return given.resolve()
+    if not any(BENCHES[name]["model"] for name in names):
+        return None
+    if os.environ.get("SIGNOFF_DIR"):
+        if not os.environ.get("SIGNOFF_HEADER"):
+            raise BenchError("SIGNOFF_HEADER is not set, so the block benches cannot run; the configuration "
+                             "must list the receiver's cells for this bench")
+        return block_parameters(folder)
+    print("note: model parameters from the stored model/parameters_tt.txt, for a run by hand")
+    return ROOT / "model" / "parameters_tt.txt"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--controller", type=Path, default=ROOT / "rtl" / "controller.sv")
     parser.add_argument("--model", type=Path, default=ROOT / "model" / "receiver.sv")
-    parser.add_argument("--parameters", type=Path, default=ROOT / "model" / "parameters_tt.txt")
+    parser.add_argument("--parameters", type=Path,
+                        help="model parameter file; by default the block benches write one when run by signoff")
     parser.add_argument("--bench", choices=sorted(BENCHES), action="append",
                         help="run only this bench (repeatable)")
     args = parser.parse_args()
@@ -143,11 +171,12 @@ def main():
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not installed")
+        parameters = parameters_for(args.parameters, folder, names)
         lines = []
         failures = 0
         for name in names:
             results, shown = run(name, BENCHES[name], args.controller.resolve(), args.model.resolve(),
-                                 args.parameters.resolve(), folder)
+                                 parameters, folder)
             bench_lines, bench_failures = summary(results, BENCHES[name]["tests"])
             lines += shown + bench_lines
             failures += bench_failures

@@ -5,26 +5,33 @@ import numpy as np
 from waveform import BenchError, column, crossings, main, read_noise, read_table
 
 CHIP = 1e-6
+CHIPS = 12
 LATENCY_LIMIT = 400e-9
 
 
-def sent_chips(time, envelope):
-    """Burst start and end, and the chips that the envelope sends. The pattern must end on a high chip."""
+def sent_chips(time, envelope, expected=CHIPS):
+    """Burst start and end, and the chips that the envelope sends. The pattern must end on a high chip,
+    and the record must run on past its last fall for as long as the last chip is judged."""
     rises = crossings(time, envelope, 0.5, True)
     falls = crossings(time, envelope, 0.5, False)
     if not len(rises) or not len(falls):
         raise BenchError("the envelope has no burst")
     start, end = rises[0], falls[-1]
     count = int(round((end - start) / CHIP))
-    if count < 2 or abs((end - start) - count * CHIP) > 0.05 * CHIP:
+    if abs((end - start) - count * CHIP) > 0.05 * CHIP:
         raise BenchError("the burst is not a whole number of chips")
+    if count != expected:
+        raise BenchError(f"the burst sends {count} chips, not {expected}")
+    if time[-1] < end + LATENCY_LIMIT + 0.5 * CHIP:
+        raise BenchError(f"the record ends {(time[-1] - end) * 1e9:.0f} ns after the last fall, before the "
+                         f"latency limit and half a chip")
     centres = start + (np.arange(count) + 0.5) * CHIP
     chips = np.interp(centres, time, envelope) > 0.5
     return start, end, chips
 
 
-def measure(time, envelope, dout, differential, supply, current, noise_rms):
-    start, end, chips = sent_chips(time, envelope)
+def measure(time, envelope, dout, differential, supply, current, noise_rms, expected=CHIPS):
+    start, end, chips = sent_chips(time, envelope, expected)
     half = 0.5 * np.max(supply)
     out_rises = crossings(time, dout, half, True)
     out_rises = out_rises[out_rises > start]

@@ -41,12 +41,46 @@ def ramp_trip(time, envelope, dout, differential, supply):
     return np.interp(rises[0], time, differential) - np.mean(differential[idle])
 
 
+def rising_delay(time, envelope, dout, differential, supply, trip):
+    """Time from the input, less its idle level, passing trip to dout rising through half the supply."""
+    half = 0.5 * np.max(supply)
+    idle = idle_window(time, envelope)
+    rises = crossings(time, dout, half, True)
+    if not len(rises):
+        raise BenchError("dout never rises on the step")
+    passes = crossings(time, differential - np.mean(differential[idle]), trip, True)
+    passes = passes[passes < rises[0]]
+    if not len(passes):
+        raise BenchError(f"dout rises on the step before its input passes {trip * 1e3:.2f} mV")
+    return rises[0] - passes[-1]
+
+
+def delay_free_trip(step_record, ramp_record):
+    """The ramp's trip less the input's rise over the comparator's rising delay on the step. The delay
+    is read after the trip that it corrects, so the two are solved together; the step moves the input
+    far faster than the ramp, so a few rounds settle them."""
+    time, envelope, dout, differential, supply = ramp_record
+    half = 0.5 * np.max(supply)
+    idle_level = np.mean(differential[idle_window(time, envelope)])
+    rise = crossings(time, dout, half, True)
+    trip = on_ramp = ramp_trip(*ramp_record)
+    for _ in range(50):
+        delay = rising_delay(*step_record, trip)
+        moved = np.interp(rise[0] - delay, time, differential) - idle_level
+        if abs(moved - trip) < 1e-6:
+            return moved, on_ramp, delay
+        trip = moved
+    raise BenchError("the trip and the rising delay do not settle together")
+
+
 def measure(step_record, ramp_record, noise_rms):
     """Each record is (time, envelope, dout, differential, supply)."""
     time, envelope, _, differential, _ = step_record
     step = settled_step(time, envelope, differential)
-    trip = ramp_trip(*ramp_record)
+    trip, on_ramp, delay = delay_free_trip(step_record, ramp_record)
     return {
+        "ramp_trip_mv": on_ramp * 1e3,
+        "rising_delay_ns": delay * 1e9,
         "trip_mv": trip * 1e3,
         "half_step_mv": 0.5 * step * 1e3,
         "noise_uv": noise_rms * 1e6,

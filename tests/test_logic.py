@@ -131,3 +131,36 @@ def test_reset_bench_finds_an_output_without_reset(tmp_path):
     lines = done.stdout.splitlines()
     assert "reset: FAIL, 3 of 8 checks failed" in lines
     assert lines[-1] == "failures = 3"
+
+
+def test_signoff_run_without_the_cells_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, SCRIPT, "--bench", "controller"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in done.stderr
+    assert "failures" not in done.stdout
+
+
+def test_failed_block_benches_fail_the_bench(tmp_path):
+    # a header without the rest of a command bench's settings stops the block benches at once
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"))
+    done = subprocess.run([sys.executable, SCRIPT, "--bench", "controller"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "the block benches failed" in done.stderr
+    assert "failures" not in done.stdout
+
+
+def test_parameters_by_hand_and_given(tmp_path, monkeypatch):
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    assert logic.parameters_for(None, tmp_path, ["controller"]) == ROOT / "model" / "parameters_tt.txt"
+    assert logic.parameters_for(tmp_path / "p.txt", tmp_path, ["controller"]) == (tmp_path / "p.txt").resolve()
+    assert logic.parameters_for(None, tmp_path, ["reset"]) is None
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.parameters_for(None, tmp_path, ["reset"]) is None
+    with pytest.raises(logic.BenchError):
+        logic.parameters_for(None, tmp_path, ["controller"])

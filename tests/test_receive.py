@@ -118,3 +118,24 @@ def test_missing_noise_fails(tmp_path):
     write_folder(tmp_path, " time v(env)\n0 0\n1 0\n2 0\n", noise_text="onoise_total = nan\n")
     with pytest.raises(BenchError):
         receive.from_folder(tmp_path)
+
+
+def test_short_record_fails():
+    # the record stops 0.5 us after the last fall, inside the latency limit and half a chip
+    time, *rest = record()
+    keep = time <= START + len(PATTERN) * 1e-6 + 0.5e-6
+    with pytest.raises(BenchError, match="record ends"):
+        receive.measure(time[keep], *[values[keep] for values in rest], 2e-3)
+
+
+def test_record_just_long_enough_passes():
+    time, *rest = record()
+    keep = time <= START + len(PATTERN) * 1e-6 + 0.92e-6
+    figures = receive.measure(time[keep], *[values[keep] for values in rest], 2e-3)
+    assert figures["chip_errors"] == 0
+
+
+@pytest.mark.parametrize("pattern", [PATTERN[:10], PATTERN + [0, 1]])
+def test_burst_of_another_length_fails(pattern):
+    with pytest.raises(BenchError, match="not 12"):
+        receive.measure(*record(pattern=pattern), 2e-3)
