@@ -3,7 +3,8 @@ Design review
 
 The findings below were found in the plan of the receiver before design work,
 by reading and hand calculation, and case R1 by a second reading of the plan.
-Cases L1 to L7 were found in the drawn core and its extraction.
+Cases L1 to L7 were found in the drawn core and its extraction, and F1 to F4
+in the model bench and the bench scripts.
 Each is kept with the case that showed it, its severity, what was done about
 it and the bench or run that covers it.
 
@@ -230,6 +231,45 @@ it and the bench or run that covers it.
        0.3 of the supply anywhere in any case; run on the earlier comparator
        (commit fc0a454) at ss_cold it failed, dout rising 40.4 us into the
        100 us ramp
+   * - F1
+     - The logic bench ran the model on model/parameters_tt.txt, a file
+       written once, so a change of the comparator's delay or the
+       injector's step moved the model bench but not the logic bench.
+     - medium
+     - The logic bench lists the receiver's cells, so signoff runs it at tt
+       as a command bench, and scripts/logic.py writes the parameters with
+       the block benches in its own run folder; inside signoff it never
+       reads the stored file, which stays for runs by hand.
+     - the logic bench in CI, and tests/test_logic.py (a run without the
+       cells and a failed block bench both fail)
+   * - F2
+     - F2_CASE
+     - high
+     - F2_FIX
+     - F2_COVER
+   * - F3
+     - scripts/receive.py accepted any whole number of chips, so a record
+       that ended at 12.0 us would judge 10 chips and every receive row
+       could pass.
+     - low
+     - The script requires the 12 chips and a record that runs on past the
+       last fall by the latency limit and half a chip.
+     - tests/test_receive.py (a record cut 0.5 us after the last fall, and
+       bursts of 10 and 14 chips, fail)
+   * - F4
+     - The trip bench read the trip where dout crosses on a ramp of about
+       0.1 mV/ns, so the comparator's rising delay added to it and trip over
+       rms noise read high.
+     - low
+     - scripts/trip.py reads the rising delay on the bench's own -40 dBm
+       step after the trip and takes the ramp's rise over that delay off
+       the trip, solving the two together. Both trip rows fall: at tt,
+       nominal, the trip went from 62.34 to 55.89 mV (delay 64.4 ns),
+       trip over rms noise from 18.55 to 16.63 and trip over half the step
+       from 0.675 to 0.605 (`signoff sim` of the trip bench at tt without
+       mismatch at commit 316c669, against `make static-trip` at e0e6b38).
+     - the trip bench over 30 seeds in CI, and tests/test_trip.py (known
+       delays on the step and the ramp, in both orders)
 
 Note on R1
 ----------
