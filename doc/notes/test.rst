@@ -177,10 +177,15 @@ iverilog or vvp is missing, a source or the model's parameter file is missing, a
 compile fails, vvp stops without reaching the end of its tests (a watchdog ends
 a run after a fixed count of clock cycles), or a result line is missing,
 repeated, garbled or disagrees with the failure lines printed. It writes only in
-``$SIGNOFF_DIR``, or in ``build/logic`` outside signoff. ``--controller``,
-``--model`` and ``--parameters`` replace the default sources
-(``rtl/controller.sv``, ``model/receiver.sv``, ``model/parameters_tt.txt``),
-and ``--bench reset`` runs the reset test alone. ``tests/test_logic.py`` tests
+``$SIGNOFF_DIR``, or in ``build/logic`` outside signoff. In signoff the bench
+lists the receiver's cells, so it runs at tt with the corner's netlists, and
+the script first runs the block benches (``model/parameters.py``) into its run
+folder and gives the model that parameter file; a run inside signoff without
+the cells fails, and so does a failed block bench. Run by hand, the model takes
+the stored ``model/parameters_tt.txt``. ``--controller``, ``--model`` and
+``--parameters`` replace the default sources (``rtl/controller.sv``,
+``model/receiver.sv`` and the parameter file), and ``--bench reset`` runs the
+reset test alone. ``tests/test_logic.py`` tests
 the parsing of the bench output and the script's failures.
 
 ``rtl/tb/controller_tb.sv`` places the controller around the real-number

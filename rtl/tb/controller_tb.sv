@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // Icarus binds a string parameter of an instance to a literal only, so the model's parameter file
-// comes in as a macro
+// comes in as a macro. scripts/logic.py gives it the file that the block benches write in the same
+// signoff run; the stored default serves a run by hand
 `ifndef RECEIVER_PARAMETERS
 `define RECEIVER_PARAMETERS "model/parameters_tt.txt"
 `endif
