@@ -1,4 +1,5 @@
-"""Model bench: block benches, with the rf step of the whole receiver among them, and the real-number model."""
+"""Model bench: block benches for the parameters, the real-number model, and the whole receiver's rf steps
+against which the model is held."""
 
 import math
 import os
@@ -13,23 +14,22 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 
 from burst import lowest_high  # noqa: E402
-from parameters import idle_end, segment, window_mean  # noqa: E402
+from parameters import run_deck  # noqa: E402
 from trip import settled_step  # noqa: E402
 from waveform import BenchError, column, read_table, report  # noqa: E402
 
 CHIP_NS = 1000.0
 SAMPLE_NS = 750.0
-STEP_START_NS = 55.0
-STEP_END_NS = 550.0
-
-# the rf of the block benches' step deck, edges at their midpoints: -50 dBm, off, then -40 dBm
-RF_STEP_EVENTS = "55 -50 1 0 0\n405 -50 0 0 0\n755 -40 1 0 0\n1265 -40 0 0 0\nend 2000\n"
-RF_STEP_FULL_START_NS = 600.0
-AMPLITUDE_50DBM = 0.3162278
-STEP_40_WINDOW = 0.15e-6
-STEP_50_WINDOW = 0.1e-6
 IDLE_BEFORE_BURST_NS = 20000.0
 SEED = 1
+
+# the compare deck's rf edge at its midpoint, and its end
+STEP_START_NS = 55.0
+STEP_END_NS = 550.0
+COMPARE_DBM = (-40, -45, -35)
+
+NOISE_RECORD_NS = 200000.0
+NOISE_BAND_HZ = (10e3, 2e6)
 
 
 def prbs7_chips(bits):
@@ -117,48 +117,72 @@ def model(folder, name, parameters, events, noise, seed=SEED):
 
 # figures
 
-def comparator_steps(time, envelope, comparator):
-    """Settled comparator steps at -40 and -50 dBm in the record of the rf step deck, each less the idle
-    level before the rf, over the windows that the block benches read the detector steps in."""
-    idle = window_mean(time, comparator, time[0], idle_end(time, envelope))
-    _, full_end = segment(time, envelope >= 0.999, "rf at -40 dBm")
-    _, low_end = segment(time, np.abs(envelope - AMPLITUDE_50DBM) < 1e-3, "rf at -50 dBm")
-    steps = (window_mean(time, comparator, full_end - STEP_40_WINDOW, full_end) - idle,
-             window_mean(time, comparator, low_end - STEP_50_WINDOW, low_end) - idle)
-    if min(steps) <= 0:
-        raise BenchError("rf does not raise the comparator input")
-    return steps
-
-
-def transistor_steps(folder):
-    table = read_table(folder / "rf_step.dat")
-    return comparator_steps(column(table, "time"), column(table, "v(env)"),
-                            column(table, "v(xcore.op2)") - column(table, "v(xcore.on2)"))
-
-
-def model_steps(folder, parameters):
-    """The model through the same rf as the step deck."""
-    trace = model(folder, "rf_step", parameters, RF_STEP_EVENTS, noise=False)
-    time = trace["time"]
-    envelope = np.where(time < RF_STEP_FULL_START_NS, AMPLITUDE_50DBM, 1.0) * trace["rf_on"]
-    return comparator_steps(time * 1e-9, envelope, trace["comparator_in"])
+def transistor_step(folder, power_dbm):
+    """Settled comparator step of the compare deck's run at power_dbm."""
+    table = read_table(folder / f"compare_{-power_dbm}dbm.dat")
+    return settled_step(column(table, "time"), column(table, "v(env)"),
+                        column(table, "v(xcore.op2)") - column(table, "v(xcore.on2)"))
 
 
 def model_step(folder, parameters, power_dbm):
+    """The model through the compare deck's rf, read in the same way."""
     events = f"{STEP_START_NS} {power_dbm} 1 0 0\nend {STEP_END_NS}\n"
     trace = model(folder, f"step_{-power_dbm}dbm", parameters, events, noise=False)
     envelope = trace["rf_on"].astype(float)
     return settled_step(trace["time"] * 1e-9, envelope, trace["comparator_in"])
 
 
-def measure(folder, parameters):
-    figures = {}
+def step_error(folder, parameters, power_dbm):
+    """Transistor and model steps at power_dbm, and the model's error in dB."""
+    on_transistors = transistor_step(folder, power_dbm)
+    on_model = model_step(folder, parameters, power_dbm)
+    return on_transistors, on_model, 20 * math.log10(on_model / on_transistors)
 
-    # step against the transistors, the whole receiver in the block benches' rf step deck
-    for power, on_transistors, on_model in zip((40, 50), transistor_steps(folder), model_steps(folder, parameters)):
-        figures[f"step_{power}dbm_transistors_mv"] = on_transistors * 1e3
-        figures[f"step_{power}dbm_model_mv"] = on_model * 1e3
-    figures["step_error_db"] = 20 * math.log10(figures["step_40dbm_model_mv"] / figures["step_40dbm_transistors_mv"])
+
+def step_comparison(folder, parameters):
+    """Model against transistors at each power of the compare deck; the -40 dBm error is the row's."""
+    figures = {}
+    for power_dbm in COMPARE_DBM:
+        name = f"{-power_dbm}dbm"
+        on_transistors, on_model, error = step_error(folder, parameters, power_dbm)
+        figures[f"step_{name}_transistors_mv"] = on_transistors * 1e3
+        figures[f"step_{name}_model_mv"] = on_model * 1e3
+        figures["step_error_db" if power_dbm == -40 else f"step_error_{name}_db"] = error
+    return figures
+
+
+def band_rms(time, values, low_hz, high_hz):
+    """Rms of an evenly sampled record between two frequencies, from its Hann-windowed periodogram."""
+    if len(values) < 1000:
+        raise BenchError("the noise record is too short for a spectrum")
+    steps = np.diff(time)
+    step = float(np.mean(steps))
+    if not step > 0 or np.ptp(steps) > 1e-3 * step:
+        raise BenchError("the noise record is not evenly sampled")
+    window = np.hanning(len(values))
+    spectrum = np.fft.rfft((values - np.mean(values)) * window)
+    frequency = np.fft.rfftfreq(len(values), step)
+    if not frequency[1] < low_hz < high_hz < frequency[-1]:
+        raise BenchError(f"{low_hz:.4g} to {high_hz:.4g} Hz lies outside the record's spectrum")
+    density = 2 * step * np.abs(spectrum) ** 2 / np.sum(window ** 2)
+    band = (frequency >= low_hz) & (frequency <= high_hz)
+    return float(math.sqrt(np.sum(density[band]) * frequency[1]))
+
+
+def noise_figures(folder, parameters):
+    """The model's comparator noise, whole and over the band of noise_rms_v, with no rf."""
+    trace = model(folder, "noise", parameters, f"end {NOISE_RECORD_NS}\n", noise=True)
+    time, values = trace["time"] * 1e-9, trace["comparator_in"]
+    return {
+        "noise_rms_mv": read_parameters(parameters)["noise_rms_v"] * 1e3,
+        "noise_model_band_rms_mv": band_rms(time, values, *NOISE_BAND_HZ) * 1e3,
+        "noise_model_rms_mv": float(np.std(values)) * 1e3,
+    }
+
+
+def measure(folder, parameters):
+    # steps against the whole receiver's, which no parameter was taken from
+    figures = step_comparison(folder, parameters)
 
     # step over rf power on the model
     for power_dbm in range(-55, -29, 5):
@@ -168,6 +192,7 @@ def measure(folder, parameters):
     chips = prbs7_chips(500)
     trace = model(folder, "burst_50dbm", parameters, burst_events(chips, -50, IDLE_BEFORE_BURST_NS), noise=True)
     figures["ber_50dbm"] = decode_errors(trace, chips, IDLE_BEFORE_BURST_NS) / (len(chips) // 2)
+    figures.update(noise_figures(folder, parameters))
 
     # 254-chip burst at -40 dbm, noise-free for the margin, then with noise for its bit errors
     chips = prbs7_chips(127)
@@ -196,6 +221,7 @@ def main():
             raise BenchError("SIGNOFF_DIR is not set to a folder")
         parameters = folder / "parameters.txt"
         run([sys.executable, str(ROOT / "model" / "parameters.py"), str(parameters)], ROOT, str(folder / "blocks.log"))
+        run_deck("compare_step", folder)
         print("model bench: figures from the real-number model of the receiver, its parameters from the block benches")
         report(measure(folder, parameters))
     except BenchError as error:

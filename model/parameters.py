@@ -20,17 +20,24 @@ STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # in the order of the model's table
 NAMES = (
-    "match_gain", "detector_step_40", "detector_step_50", "detector_pole_hz", "inject_step",
+    "match_gain", "detector_coefficient", "detector_exponent", "detector_pole_hz", "inject_step",
     "amplifier1_gain", "amplifier1_highpass_hz", "amplifier1_lowpass_hz", "amplifier1_restore_v",
+    "amplifier1_limit_v",
     "amplifier2_gain", "amplifier2_highpass_hz", "amplifier2_lowpass_hz", "amplifier2_restore_v",
+    "amplifier2_limit_v",
     "idle_v", "trip_rising_v", "trip_falling_v", "delay_rising_s", "delay_falling_s",
     "noise_rms_v", "noise_density_v", "ready_delay_s",
 )
 
 MIDBAND_HZ = 300e3
-NOISE_DENSITY_HZ = 100e3
+# the model refers the density back to the detector through its own gain at this frequency
+NOISE_DENSITY_HZ = MIDBAND_HZ
+CARRIER_HZ = 2.45e9
+PORT_OHM = 50.0
 STEP_40_WINDOW = 0.15e-6
 STEP_50_WINDOW = 0.1e-6
+GATE_PERIODS = 49
+LIMIT_BEFORE_END = 0.2e-6
 TRIP_START = 2e-6
 INJECT_BEFORE = (-0.2e-6, 0.0)
 INJECT_AFTER = (0.5e-6, 0.7e-6)
@@ -70,24 +77,59 @@ def idle_end(time, envelope):
     return time[started[0] - 1]
 
 
-def rf_steps(time, envelope, detector, comparator):
-    """Settled detector steps at full power and at 0.3162 of the amplitude, both as the fall of outp - outn,
-    and the comparator step at full power."""
+def detector_steps(time, envelope, detector):
+    """Settled falls of outp - outn at full power and at 0.3162 of the amplitude, each less the idle level
+    before the rf."""
     idle = idle_end(time, envelope)
     full_start, full_end = segment(time, envelope >= 0.999, "rf at full power")
     low_start, low_end = segment(time, np.abs(envelope - 0.3162278) < 1e-3, "rf at -50 dBm")
-    if full_end - full_start < 3 * STEP_40_WINDOW or low_end - low_start < 2.5 * STEP_50_WINDOW:
+    if full_end - full_start < 2 * STEP_40_WINDOW or low_end - low_start < 2 * STEP_50_WINDOW:
         raise BenchError("the rf is not held long enough to settle")
     detector_idle = window_mean(time, detector, time[0], idle)
     step_40 = detector_idle - window_mean(time, detector, full_end - STEP_40_WINDOW, full_end)
     step_50 = detector_idle - window_mean(time, detector, low_end - STEP_50_WINDOW, low_end)
-    comparator_step = (window_mean(time, comparator, full_end - STEP_40_WINDOW, full_end)
-                       - window_mean(time, comparator, time[0], idle))
-    if step_40 <= 0 or step_50 <= 0 or comparator_step <= 0:
-        raise BenchError("rf does not pull outp down and the comparator input up")
-    if step_50 >= step_40:
-        raise BenchError("the -50 dBm step is not below the -40 dBm step")
-    return step_40, step_50, comparator_step
+    if step_40 <= 0 or step_50 <= 0:
+        raise BenchError("rf does not pull outp down")
+    return step_40, step_50
+
+
+def carrier_amplitude(time, values, stop, periods=GATE_PERIODS):
+    """Peak amplitude of the carrier over whole periods up to stop, from a least-squares fit of a constant
+    and the first three harmonics, which the uneven steps of the record do not bias."""
+    start = stop - periods / CARRIER_HZ
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"{periods} carrier periods before {stop:.4g} s lie outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8 * periods:
+        raise BenchError("the record has fewer than 8 samples a carrier period")
+    phase = 2 * math.pi * CARRIER_HZ * time[inside]
+    basis = [np.ones(len(phase))]
+    for harmonic in (1, 2, 3):
+        basis += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(basis), values[inside], rcond=None)
+    return float(math.hypot(fit[1], fit[2]))
+
+
+def gate_amplitudes(time, envelope, gate):
+    """Carrier amplitude at the detector gate at the end of the full-power and of the -50 dBm rf."""
+    _, full_end = segment(time, envelope >= 0.999, "rf at full power")
+    _, low_end = segment(time, np.abs(envelope - 0.3162278) < 1e-3, "rf at -50 dBm")
+    return carrier_amplitude(time, gate, full_end), carrier_amplitude(time, gate, low_end)
+
+
+def detector_law(step_40, step_50, gate_40, gate_50):
+    """Coefficient k and exponent n of step = k gate^n through the two powers."""
+    if min(step_40, step_50, gate_40, gate_50) <= 0:
+        raise BenchError("detector steps and gate amplitudes must be positive")
+    if not (step_40 > step_50 and gate_40 > gate_50):
+        raise BenchError("the -40 dBm step or gate amplitude is not above the -50 dBm one")
+    exponent = math.log(step_40 / step_50) / math.log(gate_40 / gate_50)
+    return step_40 / gate_40 ** exponent, exponent
+
+
+def port_amplitude(power_dbm):
+    """Peak voltage of the available power at the port, half the generator's open-circuit amplitude."""
+    return math.sqrt(2 * PORT_OHM * 1e-3 * 10 ** (power_dbm / 10))
 
 
 def comparator_delays(time, envelope, comparator, dout, supply, trip_rising, trip_falling):
@@ -144,6 +186,22 @@ def injected_step(time, drive, detector):
     if step <= 0:
         raise BenchError("the injector does not pull outp down")
     return step
+
+
+def stage_limits(time, envelope, outputs):
+    """Highest rise of each stage output above its idle level on the ramp, which must come well before
+    the ramp ends, so that the output has stopped following its input."""
+    idle = idle_end(time, envelope)
+    limits = []
+    for values in outputs:
+        peak = np.argmax(values)
+        rise = values[peak] - window_mean(time, values, time[0], idle)
+        if rise <= 0 or time[peak] <= idle:
+            raise BenchError("a stage output does not rise on the ramp")
+        if time[peak] > time[-1] - LIMIT_BEFORE_END:
+            raise BenchError("a stage output still rises at the end of the ramp and reaches no limit")
+        limits.append(float(rise))
+    return limits
 
 
 def ready_delay(time, supply, ready):
@@ -287,8 +345,9 @@ def commit():
 
 
 def small_signal_figures(folder):
-    """Match gain, detector pole, stage gains and corners and the noise, with the detector's resistance."""
-    values = {"match_gain": read_number(folder / "match_gain.txt", "match_gain")}
+    """Detector pole, stage gains and corners and the noise, with the detector's resistance and the match
+    gain at the operating point."""
+    values = {}
     table = read_table(folder / "small_signal.dat")
     frequency = column(table, "frequency")
     detector = column(table, "mag(detector)")
@@ -303,7 +362,34 @@ def small_signal_figures(folder):
     spectrum = read_table(folder / "noise_density.dat")
     values["noise_density_v"] = log_interpolate(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"),
                                                 NOISE_DENSITY_HZ)
-    return values, resistance, read_number(folder / "detector_noise.txt", "onoise_total")
+    checks = {"match_gain_ac": read_number(folder / "match_gain.txt", "match_gain"),
+              "detector_resistance_ohm": resistance,
+              "detector_noise_v": read_number(folder / "detector_noise.txt", "onoise_total")}
+    return values, checks
+
+
+def detector_figures(folder):
+    """Detector steps and gate amplitudes at -40 and -50 dBm, and outp at rest."""
+    table = read_table(folder / "detector.dat")
+    time, envelope, outp = column(table, "time"), column(table, "v(env)"), column(table, "v(outp)")
+    steps = detector_steps(time, envelope, outp - column(table, "v(xcore.outn)"))
+    outp_idle = window_mean(time, outp, time[0], idle_end(time, envelope))
+    gate = read_table(folder / "gate.dat")
+    return steps, gate_amplitudes(column(gate, "time"), column(gate, "v(env)"), column(gate, "v(rfg)")), outp_idle
+
+
+def delay_figures(folder, trip_rising, trip_falling):
+    table = read_table(folder / "delay.dat")
+    return comparator_delays(column(table, "time"), column(table, "v(env)"),
+                             column(table, "v(xcore.op2)") - column(table, "v(xcore.on2)"), column(table, "v(dout)"),
+                             column(table, "v(vdd)"), trip_rising, trip_falling)
+
+
+def limit_figures(folder):
+    table = read_table(folder / "limit.dat")
+    return stage_limits(column(table, "time"), column(table, "v(env)"),
+                        [column(table, f"v(xcore.{positive})") - column(table, f"v(xcore.{negative})")
+                         for positive, negative in (("op1", "on1"), ("op2", "on2"))])
 
 
 def trip_figures(folder):
@@ -338,29 +424,31 @@ def ready_figure(folder):
 def measure(folder, run=None):
     """Run every block deck in turn and return the model's parameters, the check figures and the CPU times."""
     run = run or run_deck
-    checks, cpu = {}, {}
+    cpu = {}
 
     cpu["small_signal"] = run("small_signal", folder)
-    values, resistance, checks["detector_noise_v"] = small_signal_figures(folder)
-    checks["detector_resistance_ohm"] = resistance
+    values, checks = small_signal_figures(folder)
 
-    cpu["rf_step"] = run("rf_step", folder)
-    rf = read_table(folder / "rf_step.dat")
-    time, envelope, outp = column(rf, "time"), column(rf, "v(env)"), column(rf, "v(outp)")
-    comparator = column(rf, "v(xcore.op2)") - column(rf, "v(xcore.on2)")
-    values["detector_step_40"], values["detector_step_50"], checks["comparator_step_v"] = rf_steps(
-        time, envelope, outp - column(rf, "v(xcore.outn)"), comparator)
-    checks["chain_step_v"] = values["detector_step_40"] * values["amplifier1_gain"] * values["amplifier2_gain"]
-    checks["outp_v"] = window_mean(time, outp, time[0], idle_end(time, envelope))
-    step_current = values["detector_step_40"] / resistance
+    # match gain and detector law, referred to the gate amplitude
+    cpu["detector"] = run("detector", folder)
+    (step_40, step_50), (gate_40, gate_50), checks["outp_v"] = detector_figures(folder)
+    values["match_gain"] = gate_40 / port_amplitude(-40)
+    values["detector_coefficient"], values["detector_exponent"] = detector_law(step_40, step_50, gate_40, gate_50)
+    checks.update(detector_step_40_v=step_40, detector_step_50_v=step_50, gate_40_v=gate_40, gate_50_v=gate_50)
+    checks["chain_step_v"] = step_40 * values["amplifier1_gain"] * values["amplifier2_gain"]
+    step_current = step_40 / checks["detector_resistance_ohm"]
 
     highpass = {f"tau{index}": 1 / (2 * math.pi * values[f"amplifier{index}_highpass_hz"]) for index in (1, 2)}
     cpu["trip"] = run("trip", folder, {"step_current": step_current, **highpass})
     (values["idle_v"], values["trip_rising_v"], values["trip_falling_v"], checks["trip_rising_slope_v_per_s"],
      checks["trip_falling_slope_v_per_s"]) = trip_figures(folder)
-    values["delay_rising_s"], values["delay_falling_s"] = comparator_delays(
-        time, envelope, comparator, column(rf, "v(dout)"), column(rf, "v(vdd)"), values["trip_rising_v"],
-        values["trip_falling_v"])
+
+    cpu["delay"] = run("delay", folder, {"step_current": step_current})
+    values["delay_rising_s"], values["delay_falling_s"] = delay_figures(
+        folder, values["trip_rising_v"], values["trip_falling_v"])
+
+    cpu["limit"] = run("limit", folder, {"step_current": step_current})
+    values["amplifier1_limit_v"], values["amplifier2_limit_v"] = limit_figures(folder)
 
     cpu["restore"] = run("restore", folder, {"step_current": step_current})
     for index, (mean, swing, constant) in enumerate(restore_figures(folder), start=1):

@@ -21,21 +21,24 @@ module receiver_model #(
   localparam real PI = 3.14159265358979;
   localparam real PORT_OHM = 50.0;
 
+  // model/parameters.py reads noise_density_v at this frequency
+  localparam real NOISE_DENSITY_HZ = 300e3;
+  localparam int  PARAMETER_COUNT = 23;
+
   // block figures
-  real match_gain;
-  real detector_step_40, detector_step_50, detector_pole_hz, inject_step;
-  real amplifier1_gain, amplifier1_highpass_hz, amplifier1_lowpass_hz, amplifier1_restore_v;
-  real amplifier2_gain, amplifier2_highpass_hz, amplifier2_lowpass_hz, amplifier2_restore_v;
+  real match_gain, detector_coefficient, detector_exponent, detector_pole_hz, inject_step;
+  real amplifier1_gain, amplifier1_highpass_hz, amplifier1_lowpass_hz, amplifier1_restore_v, amplifier1_limit_v;
+  real amplifier2_gain, amplifier2_highpass_hz, amplifier2_lowpass_hz, amplifier2_restore_v, amplifier2_limit_v;
   real idle_v, trip_rising_v, trip_falling_v, delay_rising_s, delay_falling_s;
   real noise_rms_v, noise_density_v, ready_delay_s;
 
   // derived once
-  real gate_40, square_law, detector_decay;
+  real detector_decay;
   real lowpass1_decay, lowpass2_decay, highpass1_rate, highpass2_rate;
-  real noise_decay, noise_drive;
+  real noise_drive;
 
   // chain state
-  real detector, stage1_charge, stage1, stage2_charge, stage2, noise;
+  real detector, stage1_charge, stage1, stage2_charge, stage2;
   logic decision;
   int seed;
 
@@ -48,10 +51,12 @@ module receiver_model #(
     stage1 = 0.0;
     stage2_charge = 0.0;
     stage2 = 0.0;
-    noise = 0.0;
     decision = 1'b0;
     comparator_in = 0.0;
     $display("receiver_model: real-number model of the receiver, parameters %0s", PARAMETERS);
+    if (NOISE)
+      $display("receiver_model: noise %.3g uV/rtHz at the comparator at %.0f kHz, %.3g mV rms from 10 kHz to 2 MHz",
+               noise_density_v * 1e6, NOISE_DENSITY_HZ * 1e-3, noise_rms_v * 1e3);
   end
 
   task automatic read_parameters();
@@ -71,18 +76,20 @@ module receiver_model #(
       found++;
       case (name)
         "match_gain":             match_gain = value;
-        "detector_step_40":       detector_step_40 = value;
-        "detector_step_50":       detector_step_50 = value;
+        "detector_coefficient":   detector_coefficient = value;
+        "detector_exponent":      detector_exponent = value;
         "detector_pole_hz":       detector_pole_hz = value;
         "inject_step":            inject_step = value;
         "amplifier1_gain":        amplifier1_gain = value;
         "amplifier1_highpass_hz": amplifier1_highpass_hz = value;
         "amplifier1_lowpass_hz":  amplifier1_lowpass_hz = value;
         "amplifier1_restore_v":   amplifier1_restore_v = value;
+        "amplifier1_limit_v":     amplifier1_limit_v = value;
         "amplifier2_gain":        amplifier2_gain = value;
         "amplifier2_highpass_hz": amplifier2_highpass_hz = value;
         "amplifier2_lowpass_hz":  amplifier2_lowpass_hz = value;
         "amplifier2_restore_v":   amplifier2_restore_v = value;
+        "amplifier2_limit_v":     amplifier2_limit_v = value;
         "idle_v":                 idle_v = value;
         "trip_rising_v":          trip_rising_v = value;
         "trip_falling_v":         trip_falling_v = value;
@@ -98,7 +105,8 @@ module receiver_model #(
       endcase
     end
     $fclose(fd);
-    if (found != 21) $fatal(1, "receiver_model: %0s gives %0d of the 21 parameters", PARAMETERS, found);
+    if (found != PARAMETER_COUNT)
+      $fatal(1, "receiver_model: %0s gives %0d of the %0d parameters", PARAMETERS, found, PARAMETER_COUNT);
   endtask
 
   // first character of a name that $sscanf has right-justified in a vector
@@ -111,17 +119,28 @@ module receiver_model #(
     return $exp(-2.0 * PI * corner_hz * STEP_NS * 1e-9);
   endfunction
 
+  // magnitude of a first-order low-pass and high-pass at frequency
+  function automatic real lowpass(input real frequency, input real corner_hz);
+    return 1.0 / $sqrt(1.0 + (frequency / corner_hz) ** 2);
+  endfunction
+
+  function automatic real highpass(input real frequency, input real corner_hz);
+    return lowpass(corner_hz, frequency);
+  endfunction
+
   task automatic derive();
-    if (detector_step_40 <= 0.0 || detector_step_50 <= 0.0 || detector_step_40 <= detector_step_50)
-      $fatal(1, "receiver_model: detector steps %g at -40 dBm and %g at -50 dBm", detector_step_40,
-             detector_step_50);
+    real chain_gain;
+
+    if (match_gain <= 0.0 || detector_coefficient <= 0.0 || detector_exponent <= 0.0)
+      $fatal(1, "receiver_model: match gain %g, detector coefficient %g and exponent %g must be positive",
+             match_gain, detector_coefficient, detector_exponent);
+    if (amplifier1_limit_v <= 0.0 || amplifier2_limit_v <= 0.0)
+      $fatal(1, "receiver_model: stage limits %g and %g must be positive", amplifier1_limit_v, amplifier2_limit_v);
     if (trip_rising_v <= trip_falling_v)
       $fatal(1, "receiver_model: rising trip %g is not above the falling trip %g", trip_rising_v,
              trip_falling_v);
+    if (noise_density_v <= 0.0) $fatal(1, "receiver_model: noise density %g is not positive", noise_density_v);
 
-    // square law, its exponent taken from the two powers 10 dB apart
-    gate_40 = match_gain * $sqrt(2.0 * PORT_OHM * 1e-7);
-    square_law = $ln(detector_step_40 / detector_step_50) / $ln($sqrt(10.0));
     detector_decay = decay(detector_pole_hz);
 
     // stages: q relaxes at (va / tau) (1 - exp(-y / va)), tau = 1 / (2 pi f_highpass)
@@ -130,9 +149,14 @@ module receiver_model #(
     highpass1_rate = 2.0 * PI * amplifier1_highpass_hz * STEP_NS * 1e-9;
     highpass2_rate = 2.0 * PI * amplifier2_highpass_hz * STEP_NS * 1e-9;
 
-    // first-order band of the same density and rms: rms^2 = density^2 (pi / 2) f_c
-    noise_decay = decay(2.0 * noise_rms_v ** 2 / (PI * noise_density_v ** 2));
-    noise_drive = noise_rms_v * $sqrt(1.0 - noise_decay ** 2);
+    // white noise into the detector pole, sized so that the chain gives noise_density_v at
+    // NOISE_DENSITY_HZ; one-sided density d from samples of rms d / sqrt(2 dt)
+    chain_gain = lowpass(NOISE_DENSITY_HZ, detector_pole_hz)
+        * amplifier1_gain * highpass(NOISE_DENSITY_HZ, amplifier1_highpass_hz)
+        * lowpass(NOISE_DENSITY_HZ, amplifier1_lowpass_hz)
+        * amplifier2_gain * highpass(NOISE_DENSITY_HZ, amplifier2_highpass_hz)
+        * lowpass(NOISE_DENSITY_HZ, amplifier2_lowpass_hz);
+    noise_drive = noise_density_v / chain_gain / $sqrt(2.0 * STEP_NS * 1e-9);
   endtask
 
   // the exponential side grows without bound far from rest, so one step never moves the charge by
@@ -163,16 +187,17 @@ module receiver_model #(
   real drive, power_w;
 
   always #(STEP_NS) begin
-    // detector: square law of the gate amplitude behind the match, and the injected step
+    // detector: law of the gate amplitude behind the match, the injected step and the noise
     drive = 0.0;
     if (rf_on) begin
       power_w = 1e-3 * 10.0 ** (rf_dbm / 10.0);
-      drive = detector_step_40 * (match_gain * $sqrt(2.0 * PORT_OHM * power_w) / gate_40) ** square_law;
+      drive = detector_coefficient * (match_gain * $sqrt(2.0 * PORT_OHM * power_w)) ** detector_exponent;
     end
     if (test_en && inject) drive = drive + inject_step;
+    if (NOISE) drive = drive + noise_drive * gaussian();
     detector = drive + (detector - drive) * detector_decay;
 
-    // two capacitive-feedback stages, held at rest until ready
+    // two capacitive-feedback stages, held at rest until ready, each output limited in the rf direction
     if (!ready) begin
       stage1_charge = amplifier1_gain * detector;
       stage1 = 0.0;
@@ -182,14 +207,13 @@ module receiver_model #(
       stage1_charge = stage1_charge + restore(stage1, amplifier1_restore_v, highpass1_rate);
       stage1 = amplifier1_gain * detector - stage1_charge
           + (stage1 - amplifier1_gain * detector + stage1_charge) * lowpass1_decay;
+      if (stage1 > amplifier1_limit_v) stage1 = amplifier1_limit_v;
       stage2_charge = stage2_charge + restore(stage2, amplifier2_restore_v, highpass2_rate);
       stage2 = amplifier2_gain * stage1 - stage2_charge
           + (stage2 - amplifier2_gain * stage1 + stage2_charge) * lowpass2_decay;
+      if (stage2 > amplifier2_limit_v) stage2 = amplifier2_limit_v;
     end
-
-    // noise at the comparator input, a first-order band from the .noise density
-    if (NOISE) noise = noise * noise_decay + noise_drive * gaussian();
-    comparator_in = stage2 + noise;
+    comparator_in = stage2;
 
     // comparator with hysteresis, each edge after its own delay
     if (ready && !decision && comparator_in > trip_rising_v) begin

@@ -50,33 +50,56 @@ def test_decode_fails_on_a_short_trace():
         bench.decode_errors({name: values[cut] for name, values in trace.items()}, chips, 500.0)
 
 
-def step_record(low, high, idle=0.1):
-    """-50 dBm from 50 to 400 ns, off, then -40 dBm from 750 to 1260 ns, as the rf step deck."""
-    time = np.arange(0.0, 2000e-9, 1e-9)
-    envelope = np.zeros_like(time)
-    envelope[(time >= 60e-9) & (time < 400e-9)] = bench.AMPLITUDE_50DBM
-    envelope[(time >= 760e-9) & (time < 1260e-9)] = 1.0
-    comparator = np.full_like(time, idle)
-    comparator[(time >= 100e-9) & (time < 400e-9)] += low
-    comparator[(time >= 800e-9) & (time < 1260e-9)] += high
-    return time, envelope, comparator
+def write_compare(folder, power_dbm, step, idle=0.002):
+    """A compare deck record: rf from 50 to 60 ns, the comparator input settling to idle + step."""
+    time = np.arange(0.0, 0.55e-6, 1e-9)
+    envelope = np.interp(time, [0, 50e-9, 60e-9, 0.55e-6], [0, 0, 1, 1])
+    rise = step * (1 - np.exp(-np.clip(time - 55e-9, 0, None) / 40e-9))
+    lines = ["time v(env) v(xcore.op2) v(xcore.on2)"]
+    lines += [f"{t:.6e} {e:.6e} {0.6 + idle + r / 2:.9e} {0.6 - r / 2:.9e}" for t, e, r in zip(time, envelope, rise)]
+    (folder / f"compare_{-power_dbm}dbm.dat").write_text("\n".join(lines) + "\n")
 
 
-def test_comparator_steps_come_back_as_minus_40_then_minus_50_dbm():
-    assert bench.comparator_steps(*step_record(0.016, 0.163)) == pytest.approx((0.163, 0.016), rel=1e-3)
-    assert bench.comparator_steps(*step_record(0.030, 0.100)) == pytest.approx((0.100, 0.030), rel=1e-3)
-
-
-def test_comparator_steps_fail_on_a_falling_input():
+def test_transistor_step_reads_the_deck_of_its_power(tmp_path):
+    write_compare(tmp_path, -40, 0.163)
+    write_compare(tmp_path, -35, 0.470)
+    assert bench.transistor_step(tmp_path, -40) == pytest.approx(0.163, rel=1e-3)
+    assert bench.transistor_step(tmp_path, -35) == pytest.approx(0.470, rel=1e-3)
     with pytest.raises(BenchError):
-        bench.comparator_steps(*step_record(-0.016, -0.163))
+        bench.transistor_step(tmp_path, -45)
 
 
-def test_comparator_steps_fail_without_the_minus_50_dbm_step():
-    time, envelope, comparator = step_record(0.016, 0.163)
-    envelope[envelope < 0.5] = 0.0
+def test_transistor_step_fails_on_a_falling_input(tmp_path):
+    write_compare(tmp_path, -40, -0.163)
     with pytest.raises(BenchError):
-        bench.comparator_steps(time, envelope, comparator)
+        bench.transistor_step(tmp_path, -40)
+
+
+def test_band_rms_of_white_noise():
+    # 2 uV/rtHz one-sided, sampled every 10 ns: sigma = 2e-6 sqrt(50 MHz)
+    time = np.arange(200000) * 10e-9
+    values = np.random.default_rng(5).normal(0.0, 2e-6 * np.sqrt(50e6), time.shape)
+    assert bench.band_rms(time, values, 10e3, 2e6) == pytest.approx(2e-6 * np.sqrt(1.99e6), rel=0.02)
+    assert bench.band_rms(time, values, 10e3, 500e3) == pytest.approx(2e-6 * np.sqrt(0.49e6), rel=0.03)
+
+
+def test_band_rms_keeps_a_tone_in_or_out_of_its_band():
+    time = np.arange(20000) * 10e-9
+    tone = 0.01 * np.sin(2 * np.pi * 300e3 * time)
+    assert bench.band_rms(time, tone, 10e3, 2e6) == pytest.approx(0.01 / np.sqrt(2), rel=0.01)
+    assert bench.band_rms(time, tone, 1e6, 2e6) < 1e-4
+
+
+def test_band_rms_fails_on_an_uneven_or_short_record():
+    time = np.arange(20000) * 10e-9
+    values = np.sin(2 * np.pi * 300e3 * time)
+    with pytest.raises(BenchError):
+        bench.band_rms(np.concatenate((time[:100], time[101:])), np.concatenate((values[:100], values[101:])),
+                       10e3, 2e6)
+    with pytest.raises(BenchError):
+        bench.band_rms(time[:500], values[:500], 10e3, 2e6)
+    with pytest.raises(BenchError):
+        bench.band_rms(time, values, 10e3, 80e6)
 
 
 def test_burst_events_put_the_chips_on_rf_or_on_inject():

@@ -99,31 +99,114 @@ def crossing(time, values, level, rising):
     return time[index[0]] if index else math.inf
 
 
-def test_rf_steps():
-    time, envelope, detector, comparator, _, _ = rf_record()
-    step_40, step_50, comparator_step = parameters.rf_steps(time, envelope, detector, comparator)
+def test_detector_steps():
+    time, envelope, detector, _, _, _ = rf_record()
+    step_40, step_50 = parameters.detector_steps(time, envelope, detector)
     assert step_40 == pytest.approx(0.011, rel=5e-3)
     assert step_50 == pytest.approx(0.0011, rel=5e-3)
-    assert comparator_step == pytest.approx(0.165, rel=1e-3)
 
 
 def test_rf_raising_outp_fails():
-    time, envelope, detector, comparator, _, _ = rf_record()
+    time, envelope, detector, _, _, _ = rf_record()
     with pytest.raises(BenchError):
-        parameters.rf_steps(time, envelope, 0.008 - detector, comparator)
-
-
-def test_rf_step_50_above_step_40_fails():
-    time, envelope, detector, comparator, _, _ = rf_record(step_40=0.0011, step_50=0.011)
-    with pytest.raises(BenchError):
-        parameters.rf_steps(time, envelope, detector, comparator)
+        parameters.detector_steps(time, envelope, 0.008 - detector)
 
 
 def test_rf_held_too_short_fails():
-    time, envelope, detector, comparator, _, _ = rf_record()
+    time, envelope, detector, _, _, _ = rf_record()
     short = time < 1.1e-6
     with pytest.raises(BenchError):
-        parameters.rf_steps(time[short], envelope[short], detector[short], comparator[short])
+        parameters.detector_steps(time[short], envelope[short], detector[short])
+
+
+# gate amplitude and detector law
+
+def uneven_time(stop, seed=3):
+    """Steps of 15 to 35 ps, as ngspice takes them under the carrier."""
+    steps = np.random.default_rng(seed).uniform(15e-12, 35e-12, int(stop / 15e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def gate_record(amplitude_40=0.0132, amplitude_50=0.0132 * 0.3162278, bias=0.35):
+    """The detector deck's envelope, -50 dBm from 60 ns then -40 dBm from 410 ns, on a carrier with a bias."""
+    time = uneven_time(0.9e-6)
+    envelope = np.interp(time, [0, 50e-9, 60e-9, 0.4e-6, 0.41e-6, 0.9e-6], [0, 0, 0.3162278, 0.3162278, 1, 1])
+    amplitude = np.where(envelope > 0.5, amplitude_40, amplitude_50) * (envelope > 0.3)
+    gate = bias + amplitude * np.sin(2 * math.pi * parameters.CARRIER_HZ * time + 0.4)
+    return time, envelope, gate
+
+
+def test_carrier_amplitude_on_uneven_steps():
+    time = uneven_time(100e-9)
+    values = 0.35 + 0.004 * np.cos(2 * math.pi * parameters.CARRIER_HZ * time + 1.0)
+    values += 0.0004 * np.cos(4 * math.pi * parameters.CARRIER_HZ * time)
+    assert parameters.carrier_amplitude(time, values, 90e-9) == pytest.approx(0.004, rel=1e-4)
+
+
+def test_carrier_amplitude_fails_outside_or_on_a_coarse_record():
+    time = uneven_time(100e-9)
+    values = 0.004 * np.sin(2 * math.pi * parameters.CARRIER_HZ * time)
+    with pytest.raises(BenchError):
+        parameters.carrier_amplitude(time, values, 10e-9)
+    with pytest.raises(BenchError):
+        parameters.carrier_amplitude(time[::4], values[::4], 90e-9)
+
+
+def test_gate_amplitudes():
+    gate_40, gate_50 = parameters.gate_amplitudes(*gate_record())
+    assert gate_40 == pytest.approx(0.0132, rel=1e-4)
+    assert gate_50 == pytest.approx(0.0132 * 0.3162278, rel=1e-4)
+
+
+def test_square_law_through_two_powers():
+    coefficient, exponent = parameters.detector_law(0.011, 0.0011, 0.0132, 0.0132 / math.sqrt(10))
+    assert exponent == pytest.approx(2.0, rel=1e-9)
+    assert coefficient == pytest.approx(0.011 / 0.0132 ** 2, rel=1e-9)
+    coefficient, exponent = parameters.detector_law(0.011, 0.0011, 0.0132, 0.0132 / 10)
+    assert exponent == pytest.approx(1.0, rel=1e-9)
+    assert coefficient == pytest.approx(0.011 / 0.0132, rel=1e-9)
+
+
+@pytest.mark.parametrize("figures", [(0.0011, 0.011, 0.0132, 0.0042), (0.011, 0.0011, 0.0042, 0.0132),
+                                     (0.011, 0.0, 0.0132, 0.0042), (0.011, 0.0011, -0.0132, 0.0042)])
+def test_detector_law_without_a_rising_law_fails(figures):
+    with pytest.raises(BenchError):
+        parameters.detector_law(*figures)
+
+
+def test_port_amplitude():
+    # -40 dBm into 50 ohm is 3.162 mV peak, half the deck's 6.325 mV open circuit
+    assert parameters.port_amplitude(-40) == pytest.approx(3.1623e-3, rel=1e-4)
+    assert parameters.port_amplitude(-50) == pytest.approx(1e-3, rel=1e-4)
+
+
+# stage limits
+
+def limit_record(first_limit=0.32, second_limit=0.45, idle=0.003):
+    """A ramp into two stages of gain 4 that clip at their limits, as the limit deck drives them."""
+    time = np.arange(0, 2.5e-6, 2e-9)
+    envelope = np.interp(time, [0, 0.5e-6, 2.5e-6], [0, 0, 32])
+    detector = 0.011 * envelope
+    first = np.minimum(4 * detector, first_limit)
+    second = np.minimum(4 * first, second_limit)
+    return time, envelope, [idle + first, -idle + second]
+
+
+def test_stage_limits():
+    assert parameters.stage_limits(*limit_record()) == pytest.approx([0.32, 0.45], abs=1e-6)
+    assert parameters.stage_limits(*limit_record(0.2, 0.6)) == pytest.approx([0.2, 0.6], abs=1e-6)
+
+
+def test_falling_stage_output_fails():
+    time, envelope, (first, second) = limit_record()
+    with pytest.raises(BenchError):
+        parameters.stage_limits(time, envelope, [first, -second])
+
+
+def test_stage_without_a_limit_on_the_ramp_fails():
+    with pytest.raises(BenchError):
+        parameters.stage_limits(*limit_record(first_limit=10.0, second_limit=10.0))
 
 
 @pytest.mark.parametrize("rising, falling", [(80e-9, 150e-9), (150e-9, 80e-9)])
@@ -273,47 +356,52 @@ def never_run(name, folder, parameters=None):
 
 
 def test_recorded_case(tmp_path):
-    # outputs of the block decks at tt, with rf_step.dat averaged over 2 ns and restore.dat, trip.dat and
-    # inject_step.dat thinned; the figures are those that the full records gave
+    # outputs of the block decks at tt, with detector.dat, restore.dat and inject_step.dat averaged over short
+    # bins, gate.dat cut to the two windows it is read in, and delay.dat, limit.dat and trip.dat thinned away
+    # from their edges and peaks; the figures are those that the full records gave
     values, checks, _ = parameters.measure(copy_case(tmp_path), run=never_run)
     expected = {
-        "match_gain": 4.17641,
-        "detector_step_40": 0.0110617,
-        "detector_step_50": 0.00112066,
-        "detector_pole_hz": 3.59606e6,
-        "inject_step": 0.00914294,
-        "amplifier1_gain": 3.86845,
-        "amplifier1_highpass_hz": 3672.91,
-        "amplifier1_lowpass_hz": 4.63375e6,
-        "amplifier1_restore_v": -0.0340251,
-        "amplifier2_gain": 3.79861,
-        "amplifier2_highpass_hz": 2951.79,
-        "amplifier2_lowpass_hz": 8.64829e6,
-        "amplifier2_restore_v": 0.0369719,
-        "trip_rising_v": 0.0443234,
-        "trip_falling_v": 0.0371661,
-        "delay_rising_s": 1.16797e-7,
-        "delay_falling_s": 1.83068e-7,
-        "noise_rms_v": 0.00299215,
-        "noise_density_v": 2.88033e-6,
-        "ready_delay_s": 4.36552e-4,
+        "match_gain": 4.13843,
+        "detector_coefficient": 61.7158,
+        "detector_exponent": 1.98918,
+        "detector_pole_hz": 3.64063e6,
+        "inject_step": 0.00914259,
+        "amplifier1_gain": 4.01207,
+        "amplifier1_highpass_hz": 3776.3,
+        "amplifier1_lowpass_hz": 4.69397e6,
+        "amplifier1_restore_v": -0.0356764,
+        "amplifier1_limit_v": 0.347959,
+        "amplifier2_gain": 4.15651,
+        "amplifier2_highpass_hz": 3118.74,
+        "amplifier2_lowpass_hz": 6.3323e6,
+        "amplifier2_restore_v": 0.0446727,
+        "amplifier2_limit_v": 0.888559,
+        "trip_rising_v": 0.0446265,
+        "trip_falling_v": 0.0364269,
+        "delay_rising_s": 7.18444e-8,
+        "delay_falling_s": 1.04283e-7,
+        "noise_rms_v": 0.00336018,
+        "noise_density_v": 2.42625e-6,
+        "ready_delay_s": 4.43272e-4,
     }
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, rel=1e-3), name
     assert abs(values["idle_v"]) < 1e-4
-    assert checks["comparator_step_v"] == pytest.approx(0.163088, rel=1e-3)
+    assert checks["match_gain_ac"] == pytest.approx(4.17701, rel=1e-4)
+    assert checks["detector_step_40_v"] == pytest.approx(0.0110776, rel=1e-3)
+    assert checks["gate_40_v"] == pytest.approx(0.0130869, rel=1e-4)
 
 
 @pytest.mark.parametrize("missing", ["small_signal.dat", "noise.txt", "noise_density.dat", "detector_noise.txt",
-                                     "match_gain.txt", "rf_step.dat", "trip.dat", "restore.dat", "inject_step.dat",
-                                     "ready.dat"])
+                                     "match_gain.txt", "detector.dat", "gate.dat", "trip.dat", "delay.dat",
+                                     "limit.dat", "restore.dat", "inject_step.dat", "ready.dat"])
 def test_missing_output_fails(tmp_path, missing):
     (copy_case(tmp_path) / missing).unlink()
     with pytest.raises(BenchError):
         parameters.measure(tmp_path, run=never_run)
 
 
-@pytest.mark.parametrize("garbled", ["small_signal.dat", "trip.dat", "ready.dat"])
+@pytest.mark.parametrize("garbled", ["small_signal.dat", "gate.dat", "trip.dat", "delay.dat", "ready.dat"])
 def test_garbled_output_fails(tmp_path, garbled):
     path = copy_case(tmp_path) / garbled
     lines = path.read_text().splitlines()

@@ -1,4 +1,4 @@
-blocks rf_step: detector step at -40 and -50 dbm through the match, and the comparator's delays
+blocks detector: gate amplitude behind the match and detector step at -50 and -40 dbm, amplifier1 as the load
 
 * supply and bench current
 vdd vdd 0 {vdd}
@@ -7,9 +7,8 @@ riref vdd iref 100meg
 
 * rf generator, 50 ohm port and pad
 * 6.325 mV open circuit is 3.16 mV peak at the port, -40 dBm into 50 ohm; -50 dBm (0.3162 of the
-* amplitude) from 50 ns to 0.4 us, then a -40 dBm burst from 0.75 us to 1.26 us. The small step comes
-* first because the chain's slow fall after the large one would still be on it 0.4 us later
-venv env 0 pwl(0 0 50n 0 60n 0.3162278 0.4u 0.3162278 0.41u 0 0.75u 0 0.76u 1 1.26u 1 1.27u 0 2u 0)
+* amplitude) from 50 ns to 0.4 us, then -40 dBm to the end
+venv env 0 pwl(0 0 50n 0 60n 0.3162278 0.4u 0.3162278 0.41u 1 0.9u 1)
 bgen gen 0 v = 6.325m * v(env) * sin(6.283185307 * 2.45e9 * time)
 rport gen pad 50
 xpad pad bondpad
@@ -44,15 +43,15 @@ xw_hold hold 0 cparasitic c=10f
 * operating point started from the state after power-up, timer charged and hold released
 .nodeset v(xbias.timer)=1 v(hold)=0
 
-* trapezoidal integration for the rf as in the receive bench, with no maximum step below the 1 ns
-* of tran, so the steps stay near 25 ps under the carrier and grow once it is off
+* trapezoidal integration for the rf as in the receive bench; the carrier holds the steps near 30 ps
 .control
 set wr_singlescale
 set wr_vecnames
-save v(env) v(outp) v(xcore.outn) v(xcore.op1) v(xcore.on1) v(xcore.op2) v(xcore.on2) v(dout) v(vdd)
+save v(env) v(rfg) v(outp) v(xcore.outn)
 option method=trap reltol=2e-4
-tran 1n 2u
-wrdata rf_step.dat v(env) v(outp) v(xcore.outn) v(xcore.op1) v(xcore.on1) v(xcore.op2) v(xcore.on2) v(dout) v(vdd)
+tran 1n 0.9u
+wrdata detector.dat v(env) v(outp) v(xcore.outn)
+wrdata gate.dat v(env) v(rfg)
 .endc
 
 .end
