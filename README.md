@@ -155,19 +155,22 @@ matched-pair table of the core. Five configurations are signed off:
 
 | Configuration | What it judges |
 |---|---|
-| signoff/trewur.toml | every bench of the receiver at the three corners with the mismatch samples, the model bench, the controller's logic testbench and flow, and three planted faults |
+| signoff/trewur.toml | every bench of the receiver at the three corners with the mismatch samples, the model bench, the controller's logic testbench and flow, and two planted faults |
 | signoff/core.toml | the core's DRC and LVS, and the step over noise of the extracted core alone, driven through the extracted match and biased by the extracted bias tree, with one planted layout fault |
-| signoff/match.toml | the match's DRC and LVS, and the match bench's S11 with every drawn cell extracted |
+| signoff/match.toml | the match's DRC and LVS, and the match bench's S11 with every drawn cell extracted, with one planted fault |
 | signoff/bias.toml | the bias tree's DRC and LVS, and the startup bench with every drawn cell extracted |
 | signoff/injector.toml | the injector's DRC and LVS, and the inject bench's step with every drawn cell extracted, with one planted layout fault |
 
 Each includes its locked limits file. The five planted faults are patches in
 tests/faults that signoff applies to a copy of the project: an undersized series
 capacitor in the match and a halved injector source, drawn so that LVS still
-matches (caught by the match bench's S11 and by the model's test-mode long
-burst in signoff/trewur.toml), a swapped Manchester polarity in the controller (its logic
-testbench), and the core's crossed inputs and the injector's swapped steering
-pair (LVS in signoff/core.toml and signoff/injector.toml).
+matches (caught by the match bench's S11 in signoff/match.toml and by the
+model's test-mode long burst in signoff/trewur.toml), a swapped Manchester
+polarity in the controller (its logic testbench, in signoff/trewur.toml), and
+the core's crossed inputs and the injector's swapped steering pair (LVS in
+signoff/core.toml and signoff/injector.toml). signoff runs the faults of a
+configuration side by side and shares its cores among them, so
+signoff/trewur.toml keeps only the two faults that need its own benches.
 
 | Corner | MOS | Passives | vdd | Temperature |
 |---|---|---|---|---|
