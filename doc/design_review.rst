@@ -243,10 +243,22 @@ it and the bench or run that covers it.
      - the logic bench in CI, and tests/test_logic.py (a run without the
        cells and a failed block bench both fail)
    * - F2
-     - F2_CASE
+     - The model's -40 dBm gate amplitude was set so that the detector step
+       equalled that of the whole receiver's RF step run, and step_error_db
+       compared the model with the comparator step of that same run, so
+       halving match_gain or a square law of exponent 1 left the row where
+       it was.
      - high
-     - F2_FIX
-     - F2_COVER
+     - Every parameter comes from a bench of its own block: the match gain
+       at rfg, the detector's law from outp - outn against the rfg
+       amplitude, the stage limits and delays from current steps and ramps
+       into outp. step_error_db compares the model with a separate
+       whole-receiver run from rest (benches/blocks/compare_step.sp) that no
+       parameter reads, with -45 and -35 dBm printed beside it.
+     - the model bench at every corner in CI (row model_step), and
+       tests/test_model_slip.py on a recorded case: half the match gain moves
+       step_error_db by -11.95 dB and an exponent of 1 by +10.6 dB (Model
+       note)
    * - F3
      - scripts/receive.py accepted any whole number of chips, so a record
        that ended at 12.0 us would judge 10 chips and every receive row
