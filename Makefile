@@ -58,7 +58,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 demo: all
-	signoff sim signoff/trewur.toml receive --corner tt
+	signoff sim runs/demo.toml demo --corner tt --out $(BUILD)/demo
+	$(PYTHON) scripts/demo.py $(BUILD)/demo/spec/demo/tt --plot $(BUILD)/demo/demo.png
 
 signoff: all
 	signoff run signoff/trewur.toml
@@ -67,7 +68,7 @@ clean:
 	rm -rf $(BUILD)
 
 # runs kept outside CI, whose results are recorded in doc/
-.PHONY: loop-break crossings long-burst early-start static-trip layout-plot ports model-compare
+.PHONY: loop-break crossings long-burst early-start static-trip layout-plot ports model-compare noise-budget
 
 CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 
@@ -90,6 +91,12 @@ early-start: all
 
 static-trip: all
 	signoff sim runs/static_trip.toml static_trip --corner tt --out $(BUILD)/static_trip
+
+# the noise at the comparator input by device group, at tt and ff_hot
+noise-budget: all
+	signoff sim runs/noise_budget.toml noise_budget --corner tt,ff_hot -j 2 --out $(BUILD)/noise_budget
+	$(PYTHON) scripts/noise_budget.py $(BUILD)/noise_budget/spec/noise_budget/tt \
+		$(BUILD)/noise_budget/spec/noise_budget/ff_hot
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds) doc/layout.png --width 1000 --height 260

@@ -1,0 +1,94 @@
+"""Chips, latency and step over noise of the demo burst, and a picture of it."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from receive import CHIP, LATENCY_LIMIT, measure, sent_chips
+from waveform import BenchError, column, read_noise, read_table, report, run_folder
+
+DIFFERENTIAL = ("v(xrx.xcore.op2)", "v(xrx.xcore.on2)")
+ENVELOPE = ("v(xrx.outp)", "v(xrx.xcore.outn)")
+
+
+def record(folder):
+    table = read_table(Path(folder) / "demo.dat")
+    return {
+        "time": column(table, "time"),
+        "sent": column(table, "v(env)"),
+        "dout": column(table, "v(dout)"),
+        "envelope": column(table, ENVELOPE[0]) - column(table, ENVELOPE[1]),
+        "differential": column(table, DIFFERENTIAL[0]) - column(table, DIFFERENTIAL[1]),
+        "supply": column(table, "v(vdd)"),
+        "current": column(table, "idd"),
+    }
+
+
+def decode(waves, first_edge):
+    """Chips sent, and dout at each chip centre, moved as the receive bench moves it."""
+    start, _, chips = sent_chips(waves["time"], waves["sent"])
+    shift = min(first_edge, LATENCY_LIMIT) if np.isfinite(first_edge) else 0.0
+    centres = start + (np.arange(len(chips)) + 0.5) * CHIP + shift
+    seen = np.interp(centres, waves["time"], waves["dout"]) > 0.5 * np.max(waves["supply"])
+    return chips.astype(int), seen.astype(int)
+
+
+def from_folder(folder):
+    waves = record(folder)
+    figures = measure(waves["time"], waves["sent"], waves["dout"], waves["differential"], waves["supply"],
+                      waves["current"], read_noise(folder))
+    sent, decoded = decode(waves, figures["first_edge_ns"] * 1e-9)
+    if int(np.sum(sent != decoded)) != figures["chip_errors"]:
+        raise BenchError("the decoded chips disagree with the receive bench's error count")
+    return waves, sent, decoded, figures
+
+
+def plot(waves, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = waves["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 4.4), dpi=90)
+    for axis, values, label in ((axes[0], waves["envelope"] * 1e3, "envelope, outp - outn (mV)"),
+                                (axes[1], waves["differential"] * 1e3, "comparator input (mV)"),
+                                (axes[2], waves["dout"], "dout (V)")):
+        axis.fill_between(time, 0, 1, where=waves["sent"] > 0.5, transform=axis.get_xaxis_transform(),
+                          color="0.9", lw=0)
+        axis.plot(time, values, lw=0.7)
+        axis.set_ylabel(label, fontsize=8)
+        axis.tick_params(labelsize=8)
+        axis.grid(alpha=0.3)
+    axes[2].set_xlabel("time (us)", fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="run folder of runs/demo.sp; none reads $SIGNOFF_DIR "
+                        "and prints figures only")
+    parser.add_argument("--plot", help="PNG of the envelope, the comparator input and dout")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(arguments.folder) if arguments.folder else run_folder()
+        waves, sent, decoded, figures = from_folder(folder)
+        if arguments.folder:
+            print("sent chips     " + " ".join(str(chip) for chip in sent))
+            print("decoded chips  " + " ".join(str(chip) for chip in decoded))
+        report({name: figures[name] for name in ("chip_errors", "first_edge_ns", "step_mv", "noise_uv",
+                                                 "step_over_noise")})
+        if arguments.plot:
+            plot(waves, arguments.plot)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
