@@ -1,4 +1,4 @@
-demo: 5-chip burst at -40 dbm through the whole receiver
+demo: 4-chip burst at -40 dbm through the whole receiver
 
 .include ../cells/receiver.spice
 
@@ -9,9 +9,9 @@ riref vdd iref 100meg
 
 * rf generator, 50 ohm port and pad
 * 6.32 mV open circuit is 3.16 mV peak, -40 dBm, into a matched 50 ohm load.
-* Chips 1 0 0 1 1: each microsecond of carrier costs about 80 s of CPU, so the single low chip
-* of the receive bench's pattern is left out to keep the run under 5 minutes
-venv env 0 pwl(0 0 0.30u 0 0.31u 1 1.30u 1 1.31u 0 3.30u 0 3.31u 1 5.30u 1 5.31u 0)
+* Chips 1 0 0 1. Each microsecond of carrier costs about 90 s of CPU time, and with a third high
+* chip (1 0 0 1 1) the whole target took 4.6 to 4.9 minutes, too close to its limit of 5
+venv env 0 pwl(0 0 0.30u 0 0.31u 1 1.30u 1 1.31u 0 3.30u 0 3.31u 1 4.30u 1 4.31u 0)
 bgen gen 0 v = 6.325m * v(env) * sin(6.283185307e0 * 2.45e9 * time)
 vnoise gen port dc 0 ac 1
 rport port pad 50
@@ -38,7 +38,7 @@ noise v(xrx.xcore.op2, xrx.xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
 save v(env) v(dout) v(xrx.outp) v(xrx.xcore.outn) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd) vdd#branch
 option method=trap reltol=2e-4
-tran 1n 6u
+tran 1n 5u
 linearize
 let idd = -i(vdd)
 set wr_singlescale

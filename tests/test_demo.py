@@ -12,7 +12,7 @@ from waveform import BenchError
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "demo.py"
 CASE = ROOT / "tests" / "cases" / "demo_burst"
-CHIPS = [1, 0, 0, 1, 1]
+CHIPS = [1, 0, 0, 1]
 
 
 def run_script(*arguments):
@@ -35,7 +35,7 @@ def test_lost_and_inverted_chips():
     # dout held high over the double low chip
     waves["dout"][(time > 1.5e-6) & (time < 3.6e-6)] = 1.2
     _, decoded = demo.decode(waves, 250e-9)
-    assert list(decoded) == [1, 1, 1, 1, 1]
+    assert list(decoded) == [1, 1, 1, 1]
 
     waves = demo.record(CASE)
     waves["dout"] = 1.2 - waves["dout"]
@@ -47,7 +47,7 @@ def test_script_prints_chips_and_writes_a_small_picture(tmp_path):
     picture = tmp_path / "demo.png"
     done = run_script(CASE, "--plot", picture)
     assert done.returncode == 0, done.stderr
-    assert "decoded chips  1 0 0 1 1" in done.stdout
+    assert "decoded chips  1 0 0 1" in done.stdout
     assert "first_edge_ns = 250" in done.stdout
     assert "step_over_noise = 51" in done.stdout
     assert 0 < picture.stat().st_size < 100_000
