@@ -52,7 +52,7 @@ def plot(waves, path):
 
     time = waves["time"] * 1e6
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 4.4), dpi=90)
-    for axis, values, label in ((axes[0], waves["envelope"] * 1e3, "envelope, outp - outn (mV)"),
+    for axis, values, label in ((axes[0], waves["envelope"] * 1e3, "envelope (mV)"),
                                 (axes[1], waves["differential"] * 1e3, "comparator input (mV)"),
                                 (axes[2], waves["dout"], "dout (V)")):
         axis.fill_between(time, 0, 1, where=waves["sent"] > 0.5, transform=axis.get_xaxis_transform(),
