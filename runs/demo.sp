@@ -31,14 +31,14 @@ xload dout_load dout vdd 0 sg13g2_buf_1
 .nodeset v(xrx.xbias.timer)=1 v(xrx.hold)=0
 
 * integration and tolerance of the receive bench. In scratch runs of a 7-chip burst the step read
-* 14% low at reltol=1e-3 and 4% low at 5e-4. The run ends 0.7 us after the last chip, when dout
-* has fallen
+* 14% low at reltol=1e-3 and 4% low at 5e-4. The run ends 0.95 us after the last chip, past the
+* latency limit and half a chip, as the receive script requires
 .control
 noise v(xrx.xcore.op2, xrx.xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
 save v(env) v(dout) v(xrx.outp) v(xrx.xcore.outn) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd) vdd#branch
 option method=trap reltol=2e-4
-tran 1n 5u
+tran 1n 5.25u
 linearize
 let idd = -i(vdd)
 set wr_singlescale

@@ -4,10 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from receive import CHIP, LATENCY_LIMIT, measure, sent_chips
+from receive import decode, measure
 from waveform import BenchError, column, read_noise, read_table, report, run_folder
+
+# the chips of runs/demo.sp
+CHIPS = 4
 
 DIFFERENTIAL = ("v(xrx.xcore.op2)", "v(xrx.xcore.on2)")
 ENVELOPE = ("v(xrx.outp)", "v(xrx.xcore.outn)")
@@ -26,23 +27,12 @@ def record(folder):
     }
 
 
-def decode(waves, first_edge):
-    """Chips sent, and dout at each chip centre, moved as the receive bench moves it."""
-    start, _, chips = sent_chips(waves["time"], waves["sent"])
-    shift = min(first_edge, LATENCY_LIMIT) if np.isfinite(first_edge) else 0.0
-    centres = start + (np.arange(len(chips)) + 0.5) * CHIP + shift
-    seen = np.interp(centres, waves["time"], waves["dout"]) > 0.5 * np.max(waves["supply"])
-    return chips.astype(int), seen.astype(int)
-
-
 def from_folder(folder):
     waves = record(folder)
     figures = measure(waves["time"], waves["sent"], waves["dout"], waves["differential"], waves["supply"],
-                      waves["current"], read_noise(folder))
-    sent, decoded = decode(waves, figures["first_edge_ns"] * 1e-9)
-    if int(np.sum(sent != decoded)) != figures["chip_errors"]:
-        raise BenchError("the decoded chips disagree with the receive bench's error count")
-    return waves, sent, decoded, figures
+                      waves["current"], read_noise(folder), expected=CHIPS)
+    _, _, sent, decoded, _ = decode(waves["time"], waves["sent"], waves["dout"], waves["supply"], expected=CHIPS)
+    return waves, sent.astype(int), decoded.astype(int), figures
 
 
 def plot(waves, path):

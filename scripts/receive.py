@@ -30,7 +30,8 @@ def sent_chips(time, envelope, expected=CHIPS):
     return start, end, chips
 
 
-def measure(time, envelope, dout, differential, supply, current, noise_rms, expected=CHIPS):
+def decode(time, envelope, dout, supply, expected=CHIPS):
+    """Burst start and end, the chips sent and those read on dout, and the first edge's latency."""
     start, end, chips = sent_chips(time, envelope, expected)
     half = 0.5 * np.max(supply)
     out_rises = crossings(time, dout, half, True)
@@ -40,6 +41,12 @@ def measure(time, envelope, dout, differential, supply, current, noise_rms, expe
     # sample each chip at its centre, moved by the first edge's latency up to the latency limit
     shift = min(first_edge, LATENCY_LIMIT) if np.isfinite(first_edge) else 0.0
     seen = np.interp(start + (np.arange(len(chips)) + 0.5) * CHIP + shift, time, dout) > half
+    return start, end, chips, seen, first_edge
+
+
+def measure(time, envelope, dout, differential, supply, current, noise_rms, expected=CHIPS):
+    start, end, chips, seen, first_edge = decode(time, envelope, dout, supply, expected)
+    half = 0.5 * np.max(supply)
     errors = int(np.sum(seen != chips))
 
     # pulse widths against the envelope's own

@@ -34,12 +34,12 @@ def test_lost_and_inverted_chips():
     time = waves["time"]
     # dout held high over the double low chip
     waves["dout"][(time > 1.5e-6) & (time < 3.6e-6)] = 1.2
-    _, decoded = demo.decode(waves, 250e-9)
+    decoded = demo.decode(waves["time"], waves["sent"], waves["dout"], waves["supply"], expected=demo.CHIPS)[3]
     assert list(decoded) == [1, 1, 1, 1]
 
     waves = demo.record(CASE)
     waves["dout"] = 1.2 - waves["dout"]
-    _, decoded = demo.decode(waves, 250e-9)
+    decoded = demo.decode(waves["time"], waves["sent"], waves["dout"], waves["supply"], expected=demo.CHIPS)[3]
     assert list(decoded) == [1 - chip for chip in CHIPS]
 
 
