@@ -51,15 +51,16 @@ resistor               thermal and 1overf, for the spiral's resistors, the 55 mo
 Capacitors make no noise. The totals of the OSDI devices (PSP and r3_cmc) are
 wrong in ngspice 45. For the bias tree's NMOS x4 at tt, for example, the device
 total reads 2.06 mV where its sources add up to 6.6 uV, and the 213 device
-totals add up to 1.78 V rms against an onoise_total of 3.36 mV. In both corners each
-of the 151 wrong totals equals the input-referred noise written for one of its
-device's sources (idid for PSP, body thermal noise for r3_cmc). This fits the
-cause that a later version of src/osdi/osdinoise.c (repository imr/ngspice,
+totals add up to 1.78 V rms against an onoise_total of 3.36 mV. In both corners
+each of the 151 wrong totals equals the input-referred noise written for one of
+its device's sources (idid for PSP, body thermal noise for r3_cmc). This fits
+the cause that a later version of src/osdi/osdinoise.c (repository imr/ngspice,
 commit 24f0f23) corrects: the integrated noise of an instance is kept in rows
 whose stride is the number of sources, one too few, so the instance's output
-total shares its slot with the input noise of its first source. The script therefore adds the powers of the sources alone, which add up to
-onoise_total exactly, and never reads a device total. Note that the PSP model
-writes two sources under the one name flicker, and both are kept.
+total shares its slot with the input noise of its first source. The script
+therefore adds the powers of the sources alone, which add up to onoise_total
+exactly, and never reads a device total. Note that the PSP model writes two
+sources under the one name flicker, and both are kept.
 
 Grouping
 --------

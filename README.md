@@ -112,15 +112,28 @@ input, so step over noise is an estimate. The stability rows come from the
 closed-loop response of each stage with its real loads, checked against an
 explicit loop break on the schematic (doc/notes, Amplifier stability). The
 crossings of process, passives, supply and temperature that the ranges allow,
-the long-burst margin, the early start and the static trip are runs outside CI,
-recorded in doc/notes and doc/design_review.rst.
+the long-burst margin, the early start, the static trip and the noise budget by
+device are runs outside CI, recorded in doc/notes and doc/design_review.rst.
+
+The model takes every parameter from a testbench of its own block at the same
+corner (doc/notes, Model): the match gain at rfg, the detector's square law
+against the rfg amplitude, each stage's gain, corners, restore law and output
+limit, and the comparator's trips and delays. Its step at the comparator is
+then compared with a separate run of the whole receiver from which no
+parameter is taken, at -40 dBm for the row and at -45 and -35 dBm beside it.
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of the project's kind and
-then run the work. The first simulates a -40 dBm wake-up burst through the
-whole receiver at the typical corner and prints its figures. The second builds
-everything from source and runs the project's tests.
+then run the work. The first builds the receiver, draws and extracts its cells
+and sends a four-chip -40 dBm burst (1 0 0 1) through the whole receiver at the
+typical corner on the extractions. It prints the chips sent and decoded, the
+first data edge after the RF edge, the step at the comparator over the rms
+noise, and writes build/demo/demo.png of the detector output, the comparator
+input and dout. Once the project is built it took 3 min 7 s of wall time
+(make demo on 2026-12-26 at commit b81e171, which printed 0 chip errors, a first
+edge 127.9 ns after the RF edge and a step over noise of 53.5). The second
+builds everything from source and runs the project's tests.
 
 ```
 make demo
@@ -189,7 +202,7 @@ signoff/trewur.toml keeps only the two faults that need its own benches.
 | scripts | measurement scripts that the benches run after ngspice, the extraction's finger merge, the logic testbench's runner and the datasheet's plots |
 | model | the real-number model of the receiver, its bench, the block benches' runner and the parameter file at tt |
 | flow | the controller's configuration, constraints and script for the kit's stock OpenROAD flow |
-| runs | configurations, decks and scripts of the runs kept outside CI (make loop-break, crossings, long-burst, early-start, static-trip) |
+| runs | configurations, decks and scripts of the demo and of the runs kept outside CI (make loop-break, crossings, long-burst, early-start, static-trip, noise-budget) |
 | rtl | the test controller, its d_cosim wrapper, and its testbench around the model and reset test (rtl/tb) |
 | signoff | the sign-off configuration, the locked limits and the open items |
 | tests | tests of the measurement scripts, the spiral generator, the model's parameters, the logic runner and the flow script, and the planted faults |
