@@ -41,7 +41,9 @@ btripped tripped 0 v = v(dout) - 0.5 * v(vdd)
 * trapezoidal integration for the rf: gear damps the 2.45 GHz resonance of the match at 25 ps
 * steps and reads the step about 5% low. With reltol=2e-4 the step reads 0.8% below reltol=1e-4
 * in half the time. The ramp is read at the comparator input itself, so reltol=1e-3 serves it.
-* linearize pads a stopped run with zeros, so the ramp is written as simulated.
+* linearize pads a stopped run with zeros, so the ramp is written as simulated. The step record
+* ends at 0.45 us for CI time, where the settled step reads about 1.4% below its value at 0.55 us,
+* so trip over half the step reads that much high.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -49,7 +51,7 @@ noise v(xrx.xcore.op2, xrx.xcore.on2) vnoise dec 20 10k 2meg
 print onoise_total > noise.txt
 save v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 option method=trap reltol=2e-4
-tran 1n 0.55u 0 40p
+tran 1n 0.45u 0 40p
 linearize
 wrdata trip_step.dat v(env) v(dout) v(xrx.xcore.op2) v(xrx.xcore.on2) v(vdd)
 

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -220,8 +221,14 @@ def main():
         if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
             raise BenchError("SIGNOFF_DIR is not set to a folder")
         parameters = folder / "parameters.txt"
-        run([sys.executable, str(ROOT / "model" / "parameters.py"), str(parameters)], ROOT, str(folder / "blocks.log"))
-        run_deck("compare_step", folder)
+
+        # the compare deck reads no parameter, so it runs beside the block benches, one ngspice each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            blocks = pool.submit(run, [sys.executable, str(ROOT / "model" / "parameters.py"), str(parameters)],
+                                 ROOT, str(folder / "blocks.log"))
+            compare = pool.submit(run_deck, "compare_step", folder)
+            blocks.result()
+            compare.result()
         print("model bench: figures from the real-number model of the receiver, its parameters from the block benches")
         report(measure(folder, parameters))
     except BenchError as error:
