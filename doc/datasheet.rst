@@ -10,7 +10,7 @@ and the comparator with DC and low-speed digital pins only.
 An L-match takes about 12 dB of passive voltage gain from a modelled spiral
 inductor ahead of a subthreshold square-law envelope detector with a replica
 branch. Two AC-coupled capacitive-feedback stages amplify the detector step by
-about 16.8, and a continuous-time comparator with hysteresis turns it into
+about 16.7, and a continuous-time comparator with hysteresis turns it into
 chips on dout. One 1 uA bench current biases every block. In test mode a
 SystemVerilog test controller sends PRBS-7 chips to a MOS-switch injector,
 which sinks a current from the detector output, samples dout and reads out the
@@ -88,7 +88,7 @@ The source column names how each figure was made.
 Source        Run
 ============  ==========================================================================================
 E             Magic's extractions of the core, match, bias tree and injector (fingers merged) with
-              the spiral model, ``.ci/run`` on a clean clone, 2026-12-26, commit e126739
+              the spiral model, ``.ci/run`` on a clean clone, 2026-12-26, commit eaaa0c0
 B             block benches of the model bench (benches/blocks) on the same netlists, same run
 M             real-number model (model/receiver.sv) with the B parameters of its corner, same run
 ============  ==========================================================================================
@@ -99,7 +99,7 @@ RF front end
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
 S11, worst from 2.400 to 2.4835 GHz             -16.1 (tt)     -16.1          -9.6 (ss)      dB       E
-Match voltage gain, port to rfg, 2.45 GHz       3.89 (ff)      4.18           4.23 (ss)      V/V      B
+Match voltage gain, port to rfg, 2.45 GHz       3.96 (ff)      4.14           4.14 (tt)      V/V      B
 Detector step outp - outn at -40 dBm            8.21 (ff)      11.08          12.42 (ss)     mV       B
 Detector step outp - outn at -50 dBm            0.833 (ff)     1.122          1.256 (ss)     mV       B
 Detector output pole                            3.17 (ss)      3.64           4.24 (ff)      MHz      B
@@ -116,9 +116,11 @@ Amplifier1 low-pass corner                      4.25 (ss)      4.69           5.
 Amplifier2 gain at 300 kHz                      4.10 (ff)      4.16           4.18 (ss)               B
 Amplifier2 high-pass corner                     2.90 (ss)      3.12           3.12 (tt)      kHz      B
 Amplifier2 low-pass corner                      6.04 (ss)      6.33           6.47 (ff)      MHz      B
+Amplifier1 output limit, RF direction           277 (ff)       348            407 (ss)       mV       B
+Amplifier2 output limit, RF direction           713 (ss)       889            1013 (ff)      mV       B
 Phase margin, amplifier1                        101.1 (tt)     101.1          101.4 (ff)     deg      E
 Phase margin, amplifier2                        96.8 (ss)      97.8           99.5 (ff)      deg      E
-Settled step at the comparator, -40 dBm         134.9 (ff)     185.6          209.4 (ss)     mV       B
+Settled step at the comparator, -40 dBm         134.8 (ff)     185.5          209.2 (ss)     mV       E
 Rms noise at the comparator, 10 kHz to 2 MHz    3.30 (ss)      3.36           3.81 (ff)      mV       E
 Step over noise, 12-chip burst (estimate)       33.5 (ff)      50.0           55.0 (ss)               E
 ==============================================  =============  =============  =============  =======  ======
@@ -136,17 +138,19 @@ Parameter                                       Min            Typ            Ma
 ==============================================  =============  =============  =============  =======  ======
 Rising trip, static, nominal                    37.0 (ff)      44.6           50.5 (ss)      mV       B
 Falling trip, static, nominal                   30.8 (ff)      36.4           41.0 (ss)      mV       B
-Delay after the rising trip, -40 dBm step       71.7 (tt)      71.7           76.9 (ff)      ns       B
-Delay after the falling trip, -40 dBm step      101.5 (ff)     104.2          105.1 (ss)     ns       B
-Trip on the trip bench's ramp, 30 seeds, tt     54.4           61.8 (mean)    69.1           mV       E
-Trip on the trip bench's ramp, 30 seeds, ss     61.7           69.2 (mean)    76.2           mV       E
-Trip over rms noise, 30 seeds at tt and ss      16.1 (tt)      18.4 (tt)      23.0 (ss)               E
-Trip over half the -40 dBm step, 30 seeds       0.59 (tt)      0.67 (tt)      0.75 (tt)               E
+Delay after the rising trip, -40 dBm step       71.8 (tt)      71.8           77.0 (ff)      ns       B
+Delay after the falling trip, -40 dBm step      101.5 (ff)     104.3          106.2 (ss)     ns       B
+Trip, delay taken off, 30 seeds, tt             47.9           55.4 (mean)    63.0           mV       E
+Trip, delay taken off, 30 seeds, ss             54.3           61.9 (mean)    69.3           mV       E
+Trip over rms noise, 30 seeds at tt and ss      14.2 (tt)      16.5 (tt)      20.9 (ss)               E
+Trip over half the -40 dBm step, 30 seeds       0.52 (tt)      0.61 (tt)      0.69 (tt)               E
 ==============================================  =============  =============  =============  =======  ======
 
 The trip bench reads the trip on a power ramp that moves the comparator input
-at about 0.1 mV/ns, so its figure holds the comparator's delay as well as the
-static trip. The static trips come from a current ramp at 0.15 to 0.9 mV/us.
+at about 0.1 mV/ns, and takes off the input's rise over the comparator's rising
+delay, which it reads on its own -40 dBm step (62 to 69 ns). The trip still
+sits above the static trip, because the comparator switches slowly close to
+its trip. The static trips come from a current ramp at 0.15 to 0.9 mV/us.
 
 Receiver
 
@@ -159,8 +163,10 @@ Pulse-width distortion                          9.6 (ff)       12.6           13
 Receive power, supply and bench current         23.5 (ss)      30.3           39.0 (ff)      uW       E
 Start-up, supply ramp to settled and idle       433.4 (ff)     496.2          697.4 (ss)     us       E
 ready after a 10 us supply ramp                 396 (ff)       443            632 (ss)       us       B
-Model step against the transistors, -40 dBm     -0.21 (ss)     -0.19          -0.15 (ff)     dB       M
-Long-burst margin, 254 chips at -40 dBm         45.4 (ff)      69.4           76.9 (ss)      mV       M
+Model step against the transistors, -45 dBm     -0.08 (tt)     -0.08          0.07 (ff)      dB       M
+Model step against the transistors, -40 dBm     -0.19 (ss)     -0.17          -0.13 (ff)     dB       M
+Model step against the transistors, -35 dBm     -0.43 (tt)     -0.43          -0.18 (ff)     dB       M
+Long-burst margin, 254 chips at -40 dBm         45.3 (ff)      69.4           76.8 (ss)      mV       M
 Long-burst margin, 254 chips in test mode       35.7 (ff)      47.2           74.8 (ss)      mV       M
 Bit error rate, 1000 chips at -50 dBm           1              1              1                       M
 ==============================================  =============  =============  =============  =======  ======
@@ -183,7 +189,7 @@ Parameter                                       Min            Typ            Ma
 ==============================================  =============  =============  =============  =======  ======
 Bit errors, 127 PRBS-7 bits through the         0              0              0                       E
 injector, delay 12
-Injected step over the -40 dBm RF step          -1.74 (tt)     -1.74          -0.36 (ss)     dB       E
+Injected step over the -40 dBm RF step          -1.72 (tt)     -1.72          -0.30 (ss)     dB       E
 Injected detector step outp - outn              7.38 (ff)      9.14           12.25 (ss)     mV       B
 ==============================================  =============  =============  =============  =======  ======
 
@@ -212,10 +218,10 @@ Plots
 .. figure:: datasheet/step_over_power.png
 
    Settled step at the comparator input against RF power on the model (M),
-   with the transistor steps of the same run at -50 and -40 dBm (B). Above
-   about -36 dBm amplifier1 leaves the range where its restore law was
-   measured, and the model has no output limit, so the model's figures there
-   were not compared with the transistors.
+   with the steps of the whole receiver on the extractions at -45, -40 and
+   -35 dBm (E), from the run that no model parameter is taken from. Above
+   -35 dBm amplifier1 leaves the range where its restore law was measured,
+   so the model's figure at -30 dBm was not compared with the transistors.
 
 .. figure:: datasheet/receive.png
 
@@ -225,7 +231,7 @@ Plots
 .. figure:: datasheet/trips.png
 
    Trip of each of the 30 mismatch seeds at tt and ss_cold on the trip bench's
-   ramp, against three times the rms noise and half the -40 dBm step of the
+   ramp, its rising delay taken off, against three times the rms noise and half the -40 dBm step of the
    same seed (E).
 
 .. figure:: datasheet/startup.png

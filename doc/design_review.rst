@@ -465,44 +465,55 @@ Bench CPU time
 --------------
 
 The times below are the run times at tt in the run of `.ci/run` on a clean
-clone on 2026-12-26 at commit e126739, with every drawn cell extracted, read
+clone on 2026-12-26 at commit eaaa0c0, with every drawn cell extracted, read
 from the birth of each run's ngspice log to its last write (for the command
 benches, of the command's log). signoff/trewur.toml ran on seven cores and
 the four configurations of the drawn cells one after another on one core
-beside it, and each ngspice run is single-threaded, so the times track CPU
-time. Other builds shared the machine for part of the run, so the times are
-up to 9% above those of the run at commit 103d032 half an hour before (receive
-537 s at tt there). The whole run, build, tests and planted faults included,
-took 29 min 13 s of wall time, of which signoff/trewur.toml took 22 min 1 s
-for its benches and 6 min 16 s for its three planted faults. The benches of
-signoff/trewur.toml came to 145 CPU minutes over all corners and samples,
-against the 180 that the plan budgets, and those of the four other
-configurations to 9 CPU minutes.
+beside it. Each ngspice run is single-threaded, and every bench but the model
+bench runs one at a time, so the times track CPU time; the model bench runs its
+compare deck beside its block benches, so it holds two cores for about 2.5 min.
+The whole run, build, tests and planted faults included, took 27 min 56 s of
+wall time, of which signoff/trewur.toml took 23 min 8 s for its benches and
+3 min 33 s for its two planted faults. Its benches came to about 161 CPU
+minutes over all corners and samples, against the 180 that the plan budgets,
+and those of the four other configurations to 10 CPU minutes.
 
 =============  ==========================  ============  ========================================
 Bench          Run at tt                   Plan          Remark
 =============  ==========================  ============  ========================================
-match          3 s                         10 s
-receive        9.8 min                     10 min        13.3 us of RF, no maximum step
+match          4 s                         10 s
+receive        10.2 min                    10 min        13.3 us of RF, no maximum step
 trip           1.6 min a sample on         1.5 min       90 CPU min for the 60 samples
                average
-inject         100 s                       2 min
-testmode       155 s                       3.5 min       controller in d_cosim, 300 us
-loop           5 s                         10 s
-startup        33 s                        3 min         five power-ups in one deck
-model          184 s                       10 min        block benches, the rf step and the model
-logic          30 s                        1 min         Icarus, model at 5 ns steps
-flow           101 s                       10 min        two threads of OpenROAD
-core_step      43 s                        2 min         signoff/core.toml, beside the rest
-match          4 s                         10 s          signoff/match.toml
-startup        38 s                        3 min         signoff/bias.toml
-inject         103 s                       2 min         signoff/injector.toml
+inject         109 s                       2 min
+testmode       170 s                       3.5 min       controller in d_cosim, 300 us
+loop           4 s                         10 s
+startup        34 s                        3 min         five power-ups in one deck
+model          213 s                       10 min        block benches about 190 s, beside them
+                                                         the compare deck 160 s, then the model
+logic          231 s                       1 min         block benches of its own run, then Icarus
+flow           126 s                       10 min        two threads of OpenROAD
+core_step      49 s                        2 min         signoff/core.toml, beside the rest
+match          3 s                         10 s          signoff/match.toml
+startup        39 s                        3 min         signoff/bias.toml
+inject         114 s                       2 min         signoff/injector.toml
 =============  ==========================  ============  ========================================
 
-The trip samples at tt took 79 to 130 s, 97 s on average, which is above the
-plan's 1.5 min (91 s on average in the run at 103d032), and the receive run is
-the longest single run. The run at commit af018ed, with only the core drawn, took 26 min
-38 s and its trewur benches 129 CPU minutes.
+The trip samples at tt took 77 to 133 s, 95 s on average, which is above the
+plan's 1.5 min, and the receive run is the longest single run, slightly above
+its plan. The logic bench is above its plan of 1 min because it runs the block
+benches for its model (design review F1). Three changes kept the run inside 30
+minutes after the model's calibration and F1 had added about 16 CPU minutes. The
+match's planted fault moved to signoff/match.toml, because signoff shares a
+configuration's cores among its faults, so the model bench of the remaining
+injector fault runs its three corners at once. The model bench runs its compare
+deck beside its block benches. The trip bench's step record ends at 0.45 us in
+place of 0.55 us, which reads the half step about 1.4% low and so trip over half
+the step that much high. The run at commit 96c0285, with the first change only
+and the receiver's configuration on eight cores, was green but took 30 min 51 s,
+5 min 54 s of it in the faults. The run at commit e126739, before the model's
+calibration and F1, took 29 min 13 s, and the one at af018ed, with only the core
+drawn, 26 min 38 s.
 
 The run at commit bb6de13, before the model, logic and flow benches, took
 17 min 54 s and 127 CPU minutes. The earlier run at commit 59a2838 took

@@ -68,7 +68,11 @@ def step_over_power(models, out):
             raise BenchError(f"the model run at {corner} printed no step over power")
         axes.semilogy([-p for p in powers], [found[f"step_model_{p}dbm_mv"] for p in powers],
                       color=COLOURS[corner], label=f"model, {corner}")
-        axes.semilogy([-50, -40], [found["step_50dbm_transistors_mv"], found["step_40dbm_transistors_mv"]], "o",
+        compared = sorted(int(m.group(1)) for m in
+                          (re.fullmatch(r"step_(\d+)dbm_transistors_mv", name) for name in found) if m)
+        if not compared:
+            raise BenchError(f"the model run at {corner} printed no transistor step")
+        axes.semilogy([-p for p in compared], [found[f"step_{p}dbm_transistors_mv"] for p in compared], "o",
                       color=COLOURS[corner], mfc="none", label=f"transistors, {corner}")
     axes.set_xlabel("rf power at the port (dBm)")
     axes.set_ylabel("step at the comparator (mV)")

@@ -261,6 +261,11 @@ it, and the delays from 5 to 17 cycles read no error. Both benches took 28.8 s
 of CPU time, 5 ns model steps included. The counts by delay from 0 to 31 were
 127 127 127 32 2, thirteen zeros, 5 120, and 127 for the rest.
 
+In the run of ``.ci/run`` on a clean clone on 2026-12-26 at commit eaaa0c0
+the logic bench ran at tt with the parameters that its own block benches wrote
+in that run, and every test passed (0 failures) in 231 s, block benches
+included.
+
 The first cut was also run on a scratch stand-in of the model, in which dout
 follows inject by 250 ns rising and 150 ns falling, with the window of delays
 5 to 18. Scratch copies of ``rtl/controller.sv`` with a deliberate slip were run

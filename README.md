@@ -63,18 +63,19 @@ tables and the matched-pair capacitances of the extracted core.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on
-2026-12-26 at commit e126739, which ended green in 29 min 13 s. Its benches
+2026-12-26 at commit eaaa0c0, which ended green in 27 min 56 s. Its benches
 simulated Magic's extractions of the core, the match, the bias tree and the
 injector with the fingers merged (doc/notes, Layout), and the spiral model.
 signoff labels the rows of signoff/trewur.toml "met on the schematic" because
 that configuration lists the spiral, which has no layout, as a cell; the rows of
-the four drawn cells' own configurations are judged on the layout. The
-trip rows give the range over 30 mismatch samples at each corner. A row is met
-when every corner and sample is inside its limit. The source column gives E for
-a bench on the extractions, M for the real-number model with the parameters that
-the block benches (on the same extractions) measured in the same run, and L for
-the controller's own testbench and flow, which no analog corner bears on.
-doc/datasheet.rst gives the receiver's characteristics in full.
+the four drawn cells' own configurations are judged on the layout. The trip rows
+give the range over 30 mismatch samples at each corner, with the comparator's
+rising delay, read on each sample's own step, taken off the trip read on the
+ramp. A row is met when every corner and sample is inside its limit. The source
+column gives E for a bench on the extractions, M for the real-number model with
+the parameters that the block benches (on the same extractions) measured in the
+same run, and L for the controller's own testbench and flow, which no analog
+corner bears on. doc/datasheet.rst gives the receiver's characteristics in full.
 
 In that run all five configurations ended SIGNOFF PASS, and signoff/pending
 held no row.
@@ -87,20 +88,21 @@ held no row.
 | pulse-width distortion (% of a chip) | at most 20 | 12.6 | 13.1 | 9.6 | E | met |
 | step at the comparator over rms noise (estimate) | at least 6 | 50.0 | 55.0 | 33.5 | E | met |
 | receive power (uW) | at most 70 (stretch 35) | 30.3 | | | E | met, stretch met |
-| comparator trip over rms noise | at least 3 | 16.1 to 20.2 | 18.9 to 23.0 | | E | met |
-| comparator trip over half the step | at most 1 | 0.59 to 0.75 | 0.59 to 0.74 | | E | met |
+| comparator trip over rms noise | at least 3 | 14.2 to 18.4 | 16.6 to 20.9 | | E | met |
+| comparator trip over half the step | at most 1 | 0.52 to 0.69 | 0.53 to 0.68 | | E | met |
 | test mode bit errors, 127 bits | 0 | 0 | 0 | 0 | E | met |
 | test mode bits compared | at least 127 | 127 | 127 | 127 | E | met |
-| injected step over the RF step (dB) | -3 to 3 | -1.74 | -0.36 | -0.81 | E | met |
+| injected step over the RF step (dB) | -3 to 3 | -1.72 | -0.30 | -0.81 | E | met |
 | phase margin, amplifier1 (deg) | at least 60 | 101.1 | 101.3 | 101.4 | E | met |
 | phase margin, amplifier2 (deg) | at least 60 | 97.8 | 96.8 | 99.5 | E | met |
 | start-up settling (us) | at most 1000 | 496.2 | 697.4 | 433.4 | E | met |
 | core step over noise, signoff/core.toml | at least 6 | 55.0 | 63.2 | 35.3 | E | met |
 | S11, signoff/match.toml (dB) | at most -8 | -16.1 | -9.6 | -10.6 | E | met |
 | start-up settling, signoff/bias.toml (us) | at most 1000 | 496.2 | 697.4 | 433.4 | E | met |
-| injected step over the RF step, signoff/injector.toml (dB) | -3 to 3 | -1.74 | -0.36 | -0.81 | E | met |
-| model step against the transistors (dB) | -1.5 to 1.5 | -0.19 | -0.21 | -0.15 | M | met |
-| long-burst margin over the rising trip, RF (mV) | at least 0 (own row) | 69.4 | 76.9 | 45.4 | M | met |
+| injected step over the RF step, signoff/injector.toml (dB) | -3 to 3 | -1.72 | -0.30 | -0.81 | E | met |
+| model step against the transistors (dB) | -1.5 to 1.5 | -0.17 | -0.19 | -0.13 | M | met |
+| the same at -45 and -35 dBm, printed (dB) | | -0.08, -0.43 | -0.07, -0.30 | 0.07, -0.18 | M | |
+| long-burst margin over the rising trip, RF (mV) | at least 0 (own row) | 69.4 | 76.8 | 45.3 | M | met |
 | long-burst margin over the rising trip, test mode (mV) | at least 0 (own row) | 47.2 | 74.8 | 35.7 | M | met |
 | -50 dBm, 1000 chips, bit error rate | stretch 1e-3 | 1 | 1 | 1 | M | stretch missed |
 | controller testbench and reset test, failures | 0 | 0 | | | L | met |
