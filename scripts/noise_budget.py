@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+from reduce_extraction import logical_lines
 from waveform import BenchError, read_noise, report, run_folder
 
 RECEIVER = "xrx"
@@ -38,15 +39,10 @@ CLOSURE = 1e-3
 
 # netlist
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
+def statements(text):
+    """Lines without comments and blanks, with each continuation joined to the line before it."""
+    kept = [line.strip() for line in text.splitlines() if line.strip() and not line.strip().startswith("*")]
+    return logical_lines("\n".join(kept))
 
 
 def element(words):
@@ -82,7 +78,7 @@ def read_netlist(path, subcircuits=None, top=None):
     text = path.read_text(errors="replace")
     if deck:
         text = text.partition("\n")[2]
-    lines = logical_lines(text)
+    lines = statements(text)
     current = None
     control = False
     for line in lines:

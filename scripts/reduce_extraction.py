@@ -28,10 +28,11 @@ def number(text):
 
 
 def logical_lines(text):
+    """Lines with each continuation joined to the line before it."""
     lines = []
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
         else:
             lines.append(line)
     return lines
