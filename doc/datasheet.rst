@@ -158,8 +158,8 @@ Receiver
 Parameter                                       Min            Typ            Max            Unit     Source
 ==============================================  =============  =============  =============  =======  ======
 Chip errors, 12-chip burst at -40 dBm           0              0              0                       E
-First data edge after the RF edge               128 (tt)       128            134 (ss)       ns       E
-Pulse-width distortion                          9.6 (ff)       12.6           13.1 (ss)      % chip   E
+First data edge after the RF edge at -40 dBm    128 (tt)       128            134 (ss)       ns       E
+Pulse-width distortion at -40 dBm               9.6 (ff)       12.6           13.1 (ss)      % chip   E
 Receive power, supply and bench current         23.5 (ss)      30.3           39.0 (ff)      uW       E
 Start-up, supply ramp to settled and idle       433.4 (ff)     496.2          697.4 (ss)     us       E
 ready after a 10 us supply ramp                 396 (ff)       443            632 (ss)       us       B
@@ -170,6 +170,10 @@ Long-burst margin, 254 chips at -40 dBm         45.3 (ff)      69.4           76
 Long-burst margin, 254 chips in test mode       35.7 (ff)      47.2           74.8 (ss)      mV       M
 Bit error rate, 1000 chips at -50 dBm           1              1              1                       M
 ==============================================  =============  =============  =============  =======  ======
+
+Above -40 dBm the amplifiers clip, and the pulse after the last high chip of a
+burst is stretched, so the pulse-width distortion fails 20% of a chip at
+-30 dBm.
 
 The long-burst margin is the lowest comparator input over the high chips of a
 127-bit PRBS-7 burst at -40 dBm, from 0.5 us into each run of high chips, less
@@ -294,6 +298,10 @@ Supply ramp
    any of its power-up cases. A tester that applies start before ready
    rises loses no bits, because the controller's settling wait begins only once
    ready is high.
+   vdd must be steady while the receiver listens. A move of the supply inside
+   its range that is fast against the start-up time, such as a droop from 1.32
+   to 1.08 V, upsets the AC-coupled stages: dout can rise with no RF signal,
+   and the receiver stays deaf until the stages settle again.
 
 Layout
 ------

@@ -99,7 +99,7 @@ is the vector's MSB.
 ========  ===============================================================
 Vector    d_cosim order
 ========  ===============================================================
-inputs    clk, rst_n, test_en, start, delay[4], ..., delay[0], dout
+inputs    clk, rst_n, test_en, start, ready, delay[4], ..., delay[0], dout
 outputs   inject, done, sout, strobe
 ========  ===============================================================
 
